@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan of Darter-Bank was read against the specification by reviewers who had no part in it, and the
+faults they could show were fixed before design work began. A second reading of the plan added two cases.
+This table keeps each finding, its severity, the fix, and the test or run that covers it. Where the covering
+test belongs to a part that is not built yet, the table says so, and signoff/pending lists that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The precharge-saving figure counted the test mode's extra replica current. With TRACK_SAME high the
+       replica cells' other-port pass gates drew about 35 fC from the VDDA holders, against about 60 fC for a
+       whole read, so the bench would report about 35 % with no real saving.
+     - high
+     - The replica holders sit on VDD. VDDA feeds only the cells and the precharge of the main and tracking
+       bitlines (darter_holder, spice/darter_bank.sp).
+     - precharge_saving_pct of the function bench. The planted fault that gates the two-stacked PMOS with
+       WLA_N twice is not built yet.
+   * - 2
+     - A cell ratio of 4.6 gives I_same/I_diff = 0.85 and a saving of only 5 to 7 %.
+     - high
+     - Cell ratio r of about 2.7 (PD 0.35/0.13, PG 0.15/0.15), settled with the rnm bench at fs_hot and the
+       one-cell read current in both modes. The tracking wordline is pulled down at TRIP so the tracking
+       bitline stops near the trip point.
+     - rnm at every corner, benches/cell_current.sp at tt, precharge_saving_pct
+   * - 3
+     - WLEN opened the previous row, because the dummy decode started at CLK while the row select waits for
+       the registers' clock-to-Q.
+     - high
+     - The dummy path starts at the busy register, on the address registers' clock net, through a matched
+       NAND2 and NOR2 and one more gate (rtl/darter_frontend.sv).
+     - function and traffic benches: every wordline pulse outside an access of its own row is an error
+   * - 4
+     - The traffic run would exceed ten CPU minutes.
+     - high
+     - A 20 ns slice of the whole macro was timed first (see the design notes), only measured nodes are saved,
+       and the pattern is about 400 ns long.
+     - traffic_cpu at every corner; the CPU table in the README
+   * - 5
+     - Another port's write edge or the next column's falling line moved a reference bitline by 100 mV or more.
+     - high
+     - A supply track between the two ports' bitlines, mirrored columns, and coupling capacitors in the
+       estimated wire load (spice/darter_array_load.sp).
+     - split_diff on the column bench, whose cases include the other port writing opposite data into another
+       row of column 0 inside the reader's wordline-to-sense window
+   * - 6
+     - The error budget left out the read cell's own mismatch and took a single device's A_VT for a pair.
+     - medium
+     - The sense-amplifier pair is sized for an offset sigma of at most 12 mV with 5.5 mV um for a pair.
+     - split mismatch rows at tt; the error budget itself is not built yet
+   * - 7
+     - QA followed write data, because the sense-amplifier isolation stayed open during writes.
+     - medium
+     - The isolation is closed except during a read, and the output latch takes the sense amplifier only
+       while SE is high.
+     - function bench: Q is checked at the end of every cycle after a read, writes and no-operations included
+   * - 8
+     - The planted faults missed their rows.
+     - medium
+     - Each fault is aimed at a row that it moves (precharge saving, split and model agreement, LVS, the
+       logic bench's one-hot check).
+     - not built yet: the [[fault]] entries come with the model, the layout and the logic flow
+   * - 9
+     - The model's agreement had no transistor reference.
+     - medium
+     - The model bench runs one extracted different-row read of the whole read path itself.
+     - not built yet: model_agreement
+   * - 10
+     - The traffic run never put port B's wordline inside port A's read.
+     - medium
+     - CLKB starts 260 ps after CLKA, giving edge gaps of +130, 0 and -130 ps at about 130, 260 and 390 ns,
+       where both ports read one written row.
+     - traffic prints same_row_overlaps, measured from the wordline waveforms; tests/test_pattern.tcl checks
+       the three gaps
+   * - 11
+     - Port B's split was measured nowhere.
+     - medium
+     - The column bench reads through both ports and reports the lower split of the two.
+     - split_diff and split_same
+   * - R2.1
+     - A tracking wordline with nothing holding it low through a long idle drifts up through sixteen off PMOS,
+       the replica cells then conduct, and the next read fires SE before its wordline has opened.
+     - high
+     - Each tracking wordline's pull-down is driven by WLEN_N, so it is on whenever WLEN is low, through idle
+       time and after TRIP (darter_track_end).
+     - the project's row tracking_wordline_idle (standby bench started with the tracking wordlines at 0.5 V);
+       the function bench starts from the same state
+   * - R2.2
+     - The model flags a forbidden write only when wordline pulses overlap, so a write and a read of one word
+       in overlapping clock cycles pass on the model while they are outside the specification.
+     - medium
+     - The model must flag a write when the two ports' clock cycles on that word overlap, whatever the
+       wordline timing, and its bench must try both port orders with wordlines that do not overlap.
+     - not built yet: the model; the rule stands in its entry of signoff/pending. The pattern generator
+       already refuses such a pattern for every transistor bench.
