@@ -33,7 +33,7 @@ build/netlist/%.spice: cells/%.sch
 # the port front end from its structural SystemVerilog
 build/netlist/darter_frontend.spice: rtl/darter_frontend.sv scripts/sv2spice.tcl
 	@mkdir -p $(@D)
-	tclsh scripts/sv2spice.tcl $< $(STDCELLS) > $@.tmp && mv $@.tmp $@
+	tclsh scripts/sv2spice.tcl $< $@ $(STDCELLS)
 
 # stimulus and expectations of each whole-macro bench
 build/patterns/%.stim.sp: scripts/pattern.tcl
@@ -42,6 +42,7 @@ build/patterns/%.stim.sp: scripts/pattern.tcl
 test-scripts:
 	tclsh tests/test_pattern.tcl
 	tclsh tests/test_score.tcl
+	tclsh tests/test_sv2spice.tcl
 
 # every configuration, whole; SIGNOFF OPEN or PASS exits 0
 check: all test-scripts

@@ -1,0 +1,96 @@
+// Darter-Bank port front end
+
+module darter_frontend (
+  input  wire        CLK,
+  input  wire        CEN,
+  input  wire        WEN,
+  input  wire [3:0]  A,
+  input  wire [7:0]  D,
+  input  wire        DONE_N,
+  output wire [15:0] RS,
+  output wire [7:0]  DQ,
+  output wire        WE,
+  output wire        BUSY,
+  output wire        READY
+);
+
+  wire       one, zero, clk_buf, cen_n;
+  wire [3:0] a_q, a_qn;
+  wire [7:0] d_qn;
+  wire       wen_q;
+  wire       busy_n;
+  wire [3:0] pre_low, pre_high;
+  wire       dummy_pre, dummy_rs;
+  wire [4:0] load_y;
+
+  // tie cells
+  sg13g2_tiehi tie_one  (.L_HI(one));
+  sg13g2_tielo tie_zero (.L_LO(zero));
+
+  // one clock net for every register
+  sg13g2_buf_4 clk_drv (.A(CLK), .X(clk_buf));
+
+  // address registers
+  sg13g2_dfrbp_1 a_reg0 (.CLK(clk_buf), .D(A[0]), .RESET_B(one), .Q(a_q[0]), .Q_N(a_qn[0]));
+  sg13g2_dfrbp_1 a_reg1 (.CLK(clk_buf), .D(A[1]), .RESET_B(one), .Q(a_q[1]), .Q_N(a_qn[1]));
+  sg13g2_dfrbp_1 a_reg2 (.CLK(clk_buf), .D(A[2]), .RESET_B(one), .Q(a_q[2]), .Q_N(a_qn[2]));
+  sg13g2_dfrbp_1 a_reg3 (.CLK(clk_buf), .D(A[3]), .RESET_B(one), .Q(a_q[3]), .Q_N(a_qn[3]));
+
+  // data and write-enable registers
+  sg13g2_dfrbp_1 d_reg0 (.CLK(clk_buf), .D(D[0]), .RESET_B(one), .Q(DQ[0]), .Q_N(d_qn[0]));
+  sg13g2_dfrbp_1 d_reg1 (.CLK(clk_buf), .D(D[1]), .RESET_B(one), .Q(DQ[1]), .Q_N(d_qn[1]));
+  sg13g2_dfrbp_1 d_reg2 (.CLK(clk_buf), .D(D[2]), .RESET_B(one), .Q(DQ[2]), .Q_N(d_qn[2]));
+  sg13g2_dfrbp_1 d_reg3 (.CLK(clk_buf), .D(D[3]), .RESET_B(one), .Q(DQ[3]), .Q_N(d_qn[3]));
+  sg13g2_dfrbp_1 d_reg4 (.CLK(clk_buf), .D(D[4]), .RESET_B(one), .Q(DQ[4]), .Q_N(d_qn[4]));
+  sg13g2_dfrbp_1 d_reg5 (.CLK(clk_buf), .D(D[5]), .RESET_B(one), .Q(DQ[5]), .Q_N(d_qn[5]));
+  sg13g2_dfrbp_1 d_reg6 (.CLK(clk_buf), .D(D[6]), .RESET_B(one), .Q(DQ[6]), .Q_N(d_qn[6]));
+  sg13g2_dfrbp_1 d_reg7 (.CLK(clk_buf), .D(D[7]), .RESET_B(one), .Q(DQ[7]), .Q_N(d_qn[7]));
+  sg13g2_dfrbp_1 wen_reg (.CLK(clk_buf), .D(WEN), .RESET_B(one), .Q(wen_q), .Q_N(WE));
+
+  // busy register, cleared by the controller
+  sg13g2_inv_1   cen_inv  (.A(CEN), .Y(cen_n));
+  sg13g2_dfrbp_1 busy_reg (.CLK(clk_buf), .D(cen_n), .RESET_B(DONE_N), .Q(BUSY), .Q_N(busy_n));
+
+  // predecode A[1:0], active low
+  sg13g2_nand2_1 pre_low0 (.A(a_qn[1]), .B(a_qn[0]), .Y(pre_low[0]));
+  sg13g2_nand2_1 pre_low1 (.A(a_qn[1]), .B(a_q[0]),  .Y(pre_low[1]));
+  sg13g2_nand2_1 pre_low2 (.A(a_q[1]),  .B(a_qn[0]), .Y(pre_low[2]));
+  sg13g2_nand2_1 pre_low3 (.A(a_q[1]),  .B(a_q[0]),  .Y(pre_low[3]));
+
+  // predecode A[3:2], active low
+  sg13g2_nand2_1 pre_high0 (.A(a_qn[3]), .B(a_qn[2]), .Y(pre_high[0]));
+  sg13g2_nand2_1 pre_high1 (.A(a_qn[3]), .B(a_q[2]),  .Y(pre_high[1]));
+  sg13g2_nand2_1 pre_high2 (.A(a_q[3]),  .B(a_qn[2]), .Y(pre_high[2]));
+  sg13g2_nand2_1 pre_high3 (.A(a_q[3]),  .B(a_q[2]),  .Y(pre_high[3]));
+
+  // row selects
+  sg13g2_nor2_1 row0  (.A(pre_high[0]), .B(pre_low[0]), .Y(RS[0]));
+  sg13g2_nor2_1 row1  (.A(pre_high[0]), .B(pre_low[1]), .Y(RS[1]));
+  sg13g2_nor2_1 row2  (.A(pre_high[0]), .B(pre_low[2]), .Y(RS[2]));
+  sg13g2_nor2_1 row3  (.A(pre_high[0]), .B(pre_low[3]), .Y(RS[3]));
+  sg13g2_nor2_1 row4  (.A(pre_high[1]), .B(pre_low[0]), .Y(RS[4]));
+  sg13g2_nor2_1 row5  (.A(pre_high[1]), .B(pre_low[1]), .Y(RS[5]));
+  sg13g2_nor2_1 row6  (.A(pre_high[1]), .B(pre_low[2]), .Y(RS[6]));
+  sg13g2_nor2_1 row7  (.A(pre_high[1]), .B(pre_low[3]), .Y(RS[7]));
+  sg13g2_nor2_1 row8  (.A(pre_high[2]), .B(pre_low[0]), .Y(RS[8]));
+  sg13g2_nor2_1 row9  (.A(pre_high[2]), .B(pre_low[1]), .Y(RS[9]));
+  sg13g2_nor2_1 row10 (.A(pre_high[2]), .B(pre_low[2]), .Y(RS[10]));
+  sg13g2_nor2_1 row11 (.A(pre_high[2]), .B(pre_low[3]), .Y(RS[11]));
+  sg13g2_nor2_1 row12 (.A(pre_high[3]), .B(pre_low[0]), .Y(RS[12]));
+  sg13g2_nor2_1 row13 (.A(pre_high[3]), .B(pre_low[1]), .Y(RS[13]));
+  sg13g2_nor2_1 row14 (.A(pre_high[3]), .B(pre_low[2]), .Y(RS[14]));
+  sg13g2_nor2_1 row15 (.A(pre_high[3]), .B(pre_low[3]), .Y(RS[15]));
+
+  // Time READY with a copy of the decode path plus one gate. Each dummy
+  // stage carries the fanout of its real counterpart, so every row select
+  // has settled before READY rises.
+  sg13g2_nand2_1 dummy_nand (.A(BUSY), .B(one), .Y(dummy_pre));
+  sg13g2_nand2_1 load_q     (.A(BUSY), .B(zero), .Y(load_y[0]));
+  sg13g2_nor2_1  dummy_nor  (.A(dummy_pre), .B(zero), .Y(dummy_rs));
+  sg13g2_nor2_1  load_pre1  (.A(dummy_pre), .B(one), .Y(load_y[1]));
+  sg13g2_nor2_1  load_pre2  (.A(dummy_pre), .B(one), .Y(load_y[2]));
+  sg13g2_nor2_1  load_pre3  (.A(dummy_pre), .B(one), .Y(load_y[3]));
+  sg13g2_nand2_1 load_rs    (.A(dummy_rs), .B(zero), .Y(load_y[4]));
+  sg13g2_buf_2   ready_buf  (.A(dummy_rs), .X(READY));
+
+endmodule
