@@ -137,18 +137,18 @@ C {lab_pin.sym} 1140 400 0 0 {name=l78 lab=delay3}
 C {lab_pin.sym} 1180 430 0 1 {name=l79 lab=WLEN}
 C {lab_pin.sym} 1180 400 0 1 {name=l80 lab=VDD}
 T {WLEN 1.0/0.13: holds during extension} 1120 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 400 0 0 {name=MNLB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 400 0 0 {name=MNLB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 1 {name=l81 lab=WLEN_N}
 C {lab_pin.sym} 1460 400 0 0 {name=l82 lab=WLEN}
 C {lab_pin.sym} 1500 430 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1500 400 0 1 {name=l84 lab=VSS}
-T {inverter 0.5/0.13: two pull-down gates} 1440 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MPLB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter 1.0/0.13: raises both tracking pull-downs within 60 ps of WLEN falling} 1440 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MPLB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 1780 400 0 0 {name=l86 lab=WLEN}
 C {lab_pin.sym} 1820 430 0 1 {name=l87 lab=WLEN_N}
 C {lab_pin.sym} 1820 400 0 1 {name=l88 lab=VDD}
-T {inverter 1.0/0.13: two pull-down gates} 1760 450 0 0 0.2 0.2 {}
+T {inverter 2.0/0.13: as MNLB, for equal edges} 1760 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 400 0 0 {name=MPS1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 370 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 2100 400 0 0 {name=l90 lab=WE}

@@ -3,7 +3,8 @@
 
 set rows 16
 set columns 8
-set replica_rows {0 1 2}
+# k = 2: with k = 3 the tracking time was too short against the controller's fixed delay
+set replica_rows {0 1}
 
 # Wire-load estimate. The SG13G2 cell is taken as 3.4 um wide and 1.6 um tall
 # (the reference's 90 nm cell is 2.58 um x 1.14 um). Each column carries seven

@@ -38,6 +38,20 @@ proc pattern_function {} {
         }
 }
 
+# A short timing run for design work: one different-row read, one same-row read with both clocks together,
+# and the different-row read again with the test input forcing the same-row path.
+proc pattern_timing {} {
+    dict create \
+        A [dict create period 5.0 first 2.0 ops {{W 9 0x5A} {R 9} {R 6} {R 9} {N}}] \
+        B [dict create period 5.0 first 2.0 ops {{W 6 0xA5} {N} {R 6} {N} {N}}] \
+        track {{3 1} {4 0}} \
+        marks {
+            {clk2q diff A 1} {clk2q same A 2}
+            {pulse diff A 1} {pulse same A 2}
+            {charge diff A 1} {charge forced A 3}
+        }
+}
+
 # Asynchronous 100 and 77 MHz; port B starts 260 ps late, so the edges at about 130, 260 and 390 ns
 # come 130, 0 and -130 ps apart, and both ports read one row there.
 proc pattern_traffic {} {

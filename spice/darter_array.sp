@@ -140,7 +140,7 @@ Xcell_r15_c7 WLA15 WLB15 BLA7 BLAB7 BLB7 BLBB7 VDDA VSS darter_bitcell
 * Replica column A, tracking cells on TWLA_A and TWLA_B, dummies grounded
 Xreplica_a_r0 TWLA_A TWLA_B TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
 Xreplica_a_r1 TWLA_A TWLA_B TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
-Xreplica_a_r2 TWLA_A TWLA_B TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
+Xreplica_a_r2 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
 Xreplica_a_r3 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
 Xreplica_a_r4 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
 Xreplica_a_r5 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
@@ -158,7 +158,7 @@ Xreplica_a_r15 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
 * Replica column B, tracking cells on TWLB_A and TWLB_B, dummies grounded
 Xreplica_b_r0 TWLB_A TWLB_B RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
 Xreplica_b_r1 TWLB_A TWLB_B RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
-Xreplica_b_r2 TWLB_A TWLB_B RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
+Xreplica_b_r2 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
 Xreplica_b_r3 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
 Xreplica_b_r4 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
 Xreplica_b_r5 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
