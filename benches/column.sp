@@ -1,29 +1,159 @@
-Darter-Bank column: column 0 split at sense enable, both ports, quiet, aggressor and same-row cases, array in checkerboard
+Darter-Bank column: column 0 split at sense enable through both ports, array in checkerboard
 
+* The macro without its front ends: each port keeps its busy register, controller, wordline drivers,
+* tracking end and column 0's periphery, and every column keeps its precharge, so the bitlines and the
+* tracking path carry their real loads.
 .include build/patterns/column.stim.sp
-.include benches/harness.sp
+.include spice/darter_array_load.sp
+.include spice/darter_column.sp
+
+.subckt column_port CLK ACC WE D0 RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15 Q0
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WL_N0 WL_N1 WL_N2 WL_N3 WL_N4 WL_N5 WL_N6 WL_N7 WL_N8 WL_N9 WL_N10 WL_N11 WL_N12 WL_N13 WL_N14 WL_N15
++ BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
++ TBL TBL_PAIR TWL_OWN TWL_OTHER TRACK_SAME VDD VDDA VSS
+
+* busy register and the decode delay in front of READY
+xbusy BUSY BUSY_N CLK ACC DONE_N VDD VSS sg13g2_dfrbp_1
+xready1 ready1 BUSY VDD VSS sg13g2_buf_1
+xready2 READY ready1 VDD VSS sg13g2_buf_1
+
+* self-timed control
+xcontrol READY BUSY WE TBL WLEN WLEN_N PRE_N SE ISO_N WREN DONE_N VDD VSS darter_controller
+xtrackend WLEN WLEN_N TRACK_SAME TWL_OWN TWL_OTHER VDD VSS darter_track_end
+xtrackpre PRE_N TBL TBL_PAIR VDDA darter_precharge
+
+* wordline drivers
+xwl0 RS0 WLEN WL_N0 WL0 VDD VSS darter_wl_driver
+xwl1 RS1 WLEN WL_N1 WL1 VDD VSS darter_wl_driver
+xwl2 RS2 WLEN WL_N2 WL2 VDD VSS darter_wl_driver
+xwl3 RS3 WLEN WL_N3 WL3 VDD VSS darter_wl_driver
+xwl4 RS4 WLEN WL_N4 WL4 VDD VSS darter_wl_driver
+xwl5 RS5 WLEN WL_N5 WL5 VDD VSS darter_wl_driver
+xwl6 RS6 WLEN WL_N6 WL6 VDD VSS darter_wl_driver
+xwl7 RS7 WLEN WL_N7 WL7 VDD VSS darter_wl_driver
+xwl8 RS8 WLEN WL_N8 WL8 VDD VSS darter_wl_driver
+xwl9 RS9 WLEN WL_N9 WL9 VDD VSS darter_wl_driver
+xwl10 RS10 WLEN WL_N10 WL10 VDD VSS darter_wl_driver
+xwl11 RS11 WLEN WL_N11 WL11 VDD VSS darter_wl_driver
+xwl12 RS12 WLEN WL_N12 WL12 VDD VSS darter_wl_driver
+xwl13 RS13 WLEN WL_N13 WL13 VDD VSS darter_wl_driver
+xwl14 RS14 WLEN WL_N14 WL14 VDD VSS darter_wl_driver
+xwl15 RS15 WLEN WL_N15 WL15 VDD VSS darter_wl_driver
+
+* column 0 in full, the other columns' precharge
+xcol0 BL0 BLB0 PRE_N WREN SE ISO_N D0 Q0 VDD VDDA VSS darter_column
+xpre1 PRE_N BL1 BLB1 VDDA darter_precharge
+xpre2 PRE_N BL2 BLB2 VDDA darter_precharge
+xpre3 PRE_N BL3 BLB3 VDDA darter_precharge
+xpre4 PRE_N BL4 BLB4 VDDA darter_precharge
+xpre5 PRE_N BL5 BLB5 VDDA darter_precharge
+xpre6 PRE_N BL6 BLB6 VDDA darter_precharge
+xpre7 PRE_N BL7 BLB7 VDDA darter_precharge
+.ends
+
+.subckt column_slice CLKA ACCA WEA D0A RS0A RS1A RS2A RS3A RS4A RS5A RS6A RS7A RS8A RS9A RS10A RS11A RS12A RS13A RS14A RS15A QA0
++ CLKB ACCB WEB D0B RS0B RS1B RS2B RS3B RS4B RS5B RS6B RS7B RS8B RS9B RS10B RS11B RS12B RS13B RS14B RS15B QB0 TRACK_SAME VDD VDDA VSS
+xporta CLKA ACCA WEA D0A RS0A RS1A RS2A RS3A RS4A RS5A RS6A RS7A RS8A RS9A RS10A RS11A RS12A RS13A RS14A RS15A QA0
++ WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
++ WLA_N0 WLA_N1 WLA_N2 WLA_N3 WLA_N4 WLA_N5 WLA_N6 WLA_N7 WLA_N8 WLA_N9 WLA_N10 WLA_N11 WLA_N12 WLA_N13 WLA_N14 WLA_N15
++ BLA0 BLAB0 BLA1 BLAB1 BLA2 BLAB2 BLA3 BLAB3 BLA4 BLAB4 BLA5 BLAB5 BLA6 BLAB6 BLA7 BLAB7
++ TBLA RA_BLAB TWLA_A TWLA_B TRACK_SAME VDD VDDA VSS column_port
+xportb CLKB ACCB WEB D0B RS0B RS1B RS2B RS3B RS4B RS5B RS6B RS7B RS8B RS9B RS10B RS11B RS12B RS13B RS14B RS15B QB0
++ WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
++ WLB_N0 WLB_N1 WLB_N2 WLB_N3 WLB_N4 WLB_N5 WLB_N6 WLB_N7 WLB_N8 WLB_N9 WLB_N10 WLB_N11 WLB_N12 WLB_N13 WLB_N14 WLB_N15
++ BLB0 BLBB0 BLB1 BLBB1 BLB2 BLBB2 BLB3 BLBB3 BLB4 BLBB4 BLB5 BLBB5 BLB6 BLBB6 BLB7 BLBB7
++ TBLB RB_BLBB TWLB_B TWLB_A TRACK_SAME VDD VDDA VSS column_port
+xtrack0 WLA_N0 WLB_N0 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack1 WLA_N1 WLB_N1 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack2 WLA_N2 WLB_N2 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack3 WLA_N3 WLB_N3 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack4 WLA_N4 WLB_N4 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack5 WLA_N5 WLB_N5 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack6 WLA_N6 WLB_N6 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack7 WLA_N7 WLB_N7 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack8 WLA_N8 WLB_N8 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack9 WLA_N9 WLB_N9 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack10 WLA_N10 WLB_N10 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack11 WLA_N11 WLB_N11 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack12 WLA_N12 WLB_N12 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack13 WLA_N13 WLB_N13 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack14 WLA_N14 WLB_N14 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtrack15 WLA_N15 WLB_N15 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xholda RA_BLB RA_BLBB VDD VSS darter_holder
+xholdb RB_BLA RB_BLAB VDD VSS darter_holder
+xarray WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
++ WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
++ BLA0 BLAB0 BLB0 BLBB0 BLA1 BLAB1 BLB1 BLBB1 BLA2 BLAB2 BLB2 BLBB2 BLA3 BLAB3 BLB3 BLBB3 BLA4 BLAB4 BLB4 BLBB4 BLA5 BLAB5 BLB5 BLBB5 BLA6 BLAB6 BLB6 BLBB6 BLA7 BLAB7 BLB7 BLBB7
++ TWLA_A TWLA_B TBLA RA_BLAB RA_BLB RA_BLBB TWLB_A TWLB_B TBLB RB_BLA RB_BLAB RB_BLBB VDDA VSS darter_array_load
+.ends
 
 Vvdd vdd 0 {vdd}
 Vvdda vdda 0 {vdda}
 Vdrive vdrive 0 {vdd}
+
+* every input through a kit buffer
+xdrv_clka clka s_clka vdrive 0 sg13g2_buf_1
+xdrv_acca acca s_acca vdrive 0 sg13g2_buf_1
+xdrv_wea wea s_wea vdrive 0 sg13g2_buf_1
+xdrv_d0a d0a s_d0a vdrive 0 sg13g2_buf_1
+xdrv_rs0a rs0a s_rs0a vdrive 0 sg13g2_buf_1
+xdrv_rs1a rs1a s_rs1a vdrive 0 sg13g2_buf_1
+xdrv_rs2a rs2a s_rs2a vdrive 0 sg13g2_buf_1
+xdrv_rs3a rs3a s_rs3a vdrive 0 sg13g2_buf_1
+xdrv_rs4a rs4a s_rs4a vdrive 0 sg13g2_buf_1
+xdrv_rs5a rs5a s_rs5a vdrive 0 sg13g2_buf_1
+xdrv_rs6a rs6a s_rs6a vdrive 0 sg13g2_buf_1
+xdrv_rs7a rs7a s_rs7a vdrive 0 sg13g2_buf_1
+xdrv_rs8a rs8a s_rs8a vdrive 0 sg13g2_buf_1
+xdrv_rs9a rs9a s_rs9a vdrive 0 sg13g2_buf_1
+xdrv_rs10a rs10a s_rs10a vdrive 0 sg13g2_buf_1
+xdrv_rs11a rs11a s_rs11a vdrive 0 sg13g2_buf_1
+xdrv_rs12a rs12a s_rs12a vdrive 0 sg13g2_buf_1
+xdrv_rs13a rs13a s_rs13a vdrive 0 sg13g2_buf_1
+xdrv_rs14a rs14a s_rs14a vdrive 0 sg13g2_buf_1
+xdrv_rs15a rs15a s_rs15a vdrive 0 sg13g2_buf_1
+xdrv_clkb clkb s_clkb vdrive 0 sg13g2_buf_1
+xdrv_accb accb s_accb vdrive 0 sg13g2_buf_1
+xdrv_web web s_web vdrive 0 sg13g2_buf_1
+xdrv_d0b d0b s_d0b vdrive 0 sg13g2_buf_1
+xdrv_rs0b rs0b s_rs0b vdrive 0 sg13g2_buf_1
+xdrv_rs1b rs1b s_rs1b vdrive 0 sg13g2_buf_1
+xdrv_rs2b rs2b s_rs2b vdrive 0 sg13g2_buf_1
+xdrv_rs3b rs3b s_rs3b vdrive 0 sg13g2_buf_1
+xdrv_rs4b rs4b s_rs4b vdrive 0 sg13g2_buf_1
+xdrv_rs5b rs5b s_rs5b vdrive 0 sg13g2_buf_1
+xdrv_rs6b rs6b s_rs6b vdrive 0 sg13g2_buf_1
+xdrv_rs7b rs7b s_rs7b vdrive 0 sg13g2_buf_1
+xdrv_rs8b rs8b s_rs8b vdrive 0 sg13g2_buf_1
+xdrv_rs9b rs9b s_rs9b vdrive 0 sg13g2_buf_1
+xdrv_rs10b rs10b s_rs10b vdrive 0 sg13g2_buf_1
+xdrv_rs11b rs11b s_rs11b vdrive 0 sg13g2_buf_1
+xdrv_rs12b rs12b s_rs12b vdrive 0 sg13g2_buf_1
+xdrv_rs13b rs13b s_rs13b vdrive 0 sg13g2_buf_1
+xdrv_rs14b rs14b s_rs14b vdrive 0 sg13g2_buf_1
+xdrv_rs15b rs15b s_rs15b vdrive 0 sg13g2_buf_1
+xdrv_track_same track_same s_track_same vdrive 0 sg13g2_buf_1
+
+* the output latch drives 10 fF
+Cqa0 qa0 0 10f
+Cqb0 qb0 0 10f
+
+xdut clka acca wea d0a rs0a rs1a rs2a rs3a rs4a rs5a rs6a rs7a rs8a rs9a rs10a rs11a rs12a rs13a rs14a rs15a qa0
++ clkb accb web d0b rs0b rs1b rs2b rs3b rs4b rs5b rs6b rs7b rs8b rs9b rs10b rs11b rs12b rs13b rs14b rs15b qb0 track_same vdd vdda 0 column_slice
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
-save v(vdd) v(vdda) v(clka) v(clkb) i(vvdd) i(vvdda)
-save v(xdut.xporta.se) v(xdut.xportb.se) v(xdut.bla0) v(xdut.blab0) v(xdut.blb0) v(xdut.blbb0)
-save v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7)
-save v(xdut.wla0) v(xdut.wla1) v(xdut.wla2) v(xdut.wla3) v(xdut.wla4) v(xdut.wla5) v(xdut.wla6) v(xdut.wla7) v(xdut.wla8) v(xdut.wla9) v(xdut.wla10) v(xdut.wla11) v(xdut.wla12) v(xdut.wla13) v(xdut.wla14) v(xdut.wla15)
-save v(xdut.wlb0) v(xdut.wlb1) v(xdut.wlb2) v(xdut.wlb3) v(xdut.wlb4) v(xdut.wlb5) v(xdut.wlb6) v(xdut.wlb7) v(xdut.wlb8) v(xdut.wlb9) v(xdut.wlb10) v(xdut.wlb11) v(xdut.wlb12) v(xdut.wlb13) v(xdut.wlb14) v(xdut.wlb15)
+save v(vdd) v(vdda) v(clka) v(clkb) v(qa0) v(qb0) v(xdut.xporta.se) v(xdut.xportb.se) v(xdut.bla0) v(xdut.blab0) v(xdut.blb0) v(xdut.blbb0) i(vvdd) i(vvdda)
+save v(xdut.wla0) v(xdut.wla1) v(xdut.wla2) v(xdut.wla3) v(xdut.wla4) v(xdut.wla5) v(xdut.wla6) v(xdut.wla7) v(xdut.wla8) v(xdut.wla9) v(xdut.wla10) v(xdut.wla11) v(xdut.wla12) v(xdut.wla13) v(xdut.wla14) v(xdut.wla15) v(xdut.wlb0) v(xdut.wlb1) v(xdut.wlb2) v(xdut.wlb3) v(xdut.wlb4) v(xdut.wlb5) v(xdut.wlb6) v(xdut.wlb7) v(xdut.wlb8) v(xdut.wlb9) v(xdut.wlb10) v(xdut.wlb11) v(xdut.wlb12) v(xdut.wlb13) v(xdut.wlb14) v(xdut.wlb15)
 tran 5p $&tstop 0 200p
-
-* cumulative charge drawn from each supply
 let qvdd = integ(-i(vvdd))
 let qvdda = integ(-i(vvdda))
 rusage time
-linearize v(vdd) v(vdda) v(clka) v(clkb) qvdd qvdda v(xdut.xporta.se) v(xdut.xportb.se) v(xdut.bla0) v(xdut.blab0) v(xdut.blb0) v(xdut.blbb0) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(xdut.wla0) v(xdut.wla1) v(xdut.wla2) v(xdut.wla3) v(xdut.wla4) v(xdut.wla5) v(xdut.wla6) v(xdut.wla7) v(xdut.wla8) v(xdut.wla9) v(xdut.wla10) v(xdut.wla11) v(xdut.wla12) v(xdut.wla13) v(xdut.wla14) v(xdut.wla15) v(xdut.wlb0) v(xdut.wlb1) v(xdut.wlb2) v(xdut.wlb3) v(xdut.wlb4) v(xdut.wlb5) v(xdut.wlb6) v(xdut.wlb7) v(xdut.wlb8) v(xdut.wlb9) v(xdut.wlb10) v(xdut.wlb11) v(xdut.wlb12) v(xdut.wlb13) v(xdut.wlb14) v(xdut.wlb15)
+linearize v(vdd) v(vdda) v(clka) v(clkb) v(qa0) v(qb0) v(xdut.xporta.se) v(xdut.xportb.se) v(xdut.bla0) v(xdut.blab0) v(xdut.blb0) v(xdut.blbb0) qvdd qvdda v(xdut.wla0) v(xdut.wla1) v(xdut.wla2) v(xdut.wla3) v(xdut.wla4) v(xdut.wla5) v(xdut.wla6) v(xdut.wla7) v(xdut.wla8) v(xdut.wla9) v(xdut.wla10) v(xdut.wla11) v(xdut.wla12) v(xdut.wla13) v(xdut.wla14) v(xdut.wla15) v(xdut.wlb0) v(xdut.wlb1) v(xdut.wlb2) v(xdut.wlb3) v(xdut.wlb4) v(xdut.wlb5) v(xdut.wlb6) v(xdut.wlb7) v(xdut.wlb8) v(xdut.wlb9) v(xdut.wlb10) v(xdut.wlb11) v(xdut.wlb12) v(xdut.wlb13) v(xdut.wlb14) v(xdut.wlb15)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vdd) v(vdda) v(clka) v(clkb) qvdd qvdda v(xdut.xporta.se) v(xdut.xportb.se) v(xdut.bla0) v(xdut.blab0) v(xdut.blb0) v(xdut.blbb0) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(xdut.wla0) v(xdut.wla1) v(xdut.wla2) v(xdut.wla3) v(xdut.wla4) v(xdut.wla5) v(xdut.wla6) v(xdut.wla7) v(xdut.wla8) v(xdut.wla9) v(xdut.wla10) v(xdut.wla11) v(xdut.wla12) v(xdut.wla13) v(xdut.wla14) v(xdut.wla15) v(xdut.wlb0) v(xdut.wlb1) v(xdut.wlb2) v(xdut.wlb3) v(xdut.wlb4) v(xdut.wlb5) v(xdut.wlb6) v(xdut.wlb7) v(xdut.wlb8) v(xdut.wlb9) v(xdut.wlb10) v(xdut.wlb11) v(xdut.wlb12) v(xdut.wlb13) v(xdut.wlb14) v(xdut.wlb15)
+wrdata waves.txt v(vdd) v(vdda) v(clka) v(clkb) v(qa0) v(qb0) v(xdut.xporta.se) v(xdut.xportb.se) v(xdut.bla0) v(xdut.blab0) v(xdut.blb0) v(xdut.blbb0) qvdd qvdda v(xdut.wla0) v(xdut.wla1) v(xdut.wla2) v(xdut.wla3) v(xdut.wla4) v(xdut.wla5) v(xdut.wla6) v(xdut.wla7) v(xdut.wla8) v(xdut.wla9) v(xdut.wla10) v(xdut.wla11) v(xdut.wla12) v(xdut.wla13) v(xdut.wla14) v(xdut.wla15) v(xdut.wlb0) v(xdut.wlb1) v(xdut.wlb2) v(xdut.wlb3) v(xdut.wlb4) v(xdut.wlb5) v(xdut.wlb6) v(xdut.wlb7) v(xdut.wlb8) v(xdut.wlb9) v(xdut.wlb10) v(xdut.wlb11) v(xdut.wlb12) v(xdut.wlb13) v(xdut.wlb14) v(xdut.wlb15)
 .endc
 .end

@@ -187,13 +187,13 @@ C {lab_pin.sym} 1180 600 0 1 {name=l112 lab=VDD}
 T {ISO_N 1.0/0.13: closed on writes} 1120 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 600 0 0 {name=MPI3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 570 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 1460 600 0 0 {name=l114 lab=held_n}
+C {lab_pin.sym} 1460 600 0 0 {name=l114 lab=se_n}
 C {lab_pin.sym} 1500 630 0 1 {name=l115 lab=ISO_N}
 C {lab_pin.sym} 1500 600 0 1 {name=l116 lab=VDD}
-T {ISO_N 2.0/0.13: closes at TRIP, 16 gates} 1440 650 0 0 0.2 0.2 {}
+T {ISO_N 2.0/0.13: closes one inverter after SE rises, 16 gates} 1440 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MNI1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 1 {name=l117 lab=ISO_N}
-C {lab_pin.sym} 1780 600 0 0 {name=l118 lab=held_n}
+C {lab_pin.sym} 1780 600 0 0 {name=l118 lab=se_n}
 C {lab_pin.sym} 1820 630 0 1 {name=l119 lab=iso_mid1}
 C {lab_pin.sym} 1820 600 0 1 {name=l120 lab=VSS}
 T {ISO_N 2.0/0.13: three-stack opens} 1760 650 0 0 0.2 0.2 {}
@@ -413,3 +413,15 @@ C {lab_pin.sym} 500 1600 0 0 {name=l262 lab=delay8}
 C {lab_pin.sym} 540 1630 0 1 {name=l263 lab=delay9}
 C {lab_pin.sym} 540 1600 0 1 {name=l264 lab=VDD}
 T {delay 0.45/0.13} 480 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=MNSN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1570 0 1 {name=l265 lab=se_n}
+C {lab_pin.sym} 820 1600 0 0 {name=l266 lab=SE}
+C {lab_pin.sym} 860 1630 0 1 {name=l267 lab=VSS}
+C {lab_pin.sym} 860 1600 0 1 {name=l268 lab=VSS}
+T {SE inverter 0.5/0.13: the isolation must not close before SE rises, or the amplifier's own precharge wipes the split} 780 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1600 0 0 {name=MPSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1570 0 1 {name=l269 lab=VDD}
+C {lab_pin.sym} 1140 1600 0 0 {name=l270 lab=SE}
+C {lab_pin.sym} 1180 1630 0 1 {name=l271 lab=se_n}
+C {lab_pin.sym} 1180 1600 0 1 {name=l272 lab=VDD}
+T {SE inverter 1.0/0.13} 1120 1650 0 0 0.2 0.2 {}

@@ -204,11 +204,14 @@ proc main {argv} {
     set kinds [dict create]
     foreach access $accesses { dict set kinds [lindex $access 1],[lindex $access 2] [lindex $access 6] }
     foreach sample [lsearch -all -inline -index 0 $expect sample] {
-        lassign $sample - port cycle when data
+        lassign $sample - port cycle when data bits
+        if {$bits eq ""} { set bits 8 }
         if {![string is integer -strict $data]} { fail "sample of port $port cycle $cycle has no data value '$data'" }
+        if {![string is integer -strict $bits] || $bits < 1 || $bits > 8} { fail "sample of port $port cycle $cycle has a width of '$bits' bits" }
+        set data [expr {$data & ((1 << $bits) - 1)}]
         set read 0
         set bad 0
-        for {set bit 0} {$bit < 8} {incr bit} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
             set v [value_at [output $port $bit] [expr {$when * 1e-9}]]
             if {$v eq "" || abs($v - $half) < 0.2 * $vdd} {
                 set bad 1

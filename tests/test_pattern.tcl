@@ -36,9 +36,9 @@ write_expect function $pattern $folder/function.expect $stop
 set expect [lines_of $folder/function.expect]
 check "function stops at 132 ns" [expr {abs($stop - 132.0) < 1e-9}]
 foreach line {
-    "sample A 3 41.0000 0x5A"
-    "sample A 5 61.0000 0xA5"
-    "sample B 3 41.0000 0x3C"
+    "sample A 3 41.0000 0x5A 8"
+    "sample A 5 61.0000 0xA5 8"
+    "sample B 3 41.0000 0x3C 8"
     "clk2q same A 42.0000 52.0000 6"
     "pulse diff A 32.0000 42.0000 9"
     "charge forced 102.0000 112.0000"
