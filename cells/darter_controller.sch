@@ -149,30 +149,30 @@ C {lab_pin.sym} 1780 400 0 0 {name=l86 lab=WLEN}
 C {lab_pin.sym} 1820 430 0 1 {name=l87 lab=WLEN_N}
 C {lab_pin.sym} 1820 400 0 1 {name=l88 lab=VDD}
 T {inverter 2.0/0.13: as MNLB, for equal edges} 1760 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2120 400 0 0 {name=MPS1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 400 0 0 {name=MPS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 370 0 1 {name=l89 lab=VDD}
-C {lab_pin.sym} 2100 400 0 0 {name=l90 lab=WE}
-C {lab_pin.sym} 2140 430 0 1 {name=l91 lab=se_mid}
+C {lab_pin.sym} 2100 400 0 0 {name=l90 lab=tripped}
+C {lab_pin.sym} 2140 430 0 1 {name=l91 lab=se_n}
 C {lab_pin.sym} 2140 400 0 1 {name=l92 lab=VDD}
-T {SE 4.0/0.13: 8 tails and 8 latches} 2080 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 400 0 0 {name=MPS2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2460 370 0 1 {name=l93 lab=se_mid}
-C {lab_pin.sym} 2420 400 0 0 {name=l94 lab=held_n}
-C {lab_pin.sym} 2460 430 0 1 {name=l95 lab=SE}
+T {SE_N NAND 1.0/0.13: light, so SE and ISO_N follow the trip latch together} 2080 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 400 0 0 {name=MPS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 370 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 2420 400 0 0 {name=l94 lab=write_n}
+C {lab_pin.sym} 2460 430 0 1 {name=l95 lab=se_n}
 C {lab_pin.sym} 2460 400 0 1 {name=l96 lab=VDD}
-T {SE 4.0/0.13: 8 tails and 8 latches} 2400 450 0 0 0.2 0.2 {}
+T {SE_N NAND 1.0/0.13: held high on writes} 2400 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MNS1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 570 0 1 {name=l97 lab=SE}
-C {lab_pin.sym} 180 600 0 0 {name=l98 lab=held_n}
-C {lab_pin.sym} 220 630 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 220 570 0 1 {name=l97 lab=se_n}
+C {lab_pin.sym} 180 600 0 0 {name=l98 lab=tripped}
+C {lab_pin.sym} 220 630 0 1 {name=l99 lab=se_mid}
 C {lab_pin.sym} 220 600 0 1 {name=l100 lab=VSS}
-T {SE 1.5/0.13: fall at busy end} 160 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=MNS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 570 0 1 {name=l101 lab=SE}
-C {lab_pin.sym} 500 600 0 0 {name=l102 lab=WE}
+T {SE_N NAND 1.5/0.13: two-stack pull-down} 160 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=MNS2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 570 0 1 {name=l101 lab=se_mid}
+C {lab_pin.sym} 500 600 0 0 {name=l102 lab=write_n}
 C {lab_pin.sym} 540 630 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 540 600 0 1 {name=l104 lab=VSS}
-T {SE 1.0/0.13: held low on writes} 480 650 0 0 0.2 0.2 {}
+T {SE_N NAND 1.5/0.13: two-stack pull-down} 480 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=MPI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 570 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 820 600 0 0 {name=l106 lab=READY}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 1500 570 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} 1460 600 0 0 {name=l114 lab=se_n}
 C {lab_pin.sym} 1500 630 0 1 {name=l115 lab=ISO_N}
 C {lab_pin.sym} 1500 600 0 1 {name=l116 lab=VDD}
-T {ISO_N 2.0/0.13: closes one inverter after SE rises, 16 gates} 1440 650 0 0 0.2 0.2 {}
+T {ISO_N 2.0/0.13: closes with SE, 16 gates} 1440 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MNI1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 1 {name=l117 lab=ISO_N}
 C {lab_pin.sym} 1780 600 0 0 {name=l118 lab=se_n}
@@ -413,15 +413,27 @@ C {lab_pin.sym} 500 1600 0 0 {name=l262 lab=delay8}
 C {lab_pin.sym} 540 1630 0 1 {name=l263 lab=delay9}
 C {lab_pin.sym} 540 1600 0 1 {name=l264 lab=VDD}
 T {delay 0.45/0.13} 480 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=MNSN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1570 0 1 {name=l265 lab=se_n}
-C {lab_pin.sym} 820 1600 0 0 {name=l266 lab=SE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=MNSN l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1570 0 1 {name=l265 lab=SE}
+C {lab_pin.sym} 820 1600 0 0 {name=l266 lab=se_n}
 C {lab_pin.sym} 860 1630 0 1 {name=l267 lab=VSS}
 C {lab_pin.sym} 860 1600 0 1 {name=l268 lab=VSS}
-T {SE inverter 0.5/0.13: the isolation must not close before SE rises, or the amplifier's own precharge wipes the split} 780 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1600 0 0 {name=MPSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {SE 3.0/0.13: 8 tails and 8 latches. SE and ISO_N are both one stage after SE_N, because an isolation that closes well before SE lets the amplifier's own precharge wipe the split, and one that closes well after it loads the latch with the bitlines} 780 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1600 0 0 {name=MPSN l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1570 0 1 {name=l269 lab=VDD}
-C {lab_pin.sym} 1140 1600 0 0 {name=l270 lab=SE}
-C {lab_pin.sym} 1180 1630 0 1 {name=l271 lab=se_n}
+C {lab_pin.sym} 1140 1600 0 0 {name=l270 lab=se_n}
+C {lab_pin.sym} 1180 1630 0 1 {name=l271 lab=SE}
 C {lab_pin.sym} 1180 1600 0 1 {name=l272 lab=VDD}
-T {SE inverter 1.0/0.13} 1120 1650 0 0 0.2 0.2 {}
+T {SE 6.0/0.13: as MNSN, for equal edges} 1120 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1600 0 0 {name=MNTR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 1570 0 1 {name=l273 lab=tripped}
+C {lab_pin.sym} 1460 1600 0 0 {name=l274 lab=held_n}
+C {lab_pin.sym} 1500 1630 0 1 {name=l275 lab=VSS}
+C {lab_pin.sym} 1500 1600 0 1 {name=l276 lab=VSS}
+T {tripped 1.0/0.13: SE starts from the latched trip, not from the trip node itself, whose edge is as slow as the tracking bitline; a slow SE let the latch resolve against a 450 mV split} 1440 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=MPTR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1570 0 1 {name=l277 lab=VDD}
+C {lab_pin.sym} 1780 1600 0 0 {name=l278 lab=held_n}
+C {lab_pin.sym} 1820 1630 0 1 {name=l279 lab=tripped}
+C {lab_pin.sym} 1820 1600 0 1 {name=l280 lab=VDD}
+T {tripped 2.0/0.13: as MNTR} 1760 1650 0 0 0.2 0.2 {}
