@@ -137,18 +137,18 @@ C {lab_pin.sym} 1140 400 0 0 {name=l78 lab=delay3}
 C {lab_pin.sym} 1180 430 0 1 {name=l79 lab=WLEN}
 C {lab_pin.sym} 1180 400 0 1 {name=l80 lab=VDD}
 T {WLEN 1.0/0.13: holds during extension} 1120 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 400 0 0 {name=MNLB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 400 0 0 {name=MNLB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 1 {name=l81 lab=WLEN_N}
-C {lab_pin.sym} 1460 400 0 0 {name=l82 lab=WLEN}
-C {lab_pin.sym} 1500 430 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 1460 400 0 0 {name=l82 lab=READY}
+C {lab_pin.sym} 1500 430 0 1 {name=l83 lab=wlenn_mid}
 C {lab_pin.sym} 1500 400 0 1 {name=l84 lab=VSS}
-T {inverter 1.0/0.13: raises both tracking pull-downs within 60 ps of WLEN falling} 1440 450 0 0 0.2 0.2 {}
+T {WLEN_N NAND 2.0/0.13: the tracking pull-downs turn on one gate after the trip latch, ahead of the wordline, so the tracking bitline stops near the trip point in both modes} 1440 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MPLB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l85 lab=VDD}
-C {lab_pin.sym} 1780 400 0 0 {name=l86 lab=WLEN}
+C {lab_pin.sym} 1780 400 0 0 {name=l86 lab=READY}
 C {lab_pin.sym} 1820 430 0 1 {name=l87 lab=WLEN_N}
 C {lab_pin.sym} 1820 400 0 1 {name=l88 lab=VDD}
-T {inverter 2.0/0.13: as MNLB, for equal edges} 1760 450 0 0 0.2 0.2 {}
+T {WLEN_N NAND 2.0/0.13: high whenever READY is low, so the tracking wordlines are held low through idle time} 1760 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 400 0 0 {name=MPS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 370 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 2100 400 0 0 {name=l90 lab=tripped}
@@ -437,3 +437,15 @@ C {lab_pin.sym} 1780 1600 0 0 {name=l278 lab=held_n}
 C {lab_pin.sym} 1820 1630 0 1 {name=l279 lab=tripped}
 C {lab_pin.sym} 1820 1600 0 1 {name=l280 lab=VDD}
 T {tripped 2.0/0.13: as MNTR} 1760 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 1600 0 0 {name=MNLC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 1570 0 1 {name=l281 lab=wlenn_mid}
+C {lab_pin.sym} 2100 1600 0 0 {name=l282 lab=held_n}
+C {lab_pin.sym} 2140 1630 0 1 {name=l283 lab=VSS}
+C {lab_pin.sym} 2140 1600 0 1 {name=l284 lab=VSS}
+T {WLEN_N NAND 2.0/0.13: two-stack pull-down} 2080 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 1600 0 0 {name=MPLC l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 1570 0 1 {name=l285 lab=VDD}
+C {lab_pin.sym} 2420 1600 0 0 {name=l286 lab=held_n}
+C {lab_pin.sym} 2460 1630 0 1 {name=l287 lab=WLEN_N}
+C {lab_pin.sym} 2460 1600 0 1 {name=l288 lab=VDD}
+T {WLEN_N NAND 2.0/0.13: raises WLEN_N at the trip} 2400 1650 0 0 0.2 0.2 {}

@@ -97,15 +97,21 @@ C {lab_pin.sym} 500 640 0 0 {name=l54 sig_type=std_logic lab=SE_N}
 C {lab_pin.sym} 540 610 2 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 640 2 0 {name=l56 sig_type=std_logic lab=VDD}
 T {NAND 0.3/0.13} 460 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 640 0 0 {name=M15 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 640 0 0 {name=M15 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 610 2 0 {name=l57 sig_type=std_logic lab=PCH_N}
 C {lab_pin.sym} 920 640 0 0 {name=l58 sig_type=std_logic lab=ISO_N}
 C {lab_pin.sym} 960 670 2 0 {name=l59 sig_type=std_logic lab=STACK}
 C {lab_pin.sym} 960 640 2 0 {name=l60 sig_type=std_logic lab=VSS}
-T {NAND 0.15/0.5: slow turn-on tolerates an early ISO_N} 880 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 640 0 0 {name=M16 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND 0.15/2.0: the precharge turns on some 400 ps after the isolation closes, because ISO_N rises with SE and a precharge pulse during the latch's resolution raised the lower node and read the word inverted} 880 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 640 0 0 {name=M16 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 610 2 0 {name=l61 sig_type=std_logic lab=STACK}
 C {lab_pin.sym} 1340 640 0 0 {name=l62 sig_type=std_logic lab=SE_N}
 C {lab_pin.sym} 1380 670 2 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 640 2 0 {name=l64 sig_type=std_logic lab=VSS}
-T {NAND 0.15/0.5} 1300 690 0 0 0.2 0.2 {}
+T {NAND 0.15/2.0: as M15} 1300 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 640 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 610 2 0 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1760 640 0 0 {name=l66 sig_type=std_logic lab=SE}
+C {lab_pin.sym} 1800 670 2 0 {name=l67 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1800 640 2 0 {name=l68 sig_type=std_logic lab=VDD}
+T {TAIL hold 0.5/0.13: keeps the tail at VDD while SE is low, because a floating tail let the latch pair leak the reference bitline into the falling one (80 mV droop)} 1720 690 0 0 0.2 0.2 {}

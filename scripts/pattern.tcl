@@ -201,17 +201,23 @@ proc write_stim {name pattern file} {
         set ops [dict get $p ops]
         set half [expr {[dict get $p period] / 2.0}]
         set times {}
+        set registered {}
         foreach pin $inputs { set level($pin) {} }
         for {set n 0} {$n < [llength $ops]} {incr n} {
             set values [$levels [lindex $ops $n]]
             set t [expr {max(0.1, [edge $p $n] - $half)}]
             lappend times $t
+            # without the front end's registers, the write, data and row selects change at the edge itself,
+            # as registered levels would, and hold through the access
+            lappend registered [expr {max(0.1, [edge $p $n])}]
             foreach pin $inputs { lappend level($pin) [dict get $values $pin] }
         }
         set stop [expr {max($stop, [edge $p [llength $ops]])}]
         foreach pin $inputs {
             if {$pin eq "CLK"} continue
-            set points [pwl [lindex $level($pin) 0] $times $level($pin)]
+            set when $times
+            if {[dict exists $pattern slice] && $pin ne "ACC"} { set when $registered }
+            set points [pwl [lindex $level($pin) 0] $when $level($pin)]
             puts $out "V[string tolower $pin$port]_src s_[string tolower $pin$port] 0 PWL([join $points { }])"
         }
         # clock: rising at every edge, falling half a period later
