@@ -52,21 +52,81 @@ controller took about 280 ps from that point to the wordline's fall, and the tra
 0.1 V because its wordline was pulled down late. The mode-dependent part of the pulse was too small a share
 of it, and the tracking bitline's own charge, the same in both modes, diluted the rest.
 
-Fix: k = 2, a WLEN_N inverter twice as strong and tracking pull-downs of 2 um, so the tracking bitline
-stops near 0.36 V. The timing bench at tt then gave a saving of 11.0 % and a wordline pulse 9.8 % shorter in
-a different-row read (0.68 ns against 0.76 ns). Reducing k lengthens the read and raises the split at sense
-enable, which the corners can use.
+Fix: k = 2, tracking pull-downs of 2 um, and WLEN_N decoded straight from the trip latch (a NAND of READY
+and the latch) so the tracking wordlines are pulled down one gate after the trip. Reducing k lengthens the
+read and raises the split at sense enable, which the corners use.
 
-Isolation closing before sense enable
--------------------------------------
+The precharge saving is still short of the specification's 8 %. The attempts, all from the timing bench
+at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Saving
+     - Wordline pulse, different row / same row
+   * - first cut, 54 uA cell, k = 3
+     - 3.3 % (function bench)
+     - 0.476 / 0.480 ns
+   * - 27 uA cell, k = 3
+     - 6.9 %
+     - 0.567 / 0.614 ns
+   * - 27 uA cell, k = 2, default time step
+     - 11.0 %, not reproduced with a finer step
+     - 0.682 / 0.757 ns
+   * - 27 uA cell, k = 2, trtol = 1
+     - 7.8 %
+     - 0.669 / 0.726 ns
+   * - as above, WLEN_N from the trip latch
+     - 7.8 %
+     - 0.662 / 0.719 ns
+   * - as above, latch tail held at VDD
+     - 7.7 %
+     - 0.662 / 0.719 ns
+   * - as above, k = 1
+     - 6.7 %
+     - 0.959 / 1.090 ns
+
+The same-row path lengthens the pulse by about 57 ps, which costs 8 x 27 uA x 57 ps, about 12 fC, against
+some 125 fC a read. Most of the rest is the pulse's fixed part: about 300 ps from the tracking bitline's
+trip point to the wordline's fall, during which the main bitlines keep discharging, and the tracking
+bitline's own charge as it overshoots to about 0.2 V. With k = 1 the longer tracking time drives the main
+bitlines towards saturation and the saving falls. The next step is a shorter path from the trip to the
+wordline's fall (a stronger WLEN driver and wordline NAND) and a sharper trip detector.
+
+Sense enable, isolation and the amplifier's own precharge
+---------------------------------------------------------
 
 Failure: three reads in the function bench at tt returned the inverse of the stored word. The sense
 amplifier's isolation closed 87 ps before SE rose, because both were decoded from the trip latch and the
-isolation gate was the faster of the two. With the isolation closed and SE still low, the amplifier's own
+isolation gate had far less load. With the isolation closed and SE still low, the amplifier's own
 precharge is on, so it wiped the split and the latch resolved on its offset.
 
-Fix: the isolation now closes one inverter after SE rises (ISO_N is decoded from SE), as the sense
-amplifier requires.
+A first fix closed the isolation one inverter after SE. The column bench then misread at ff_hot, where SE
+rose over 150 ps while the latch was still tied to the bitlines. The fix that stands drives SE and ISO_N
+from one light NAND of the latched trip and the write flag, so they move together, slows the turn-on of
+the amplifier's internal precharge to about 400 ps (NMOS 0.15/2.0), and holds the latch's tail at VDD
+through a 0.5 um PMOS while SE is low. Before that hold, the floating tail let the latch pair leak the
+reference bitline into the falling one, and the reference drooped by 80 mV in every read.
+
+Simulation time step
+--------------------
+
+Failure: the forced same-row read of the timing bench came out inverted at tt (16 bit errors) while every
+node looked right before sense enable. With ngspice's default trtol the time step grew to about 200 ps
+across the latch's resolution, which then went the wrong way. The same deck with trtol = 1, with a 20 ps
+maximum step or with reltol = 1e-4 read every word correctly and agreed within 0.6 % on the precharge
+charge. Every configuration now sets trtol = 1, which costs about 30 % more CPU time. The same setting
+also cleared a 'timestep too small' stop of the function bench at ff_hot.
+
+Column bench inputs
+-------------------
+
+Failure: at ss_cold the column bench changed port B's output during a write. The bench, which has no
+front end, changed the write flag, data and row selects half a cycle before the next edge, which at ss_cold
+fell inside the previous access, so the write driver fired at the end of a read. These levels now change at
+the clock edge, as the front end's registers would, and only the busy register's input changes half a
+cycle ahead.
 
 Column coupling
 ---------------
@@ -92,7 +152,8 @@ Simulation time
 
 The review asked for the CPU time of a 20 ns slice before the traffic pattern was fixed. The first 22 ns of
 the function bench (four accesses, the whole macro, 3,860 PSP devices) took 75 CPU seconds at tt with KLU,
-3.4 s per simulated ns, and more than 130 s with ngspice's default solver. Loosening reltol, abstol, vntol
-or trtol saved at most 10 %, and gear integration was slower. The cost is device evaluation: 243 time
-points took 1,583 Newton iterations. The 432 ns traffic run is therefore expected near 1,300 CPU seconds a
-corner, over the specification's 600 s.
+3.4 s per simulated ns; with ngspice's default solver the same slice had not finished after 150 s and was
+stopped. Loosening reltol, abstol, vntol or trtol saved at most 10 %, and gear integration was slower. The
+cost is device evaluation: 243 time points took 1,583 Newton iterations. The tighter time step that the
+sense amplifier needs (trtol = 1) adds about 30 %, so the 432 ns traffic run is expected near 1,500 CPU
+seconds a corner, well over the specification's 600 s. The README's bench table gives the measured times.

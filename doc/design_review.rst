@@ -41,8 +41,9 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
    * - 4
      - The traffic run would exceed ten CPU minutes.
      - high
-     - A 20 ns slice of the whole macro was timed first (see the design notes), only measured nodes are saved,
-       and the pattern is about 400 ns long.
+     - A 22 ns slice of the whole macro was timed first (see the design notes), only measured nodes are saved,
+       the KLU solver is used and the pattern is about 430 ns long. The run still takes more than ten CPU
+       minutes, so the row stands open.
      - traffic_cpu at every corner; the CPU table in the README
    * - 5
      - Another port's write edge or the next column's falling line moved a reference bitline by 100 mV or more.
@@ -89,8 +90,8 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
      - A tracking wordline with nothing holding it low through a long idle drifts up through sixteen off PMOS,
        the replica cells then conduct, and the next read fires SE before its wordline has opened.
      - high
-     - Each tracking wordline's pull-down is driven by WLEN_N, so it is on whenever WLEN is low, through idle
-       time and after TRIP (darter_track_end).
+     - Each tracking wordline's pull-down is driven by WLEN_N, a NAND of READY and the trip latch, so it is on
+       whenever the port is idle and from the trip on (darter_controller, darter_track_end).
      - the project's row tracking_wordline_idle (standby bench started with the tracking wordlines at 0.5 V);
        the function bench starts from the same state
    * - R2.2

@@ -72,26 +72,17 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 puts $out ""
-puts $out "* Replica column A, tracking cells on TWLA_A and TWLA_B, dummies grounded"
-for {set r 0} {$r < $rows} {incr r} {
-    if {$r in $replica_rows} {
-        set gates "TWLA_A TWLA_B"
-    } else {
-        set gates "VSS VSS"
+# one replica column: k tracking cells on the tracking wordlines, the rest dummies with grounded gates
+proc replica_column {out rows replica_rows tag gates bitlines} {
+    puts $out "* Replica column [string toupper $tag], tracking cells on [join $gates { and }], dummies grounded"
+    for {set r 0} {$r < $rows} {incr r} {
+        set wordlines [expr {$r in $replica_rows ? $gates : {VSS VSS}}]
+        puts $out "Xreplica_${tag}_r$r [join $wordlines] [join $bitlines] VDDA VSS darter_replica"
     }
-    puts $out "Xreplica_a_r$r $gates TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica"
+    puts $out ""
 }
-puts $out ""
-puts $out "* Replica column B, tracking cells on TWLB_A and TWLB_B, dummies grounded"
-for {set r 0} {$r < $rows} {incr r} {
-    if {$r in $replica_rows} {
-        set gates "TWLB_A TWLB_B"
-    } else {
-        set gates "VSS VSS"
-    }
-    puts $out "Xreplica_b_r$r $gates RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica"
-}
-puts $out ""
+replica_column $out $rows $replica_rows a {TWLA_A TWLA_B} {TBLA RA_BLAB RA_BLB RA_BLBB}
+replica_column $out $rows $replica_rows b {TWLB_A TWLB_B} {RB_BLA RB_BLAB TBLB RB_BLBB}
 puts $out ".ends darter_array"
 close $out
 puts "wrote spice/darter_array.sp ([expr {$rows * ($columns + 2)}] cells)"
