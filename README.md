@@ -54,11 +54,29 @@ specification. Both supplies take the same value.
 
 ## Results
 
-Figures at tt (1.2 V, 27 C) from the schematic, with the estimated wire loads of
-spice/darter_array_load.sp. The run that made them is the CI run of this commit (`signoff run` of each
-configuration; the table is in build/signoff/darter_bank/spec/table.md after it).
+Figures from the schematic with the estimated wire loads of spice/darter_array_load.sp, at tt (1.2 V,
+27 C) unless a corner is named. After `make check` the full table is in
+build/signoff/darter_bank/spec/table.md.
 
-RESULTS_TABLE
+| Row | Figure at tt | Over the corners | Limit | Source |
+|---|---|---|---|---|
+| function errors (wrong bits, missed samples, stray wordline pulses) | 0 | 0 at every corner | 0 | schematic |
+| same-row clock-to-Q, 10 fF | 2.03 ns | 3.27 ns at ss_cold | at most 5 ns | schematic |
+| split at sense enable, different row | 522 mV | lowest 488 mV at ff_hot | at least 100 mV | schematic |
+| split at sense enable, same row | 452 mV | lowest 424 mV at sf_cold | at least 100 mV | schematic |
+| splits on 30 mismatch samples | lowest 464 / 405 mV | | at least 100 mV | schematic |
+| precharge saving against the forced same-row path | 8.2 % | | at least 8 % | schematic |
+| supply power, both ports reading random rows | 361 uW | | at most 400 uW | schematic |
+| standby current, clocks stopped | 153 nA | | at most 200 nA | schematic |
+| read noise margin, both wordlines on | 180 mV | lowest 116 mV at fs_hot | at least 100 mV | schematic |
+| traffic CPU time | more than 1,770 s | | at most 600 s | schematic |
+| different-row wordline pulse shorter than same-row (stretch) | 8.1 % | | at least 15 % | schematic |
+| standby current at ff_hot (stretch) | | 4,664 nA | at most 2,000 nA | schematic |
+| tracking wordlines after a long idle (the project's row) | 0.007 mV | | at most 100 mV | schematic |
+
+The figures come from the CI run of commit 45d0292 on 2026-12-20, whose circuits are those of this
+release. That run's traffic benches were stopped by signoff's 30-minute run limit, which the traffic bench
+now raises, so the traffic figures come with the CI run of this commit.
 
 Rows that are not met at a corner, and every part not built yet, stand in signoff/pending with their
 figures.
@@ -96,7 +114,16 @@ Pass the tests (the script tests, then `signoff run` whole on each configuration
 
 | Bench | Circuit | Figures | CPU s at tt |
 |---|---|---|---|
-CPU_TABLE
+| function | whole macro, 13 cycles of 10 ns, both ports | errors, clock-to-Q, wordline pulses, precharge saving | 483 |
+| traffic | whole macro, 100 and 77 MHz, 432 ns | bit errors, reads checked, same-row overlaps, CPU time | more than 1,770 |
+| column | array, every column's precharge, column 0's periphery, both ports' controllers and replicas | lowest split of each mode | 167 |
+| power | whole macro, both ports reading random rows | supply power | 770 |
+| standby | whole macro from a supply ramp, clocks stopped | current, tracking wordline level | 33 |
+| rnm | one bitcell, DC | read noise margin | below 1 |
+| timing | whole macro, 5 cycles, design use only | as function | about 140 |
+
+The CPU seconds are ngspice's analysis time in the same CI run. The design benches cell_current,
+cell_write, holder, sense and port_timing are run with `signoff sim` and hold no row.
 
 The traffic run is the longest: it is about 430 ns of the whole macro under asynchronous 100 and 77 MHz
 clocks, and it exceeds the specification's ten CPU minutes (see signoff/pending).
