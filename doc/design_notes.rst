@@ -17,7 +17,7 @@ Failure: the whole macro read correctly at tt but saved only 3.3 % of the precha
 same-row path (function bench, tt), and the wordline pulse was only 0.8 % shorter. The cause is the light
 bitline: 54 uA into about 30 fF discharges it by 0.9 V within the 480 ps pulse, so both modes run the
 bitlines nearly to the bottom and the extra tracking time of the same-row path costs almost no charge. The
-plan's budget had assumed about 25 uA.
+budget of the Darter-Bank architecture (section Budgets) had assumed about 25 uA.
 
 Fix: the pass gates were lengthened to 0.15/0.50 and the pull-downs set to 0.25/0.25 (r = 3.3), which
 halves the read current and keeps the same-row loss near a fifth. A longer pull-up was tried first and
@@ -155,5 +155,7 @@ the function bench (four accesses, the whole macro, 3,860 PSP devices) took 75 C
 3.4 s per simulated ns; with ngspice's default solver the same slice had not finished after 150 s and was
 stopped. Loosening reltol, abstol, vntol or trtol saved at most 10 %, and gear integration was slower. The
 cost is device evaluation: 243 time points took 1,583 Newton iterations. The tighter time step that the
-sense amplifier needs (trtol = 1) adds about 30 %, so the 432 ns traffic run is expected near 1,500 CPU
-seconds a corner, well over the specification's 600 s. The README's bench table gives the measured times.
+sense amplifier needs (trtol = 1) adds about 30 %. The 432 ns traffic run took 2,167 CPU seconds at tt and
+1,953 to 2,167 s over the corners in the CI run of commit 05b9046, well over the specification's 600 s,
+and it stopped at signoff's default 30-minute run limit until its bench raised the limit. The README's
+bench table gives the other benches' times.

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of Darter-Bank was read against the specification by reviewers who had no part in it, and the
-faults they could show were fixed before design work began. A second reading of the plan added two cases.
+The Darter-Bank architecture was read against the specification by reviewers who had no part in it, and
+the faults they could show were fixed before design work began. A second reading added two cases.
 This table keeps each finding, its severity, the fix, and the test or run that covers it. Where the covering
 test belongs to a part that is not built yet, the table says so, and signoff/pending lists that part.
 

@@ -69,14 +69,14 @@ build/signoff/darter_bank/spec/table.md.
 | supply power, both ports reading random rows | 361 uW | | at most 400 uW | schematic |
 | standby current, clocks stopped | 153 nA | | at most 200 nA | schematic |
 | read noise margin, both wordlines on | 180 mV | lowest 116 mV at fs_hot | at least 100 mV | schematic |
-| traffic CPU time | more than 1,770 s | | at most 600 s | schematic |
+| traffic bit errors, 40 reads, 3 same-row overlaps | 0 | 0 at every corner | 0 | schematic |
+| traffic CPU time | 2,167 s | 1,953 to 2,167 s | at most 600 s | schematic |
 | different-row wordline pulse shorter than same-row (stretch) | 8.1 % | | at least 15 % | schematic |
 | standby current at ff_hot (stretch) | | 4,664 nA | at most 2,000 nA | schematic |
 | tracking wordlines after a long idle (the project's row) | 0.007 mV | | at most 100 mV | schematic |
 
-The figures come from the CI run of commit 45d0292 on 2026-12-20, whose circuits are those of this
-release. That run's traffic benches were stopped by signoff's 30-minute run limit, which the traffic bench
-now raises, so the traffic figures come with the CI run of this commit.
+The figures come from the CI run of commit 05b9046 on 2026-12-20 (54 minutes on eight cores), whose
+circuits are those of this release.
 
 Rows that are not met at a corner, and every part not built yet, stand in signoff/pending with their
 figures.
@@ -114,16 +114,18 @@ Pass the tests (the script tests, then `signoff run` whole on each configuration
 
 | Bench | Circuit | Figures | CPU s at tt |
 |---|---|---|---|
-| function | whole macro, 13 cycles of 10 ns, both ports | errors, clock-to-Q, wordline pulses, precharge saving | 483 |
-| traffic | whole macro, 100 and 77 MHz, 432 ns | bit errors, reads checked, same-row overlaps, CPU time | more than 1,770 |
-| column | array, every column's precharge, column 0's periphery, both ports' controllers and replicas | lowest split of each mode | 167 |
-| power | whole macro, both ports reading random rows | supply power | 770 |
-| standby | whole macro from a supply ramp, clocks stopped | current, tracking wordline level | 33 |
-| rnm | one bitcell, DC | read noise margin | below 1 |
+| function | whole macro, 13 cycles of 10 ns, both ports | errors, clock-to-Q, wordline pulses, precharge saving | 480 |
+| traffic | whole macro, 100 and 77 MHz, 432 ns | bit errors, reads checked, same-row overlaps, CPU time | 2,167 |
+| column | array, every column's precharge, column 0's periphery, both ports' controllers and replicas | lowest split of each mode | 159 |
+| power | whole macro, both ports reading random rows | supply power | 781 |
+| standby | whole macro from a supply ramp, clocks stopped | current, tracking wordline level | 34 |
+| rnm | one bitcell, DC | read noise margin | about 2 (whole signoff sim, wall time) |
 | timing | whole macro, 5 cycles, design use only | as function | about 140 |
 
-The CPU seconds are ngspice's analysis time in the same CI run. The design benches cell_current,
+The CPU seconds are ngspice's analysis time in the same CI run; the rnm figure is the wall time of one
+`signoff sim` of it. The design benches cell_current,
 cell_write, holder, sense and port_timing are run with `signoff sim` and hold no row.
 
-The traffic run is the longest: it is about 430 ns of the whole macro under asynchronous 100 and 77 MHz
-clocks, and it exceeds the specification's ten CPU minutes (see signoff/pending).
+The traffic run is the longest: 432 ns of the whole macro under asynchronous 100 and 77 MHz clocks. It
+takes about 36 CPU minutes a corner, over the specification's ten (see signoff/pending), and its bench
+raises signoff's run limit to 90 minutes.
