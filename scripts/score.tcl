@@ -149,7 +149,6 @@ proc main {argv} {
     set first [tcl::mathfunc::min 1e30 {*}[lmap a $accesses {lindex $a 3}]]
     set access_errors 0
     set wordlines 0
-    set rows_seen {}
     foreach port {A B} {
         for {set row 0} {$row < 16} {incr row} {
             set name [wordline $port $row]
