@@ -159,7 +159,7 @@ proc pins {op} {
     return $values
 }
 
-# PWL text of one pin: levels change half a period before each edge
+# PWL text of one pin: each new level from its time on, with a real edge
 proc pwl {start times levels} {
     global edge_ps
     set rise [expr {$edge_ps * 1e-3}]
