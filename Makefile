@@ -9,10 +9,12 @@ STIMULI  := $(PATTERNS:%=build/patterns/%.stim.sp)
 CONFIGS  := $(wildcard signoff/*.toml)
 
 ARRAYS   := spice/darter_array.sp spice/darter_array_load.sp
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT   := build/layout/darter_array.mag
 
-.PHONY: all netlists arrays patterns test-scripts check clean
+.PHONY: all netlists arrays patterns layout test-scripts check clean
 
-all: arrays netlists patterns
+all: arrays netlists patterns layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +25,20 @@ arrays: $(ARRAYS)
 # the array and its estimated wire loads
 $(ARRAYS) &: scripts/gen_array.tcl
 	tclsh scripts/gen_array.tcl
+
+# the drawn array, with its tracking rows read from the array generator
+layout: $(LAYOUT) build/netlist/darter_array.spice
+
+$(LAYOUT): layout/darter_array.tcl scripts/gen_array.tcl
+	@mkdir -p $(@D) && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/darter_array.tcl > build/layout.log 2>&1 || { tail build/layout.log; exit 1; }
+	@grep 'darter_array.tcl:' build/layout.log
+	@test -s $@ || { echo "no $@"; exit 1; }
+
+# the array with its two cells, for the array's own configuration
+build/netlist/darter_array.spice: spice/darter_array.sp build/netlist/darter_bitcell.spice build/netlist/darter_replica.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 # netlist each leaf as a subcircuit
 build/netlist/%.spice: cells/%.sch

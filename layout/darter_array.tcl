@@ -1,0 +1,328 @@
+# Darter-Bank array layout
+
+# Refuse an output folder outside build/
+set out_dir build/layout
+if {[info exists ::env(DARTER_LAYOUT_DIR)]} { set out_dir $::env(DARTER_LAYOUT_DIR) }
+set normal [file normalize $out_dir]
+set build [file normalize build]
+if {[string first "$build/" "$normal/"] != 0 || $normal eq $build} {
+    puts stderr "darter_array.tcl: output folder $out_dir is not under build/"
+    quit -noprompt
+}
+file mkdir $out_dir
+addpath $out_dir
+
+# Read the tracking rows from the array generator
+set generator [open scripts/gen_array.tcl]
+set source [read $generator]
+close $generator
+if {![regexp -line {^set replica_rows \{([0-9 ]*)\}} $source -> replica_rows]} {
+    puts stderr "darter_array.tcl: no replica_rows in scripts/gen_array.tcl"
+    quit -noprompt
+}
+set rows 16
+set columns 8
+puts "darter_array.tcl: tracking rows $replica_rows (k = [llength $replica_rows])"
+
+# Set the pitches (um). Rows alternate upside down so that neighbours share the
+# VSS rail and the wordline band, and odd columns are mirrored left to right.
+set cell_w 4.78
+set cell_h 3.46
+set replica_w 5.60
+set tie_w 1.60
+
+drc off
+
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc sticky_label {text layer x y} {
+    box $x $y $x $y
+    label $text center $layer
+    select area label
+    setlabel sticky true
+    setlabel layer $layer
+    select clear
+}
+
+proc new_cell {name} {
+    load $name
+}
+
+# Draw a diffusion strip with a 0.30 um contact pad at each x in pads
+proc strip {diff contact x1 x2 ymid w pads} {
+    set h [expr {$w / 2.0}]
+    rect $diff $x1 [expr {$ymid - $h}] $x2 [expr {$ymid + $h}]
+    foreach x $pads {
+        rect $diff [expr {$x - 0.15}] [expr {$ymid - 0.15}] [expr {$x + 0.15}] [expr {$ymid + 0.15}]
+        rect $contact [expr {$x - 0.08}] [expr {$ymid - 0.08}] [expr {$x + 0.08}] [expr {$ymid + 0.08}]
+    }
+}
+
+# Land a Metal1 pad on a Metal2 track
+proc via1_at {x y} {
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+}
+
+# Draw the devices shared by the bitcell and the replica cell
+proc draw_core {width tie} {
+    global cell_h
+
+    # draw the VSS rail and the n-well
+    rect metal1 0 0 $width 0.16
+    rect nwell 0 1.13 $width 2.05
+
+    # draw the pull-downs (Q, VSS, QB)
+    strip ndiff ndc 1.045 3.735 0.47 0.25 {1.195 2.39 3.585}
+    rect metal1 2.31 0 2.47 0.60
+
+    # draw the pull-ups (Q, VDDA, QB)
+    strip pdiff pdc 1.045 3.735 1.59 0.15 {1.195 2.39 3.585}
+    rect metal1 2.24 1.46 2.54 1.78
+    rect via1 2.29 1.49 2.49 1.69
+
+    # narrow each inverter gate from 0.25 um to 0.13 um over the pull-up
+    rect poly 1.465 0.165 1.715 0.71
+    rect poly 1.44 0.71 1.74 1.01
+    rect poly 1.465 1.01 1.595 1.845
+    rect poly 3.065 0.165 3.315 1.05
+    rect poly 3.04 1.05 3.34 1.35
+    rect poly 3.185 1.35 3.315 1.845
+
+    # cross-couple the inverters
+    rect pc 1.51 0.78 1.67 0.94
+    rect metal1 1.46 0.78 3.665 0.94
+    rect pc 3.11 1.12 3.27 1.28
+    rect metal1 1.115 1.12 3.32 1.28
+
+    # route the storage nodes
+    rect metal1 1.115 0.34 1.275 2.59
+    rect metal1 1.065 2.43 1.325 2.59
+    rect metal1 3.505 0.34 3.665 2.59
+    rect metal1 3.455 2.43 3.715 2.59
+
+    # tie the replica's QB to VDDA
+    if {$tie} {
+        rect metal1 2.28 1.51 3.665 1.67
+    }
+
+    # draw the pass gates (BLA, Q, BLB and BLBB, QB, BLAB)
+    strip ndiff ndc 0.105 2.285 2.51 0.15 {0.255 1.195 2.135}
+    strip ndiff ndc 2.495 4.675 2.51 0.15 {2.645 3.585 4.525}
+    foreach {x1 x2} {0.475 0.975 3.805 4.305} {
+        rect poly $x1 2.255 $x2 3.37
+        set xc [expr {($x1 + $x2) / 2.0}]
+        rect pc [expr {$xc - 0.08}] 3.14 [expr {$xc + 0.08}] 3.30
+    }
+    foreach {x1 x2} {1.415 1.915 2.865 3.365} {
+        rect poly $x1 2.255 $x2 3.03
+        set xc [expr {($x1 + $x2) / 2.0}]
+        rect pc [expr {$xc - 0.08}] 2.80 [expr {$xc + 0.08}] 2.96
+    }
+
+    # connect the bitline contacts to their tracks
+    foreach {contact track} {0.255 0.41 2.135 1.98 2.645 2.80 4.525 4.37} {
+        set left [expr {min($contact - 0.13, $track - 0.15)}]
+        set right [expr {max($contact + 0.13, $track + 0.15)}]
+        rect metal1 $left 2.43 $right 2.59
+        via1_at $track 2.51
+    }
+
+    # run the tracks BLA VSS BLB VDDA BLBB VSS BLAB, VSS halves on the edges
+    foreach x {0.41 1.20 1.98 2.39 2.80 3.58 4.37} {
+        rect metal2 [expr {$x - 0.10}] 0 [expr {$x + 0.10}] $cell_h
+    }
+    rect metal2 0 0 0.10 $cell_h
+}
+
+# Draw the bitcell
+new_cell darter_bitcell
+draw_core $cell_w 0
+rect metal2 [expr {$cell_w - 0.10}] 0 $cell_w $cell_h
+rect metal1 0 2.80 $cell_w 2.96
+rect metal1 0 3.14 $cell_w 3.30
+sticky_label Q metal1 1.195 1.90
+sticky_label QB metal1 3.585 1.90
+save $out_dir/darter_bitcell
+
+# Draw the replica cells. Their gate lines stop short of the left edge so that
+# they never touch column 0's wordlines. A tracking cell lands them on the two
+# tracking wordline tracks on the right, and a dummy ties them to the VSS rail.
+foreach {name tracking} {darter_replica 1 darter_replica_dummy 0} {
+    new_cell $name
+    draw_core $replica_w 1
+    rect metal2 4.68 0 4.88 $cell_h
+    rect metal2 5.09 0 5.29 $cell_h
+    rect metal2 [expr {$replica_w - 0.10}] 0 $replica_w $cell_h
+    if {$tracking} {
+        rect metal1 0.40 3.14 4.93 3.30
+        rect metal1 4.63 3.14 4.93 3.36
+        rect via1 4.68 3.15 4.88 3.35
+        rect metal1 0.40 2.80 5.34 2.96
+        rect metal1 5.04 2.76 5.34 2.98
+        rect via1 5.09 2.77 5.29 2.97
+    } else {
+        rect metal1 0.40 3.14 5.15 3.30
+        rect metal1 0.40 2.80 5.15 2.96
+        rect metal1 4.95 0 5.15 3.30
+    }
+    sticky_label Q metal1 1.195 1.90
+    save $out_dir/$name
+}
+
+# Draw the tie columns (substrate tie on the rail, n-well tie to VDDA)
+foreach {name wordlines} {darter_tie 0 darter_tie_wl 1} {
+    new_cell $name
+    rect metal1 0 0 $tie_w 0.16
+    rect nwell 0 1.13 $tie_w 2.05
+    rect psd 0.35 0 1.25 0.35
+    rect psc 0.72 0.10 0.88 0.26
+    rect metal1 0.67 0 0.93 0.31
+    rect nsd 0.35 1.40 1.25 1.78
+    rect nsc 0.72 1.51 0.88 1.67
+    rect metal1 0.60 1.44 1.00 1.74
+    rect via1 0.70 1.49 0.90 1.69
+    rect metal2 0 0 0.25 $cell_h
+    rect metal2 0.70 0 0.90 $cell_h
+    rect metal2 1.35 0 $tie_w $cell_h
+    rect via1 0.05 0.12 0.25 0.32
+    rect metal1 0 0 0.30 0.37
+    rect via1 1.35 0.12 1.55 0.32
+    rect metal1 1.30 0 1.60 0.37
+    if {$wordlines} {
+        rect metal1 0 2.80 $tie_w 2.96
+        rect metal1 0 3.14 $tie_w 3.30
+    }
+    save $out_dir/$name
+}
+
+# Place the array
+new_cell darter_array
+box 0 0 0 0
+
+# Place one cell, flipped as its row and column say
+proc place {cell instance x0 width row mirror_x} {
+    global cell_h
+    set y0 [expr {$row * $cell_h}]
+    set flip_y [expr {$row % 2}]
+    if {$flip_y && $mirror_x} {
+        getcell $cell 180 child 0 0 parent [expr {$x0 + $width}] [expr {$y0 + $cell_h}]
+    } elseif {$flip_y} {
+        getcell $cell v child 0 0 parent $x0 [expr {$y0 + $cell_h}]
+    } elseif {$mirror_x} {
+        getcell $cell h child 0 0 parent [expr {$x0 + $width}] $y0
+    } else {
+        getcell $cell child 0 0 parent $x0 $y0
+    }
+    identify $instance
+    select clear
+}
+
+# Place tie, replica A, replica B, columns 0 to 3, tie, columns 4 to 7, tie.
+# The middle tie keeps every device within 20 um of a tie (LU.a, LU.b).
+set x 0
+set vss_tracks {0.125}
+set vdda_tracks {0.80}
+set ties [list [list darter_tie $x 0]]
+set x $tie_w
+set replica_x {}
+foreach tag {a b} mirror {0 1} {
+    lappend replica_x $x
+    for {set r 0} {$r < $rows} {incr r} {
+        set cell [expr {$r in $replica_rows ? "darter_replica" : "darter_replica_dummy"}]
+        place $cell Xreplica_${tag}_r$r $x $replica_w $r $mirror
+    }
+    if {!$mirror} { lappend vss_tracks $x }
+    lappend vdda_tracks [expr {$x + ($mirror ? $replica_w - 2.39 : 2.39)}]
+    foreach t {1.20 3.58} {
+        lappend vss_tracks [expr {$x + ($mirror ? $replica_w - $t : $t)}]
+    }
+    set x [expr {$x + $replica_w}]
+    lappend vss_tracks $x
+}
+set column_x {}
+for {set c 0} {$c < $columns} {incr c} {
+    if {$c == $columns / 2} {
+        lappend ties [list darter_tie_wl $x 0]
+        lappend vdda_tracks [expr {$x + 0.80}]
+        set x [expr {$x + $tie_w}]
+        lappend vss_tracks $x
+    }
+    set mirror [expr {$c % 2}]
+    lappend column_x $x
+    for {set r 0} {$r < $rows} {incr r} {
+        place darter_bitcell Xcell_r${r}_c$c $x $cell_w $r $mirror
+    }
+    lappend vdda_tracks [expr {$x + 2.39}]
+    foreach t {1.20 3.58} { lappend vss_tracks [expr {$x + $t}] }
+    set x [expr {$x + $cell_w}]
+    lappend vss_tracks $x
+}
+lappend ties [list darter_tie_wl $x 1]
+lappend vdda_tracks [expr {$x + 0.80}]
+set x [expr {$x + $tie_w}]
+set array_w $x
+lappend vss_tracks [expr {$x - 0.125}]
+set array_h [expr {$rows * $cell_h}]
+
+set index 0
+foreach tie $ties {
+    lassign $tie cell x0 mirror
+    for {set r 0} {$r < $rows} {incr r} {
+        place $cell Xtie${index}_r$r $x0 $tie_w $r $mirror
+    }
+    incr index
+}
+
+# Strap the VSS tracks below the array and the VDDA tracks above it
+set strap_low -1.20
+set strap_high [expr {$array_h + 1.20}]
+rect metal3 0 $strap_low $array_w [expr {$strap_low + 0.60}]
+rect metal3 0 [expr {$strap_high - 0.60}] $array_w $strap_high
+foreach xs $vss_tracks {
+    rect metal2 [expr {$xs - 0.10}] $strap_low [expr {$xs + 0.10}] 0
+    rect metal2 [expr {$xs - 0.12}] [expr {$strap_low + 0.15}] [expr {$xs + 0.12}] [expr {$strap_low + 0.45}]
+    rect via2 [expr {$xs - 0.10}] [expr {$strap_low + 0.20}] [expr {$xs + 0.10}] [expr {$strap_low + 0.40}]
+}
+foreach xs $vdda_tracks {
+    rect metal2 [expr {$xs - 0.10}] $array_h [expr {$xs + 0.10}] $strap_high
+    rect metal2 [expr {$xs - 0.12}] [expr {$strap_high - 0.45}] [expr {$xs + 0.12}] [expr {$strap_high - 0.15}]
+    rect via2 [expr {$xs - 0.10}] [expr {$strap_high - 0.40}] [expr {$xs + 0.10}] [expr {$strap_high - 0.20}]
+}
+
+# Label the ports
+set label_y [expr {$array_h - 0.5}]
+for {set r 0} {$r < $rows} {incr r} {
+    set y0 [expr {$r * $cell_h}]
+    if {$r % 2} {
+        set ya [expr {$y0 + $cell_h - 3.22}]
+        set yb [expr {$y0 + $cell_h - 2.88}]
+    } else {
+        set ya [expr {$y0 + 3.22}]
+        set yb [expr {$y0 + 2.88}]
+    }
+    sticky_label WLA$r metal1 [expr {$array_w - 0.8}] $ya
+    sticky_label WLB$r metal1 [expr {$array_w - 0.8}] $yb
+}
+for {set c 0} {$c < $columns} {incr c} {
+    set x0 [lindex $column_x $c]
+    foreach name {BLA BLB BLBB BLAB} t {0.41 1.98 2.80 4.37} {
+        set xt [expr {$c % 2 ? $x0 + $cell_w - $t : $x0 + $t}]
+        sticky_label $name$c metal2 $xt $label_y
+    }
+}
+lassign $replica_x xa xb
+foreach name {TBLA RA_BLB RA_BLBB RA_BLAB TWLA_A TWLA_B} t {0.41 1.98 2.80 4.37 4.78 5.19} {
+    sticky_label $name metal2 [expr {$xa + $t}] $label_y
+}
+foreach name {RB_BLA TBLB RB_BLBB RB_BLAB TWLB_A TWLB_B} t {0.41 1.98 2.80 4.37 4.78 5.19} {
+    sticky_label $name metal2 [expr {$xb + $replica_w - $t}] $label_y
+}
+sticky_label VSS metal3 [expr {$array_w / 2.0 + 0.6}] [expr {$strap_low + 0.30}]
+sticky_label VDDA metal3 [expr {$array_w / 2.0 + 0.6}] [expr {$strap_high - 0.30}]
+save $out_dir/darter_array
+puts [format "darter_array.tcl: cell %.2f x %.2f um, array %.2f x %.2f um" $cell_w $cell_h $array_w $array_h]
+quit -noprompt
