@@ -8,7 +8,7 @@ PATTERNS := function traffic power standby column timing
 STIMULI  := $(PATTERNS:%=build/patterns/%.stim.sp)
 CONFIGS  := $(wildcard signoff/*.toml)
 
-ARRAYS   := spice/darter_array.sp spice/darter_array_load.sp
+ARRAYS   := spice/darter_array.sp
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := build/layout/darter_array.mag
 
@@ -22,8 +22,8 @@ patterns: $(STIMULI)
 
 arrays: $(ARRAYS)
 
-# the array and its estimated wire loads
-$(ARRAYS) &: scripts/gen_array.tcl
+# the array netlist
+$(ARRAYS): scripts/gen_array.tcl
 	tclsh scripts/gen_array.tcl
 
 # the drawn array, with its tracking rows read from the array generator

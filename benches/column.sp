@@ -4,8 +4,19 @@ Darter-Bank column: column 0 split at sense enable through both ports, array in 
 * tracking end and column 0's periphery, and every column keeps its precharge, so the bitlines and the
 * tracking path carry their real loads.
 .include build/patterns/column.stim.sp
-.include spice/darter_array_load.sp
 .include spice/darter_column.sp
+
+* The array's own configuration supplies only the array, so the periphery comes
+* from its netlists here. Where signoff supplies these cells it drops the copies.
+.include build/netlist/darter_precharge.spice
+.include build/netlist/darter_write_driver.spice
+.include build/netlist/darter_sense_amp.spice
+.include build/netlist/darter_output_latch.spice
+.include build/netlist/darter_controller.spice
+.include build/netlist/darter_track_end.spice
+.include build/netlist/darter_track_gate.spice
+.include build/netlist/darter_wl_driver.spice
+.include build/netlist/darter_holder.spice
 
 .subckt column_port CLK ACC WE D0 RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15 Q0
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
@@ -85,7 +96,7 @@ xholdb RB_BLA RB_BLAB VDD VSS darter_holder
 xarray WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + BLA0 BLAB0 BLB0 BLBB0 BLA1 BLAB1 BLB1 BLBB1 BLA2 BLAB2 BLB2 BLBB2 BLA3 BLAB3 BLB3 BLBB3 BLA4 BLAB4 BLB4 BLBB4 BLA5 BLAB5 BLB5 BLBB5 BLA6 BLAB6 BLB6 BLBB6 BLA7 BLAB7 BLB7 BLBB7
-+ TWLA_A TWLA_B TBLA RA_BLAB RA_BLB RA_BLBB TWLB_A TWLB_B TBLB RB_BLA RB_BLAB RB_BLBB VDDA VSS darter_array_load
++ TWLA_A TWLA_B TBLA RA_BLAB RA_BLB RA_BLBB TWLB_A TWLB_B TBLB RB_BLA RB_BLAB RB_BLBB VDDA VSS darter_array
 .ends
 
 Vvdd vdd 0 {vdd}

@@ -4,7 +4,6 @@
 .include spice/darter_bank.sp
 .include spice/darter_port.sp
 .include spice/darter_column.sp
-.include spice/darter_array_load.sp
 .include build/netlist/darter_frontend.spice
 
 * each pin through a kit buffer, for a real source impedance and edge
