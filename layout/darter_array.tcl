@@ -10,6 +10,7 @@ if {[string first "$build/" "$normal/"] != 0 || $normal eq $build} {
     quit -noprompt
 }
 file mkdir $out_dir
+foreach old [glob -nocomplain -directory $out_dir darter_*.mag] { file delete $old }
 addpath $out_dir
 
 # Read the tracking rows from the array generator
@@ -28,7 +29,7 @@ puts "darter_array.tcl: tracking rows $replica_rows (k = [llength $replica_rows]
 # VSS rail and the wordline band, and odd columns are mirrored left to right.
 set cell_w 4.78
 set cell_h 3.46
-set replica_w 5.60
+set replica_w 6.42
 set tie_w 1.60
 
 drc off
@@ -151,19 +152,22 @@ save $out_dir/darter_bitcell
 # Draw the replica cells. Their gate lines stop short of the left edge so that
 # they never touch column 0's wordlines. A tracking cell lands them on the two
 # tracking wordline tracks on the right, and a dummy ties them to the VSS rail.
+# VSS tracks shield the tracking wordlines from each other and from BLAB, which
+# would otherwise couple 15 fF and 13 fF.
 foreach {name tracking} {darter_replica 1 darter_replica_dummy 0} {
     new_cell $name
     draw_core $replica_w 1
-    rect metal2 4.68 0 4.88 $cell_h
-    rect metal2 5.09 0 5.29 $cell_h
+    foreach xt {4.78 5.19 5.60 6.01} {
+        rect metal2 [expr {$xt - 0.10}] 0 [expr {$xt + 0.10}] $cell_h
+    }
     rect metal2 [expr {$replica_w - 0.10}] 0 $replica_w $cell_h
     if {$tracking} {
-        rect metal1 0.40 3.14 4.93 3.30
-        rect metal1 4.63 3.14 4.93 3.36
-        rect via1 4.68 3.15 4.88 3.35
-        rect metal1 0.40 2.80 5.34 2.96
-        rect metal1 5.04 2.76 5.34 2.98
-        rect via1 5.09 2.77 5.29 2.97
+        rect metal1 0.40 3.14 5.34 3.30
+        rect metal1 5.04 3.14 5.34 3.36
+        rect via1 5.09 3.15 5.29 3.35
+        rect metal1 0.40 2.80 6.16 2.96
+        rect metal1 5.86 2.76 6.16 2.98
+        rect via1 5.91 2.77 6.11 2.97
     } else {
         rect metal1 0.40 3.14 5.15 3.30
         rect metal1 0.40 2.80 5.15 2.96
@@ -237,7 +241,7 @@ foreach tag {a b} mirror {0 1} {
     }
     if {!$mirror} { lappend vss_tracks $x }
     lappend vdda_tracks [expr {$x + ($mirror ? $replica_w - 2.39 : 2.39)}]
-    foreach t {1.20 3.58} {
+    foreach t {1.20 3.58 4.78 5.60} {
         lappend vss_tracks [expr {$x + ($mirror ? $replica_w - $t : $t)}]
     }
     set x [expr {$x + $replica_w}]
@@ -315,10 +319,10 @@ for {set c 0} {$c < $columns} {incr c} {
     }
 }
 lassign $replica_x xa xb
-foreach name {TBLA RA_BLB RA_BLBB RA_BLAB TWLA_A TWLA_B} t {0.41 1.98 2.80 4.37 4.78 5.19} {
+foreach name {TBLA RA_BLB RA_BLBB RA_BLAB TWLA_A TWLA_B} t {0.41 1.98 2.80 4.37 5.19 6.01} {
     sticky_label $name metal2 [expr {$xa + $t}] $label_y
 }
-foreach name {RB_BLA TBLB RB_BLBB RB_BLAB TWLB_A TWLB_B} t {0.41 1.98 2.80 4.37 4.78 5.19} {
+foreach name {RB_BLA TBLB RB_BLBB RB_BLAB TWLB_A TWLB_B} t {0.41 1.98 2.80 4.37 5.19 6.01} {
     sticky_label $name metal2 [expr {$xb + $replica_w - $t}] $label_y
 }
 sticky_label VSS metal3 [expr {$array_w / 2.0 + 0.6}] [expr {$strap_low + 0.30}]
