@@ -48,10 +48,6 @@ proc sticky_label {text layer x y} {
     select clear
 }
 
-proc new_cell {name} {
-    load $name
-}
-
 # Draw a diffusion strip with a 0.30 um contact pad at each x in pads
 proc strip {diff contact x1 x2 ymid w pads} {
     set h [expr {$w / 2.0}]
@@ -140,7 +136,7 @@ proc draw_core {width tie} {
 }
 
 # Draw the bitcell
-new_cell darter_bitcell
+load darter_bitcell
 draw_core $cell_w 0
 rect metal2 [expr {$cell_w - 0.10}] 0 $cell_w $cell_h
 rect metal1 0 2.80 $cell_w 2.96
@@ -148,6 +144,7 @@ rect metal1 0 3.14 $cell_w 3.30
 sticky_label Q metal1 1.195 1.90
 sticky_label QB metal1 3.585 1.90
 save $out_dir/darter_bitcell
+puts "darter_array.tcl: drew darter_bitcell"
 
 # Draw the replica cells. Their gate lines stop short of the left edge so that
 # they never touch column 0's wordlines. A tracking cell lands them on the two
@@ -155,7 +152,7 @@ save $out_dir/darter_bitcell
 # VSS tracks shield the tracking wordlines from each other and from BLAB, which
 # would otherwise couple 15 fF and 13 fF.
 foreach {name tracking} {darter_replica 1 darter_replica_dummy 0} {
-    new_cell $name
+    load $name
     draw_core $replica_w 1
     foreach xt {4.78 5.19 5.60 6.01} {
         rect metal2 [expr {$xt - 0.10}] 0 [expr {$xt + 0.10}] $cell_h
@@ -175,11 +172,12 @@ foreach {name tracking} {darter_replica 1 darter_replica_dummy 0} {
     }
     sticky_label Q metal1 1.195 1.90
     save $out_dir/$name
+    puts "darter_array.tcl: drew $name"
 }
 
 # Draw the tie columns (substrate tie on the rail, n-well tie to VDDA)
 foreach {name wordlines} {darter_tie 0 darter_tie_wl 1} {
-    new_cell $name
+    load $name
     rect metal1 0 0 $tie_w 0.16
     rect nwell 0 1.13 $tie_w 2.05
     rect psd 0.35 0 1.25 0.35
@@ -204,7 +202,7 @@ foreach {name wordlines} {darter_tie 0 darter_tie_wl 1} {
 }
 
 # Place the array
-new_cell darter_array
+load darter_array
 box 0 0 0 0
 
 # Place one cell, flipped as its row and column say
