@@ -12,7 +12,7 @@ ARRAYS   := spice/darter_array.sp
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := build/layout/darter_array.mag
 
-.PHONY: all netlists arrays patterns layout test-scripts check clean
+.PHONY: all netlists arrays patterns layout test-scripts check crossed clean
 
 all: arrays netlists patterns layout
 
@@ -67,6 +67,27 @@ check: all test-scripts
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# Each block's shortest bench once at the crossings of the specification's ranges that the locked corners
+# leave out: slow process hot at low supply and cold at high supply, fast process hot at low supply, and
+# the skewed processes at the other end of temperature and supply. The corner names the process and its
+# res, cap and hbt; temp, vdd and vdda are set over it.
+CROSSINGS       := ss_cold:85:1.08 ss_cold:-40:1.32 ff_hot:85:1.08 sf_cold:85:1.32 fs_hot:-40:1.32
+CROSSED_BENCHES := rnm cell_write sense column function
+
+crossed: all
+	@mkdir -p build/crossed
+	@for crossing in $(CROSSINGS); do \
+	    set -- $$(echo $$crossing | tr : ' '); \
+	    for bench in $(CROSSED_BENCHES); do \
+	        tag=$$bench.$$1.$$2C.$$3V; \
+	        echo "== $$bench at $$1, $$2 C, $$3 V"; \
+	        signoff sim signoff/darter_bank.toml $$bench --corner $$1 --at temp=$$2 --at vdd=$$3 --at vdda=$$3 \
+	            --samples 0 -j 2 --out build/crossed/$$tag > build/crossed/$$tag.log 2>&1 \
+	            || echo "$$bench at $$crossing: signoff sim failed, see build/crossed/$$tag.log"; \
+	        grep -E '^(row|$$bench )' build/crossed/$$tag.log || echo "$$bench at $$crossing: no figures"; \
+	    done; \
+	done
 
 clean:
 	rm -rf build
