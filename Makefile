@@ -43,6 +43,7 @@ test-scripts:
 	tclsh tests/test_pattern.tcl
 	tclsh tests/test_score.tcl
 	tclsh tests/test_sv2spice.tcl
+	tclsh tests/test_cpu_time.tcl
 
 # every configuration, whole; SIGNOFF OPEN or PASS exits 0
 check: all test-scripts

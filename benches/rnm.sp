@@ -54,5 +54,6 @@ let lobes_one[1] = -lower_one
 let margin_mv = 1000 * vecmin(lobes_both)
 let margin_one_mv = 1000 * vecmin(lobes_one)
 print margin_mv margin_one_mv
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # Darter-Bank waveform scoring
 #
-# usage: tclsh scripts/score.tcl EXPECT TABLE [RUNLOG]
+# usage: tclsh scripts/score.tcl EXPECT TABLE
 #
 # EXPECT comes from scripts/pattern.tcl, TABLE is ngspice's wrdata output (single scale, vector names in
-# the first line), RUNLOG is ngspice's log, read for its analysis time. Figures are printed as
-# "name = number". Anything missing, garbled or unmeasurable ends the script with exit 1.
+# the first line). Figures are printed as "name = number". Anything missing, garbled or unmeasurable ends
+# the script with exit 1. The CPU time is printed by the deck itself (scripts/cpu_time.tcl).
 
 proc fail {message} {
     puts stderr "score.tcl: $message"
@@ -135,8 +135,8 @@ proc read_expect {path} {
 
 proc main {argv} {
     global column
-    if {[llength $argv] < 2 || [llength $argv] > 3} { fail "usage: score.tcl EXPECT TABLE ?RUNLOG?" }
-    lassign $argv expect_path table_path log_path
+    if {[llength $argv] != 2} { fail "usage: score.tcl EXPECT TABLE" }
+    lassign $argv expect_path table_path
     set expect [read_expect $expect_path]
     read_table $table_path
     set vdd [lindex [need v(vdd)] end]
@@ -325,16 +325,6 @@ proc main {argv} {
         if {![dict exists $figures split_${label}_mv] || $split < [dict get $figures split_${label}_mv]} {
             dict set figures split_${label}_mv $split
         }
-    }
-
-    # analysis time that ngspice reports for the run
-    if {$log_path ne ""} {
-        if {[catch {open $log_path r} in]} { fail "cannot read $log_path" }
-        set text [read $in]
-        close $in
-        set times [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]
-        if {![llength $times] || ![string is double -strict [lindex $times end]]} { fail "$log_path reports no analysis time" }
-        dict set figures cpu_s [lindex $times end]
     }
 
     dict for {name value} $figures {

@@ -30,14 +30,15 @@ proc near {found name expected} {
 }
 
 # known answers on a table whose edges are placed by hand
-lassign [run $cases/base.expect $cases/base.tbl $cases/run.log] code output
+lassign [run $cases/base.expect $cases/base.tbl] code output
 set found [figures $output]
 check "base runs" [expr {$code == 0}]
+check "base prints no CPU time" [expr {![dict exists $found cpu_s]}]
 foreach {name expected} {
     errors 0 bit_errors 0 reads_checked 2 same_row_overlaps 1
     clk_to_q_diff_ns 1.65 clk_to_q_same_ns 1.45 wl_pulse_diff_ns 0.4 wl_pulse_same_ns 0.6
     wl_early_pct 33.3333 charge_diff_fc 46 charge_forced_fc 55 precharge_saving_pct 16.3636
-    supply_uw 12.06 current_na 10050 twl_mv 1200 cpu_s 12.5
+    supply_uw 12.06 current_na 10050 twl_mv 1200
     split_diff_mv 120 split_same_mv 120 split_swapped_mv -120
 } {
     check "base $name = $expected" [near $found $name $expected]
@@ -59,7 +60,7 @@ foreach {label arguments} [list \
     "unknown expectation" [list $cases/unknown.expect $cases/base.tbl] \
     "wordline column missing" [list $cases/nocolumn.expect $cases/base.tbl] \
     "table missing" [list $cases/base.expect $cases/absent.tbl] \
-    "log without analysis time" [list $cases/base.expect $cases/base.tbl $cases/empty.log] \
+    "a third argument" [list $cases/base.expect $cases/base.tbl $cases/run.log] \
     "no arguments" {} \
 ] {
     lassign [run {*}$arguments] code output
