@@ -14,9 +14,8 @@ module darter_frontend (
   output wire        READY
 );
 
-  wire       one, zero, clk_buf, cen_n;
+  wire       one, zero, cen_n, clk_enable, clk_gated, clk_buf;
   wire [3:0] a_q, a_qn;
-  wire [7:0] d_qn;
   wire       wen_q;
   wire       busy_n;
   wire [3:0] pre_low, pre_high;
@@ -27,8 +26,13 @@ module darter_frontend (
   sg13g2_tiehi tie_one  (.L_HI(one));
   sg13g2_tielo tie_zero (.L_LO(zero));
 
-  // one clock net for every register
-  sg13g2_buf_4 clk_drv (.A(CLK), .X(clk_buf));
+  // Gate the register clock with CEN, so an idle port's registers hold still. BUSY keeps the gate open as
+  // well, so the first edge clears a busy register that powered up set. Every register, the busy register
+  // included, sits on the one gated net, so READY's dummy path starts with the address registers' delay.
+  sg13g2_inv_1   cen_inv  (.A(CEN), .Y(cen_n));
+  sg13g2_nand2_1 clk_en   (.A(CEN), .B(busy_n), .Y(clk_enable));
+  sg13g2_lgcp_1  clk_gate (.CLK(CLK), .GATE(clk_enable), .GCLK(clk_gated));
+  sg13g2_buf_4   clk_drv  (.A(clk_gated), .X(clk_buf));
 
   // address registers
   sg13g2_dfrbp_1 a_reg0 (.CLK(clk_buf), .D(A[0]), .RESET_B(one), .Q(a_q[0]), .Q_N(a_qn[0]));
@@ -36,19 +40,18 @@ module darter_frontend (
   sg13g2_dfrbp_1 a_reg2 (.CLK(clk_buf), .D(A[2]), .RESET_B(one), .Q(a_q[2]), .Q_N(a_qn[2]));
   sg13g2_dfrbp_1 a_reg3 (.CLK(clk_buf), .D(A[3]), .RESET_B(one), .Q(a_q[3]), .Q_N(a_qn[3]));
 
-  // data and write-enable registers
-  sg13g2_dfrbp_1 d_reg0 (.CLK(clk_buf), .D(D[0]), .RESET_B(one), .Q(DQ[0]), .Q_N(d_qn[0]));
-  sg13g2_dfrbp_1 d_reg1 (.CLK(clk_buf), .D(D[1]), .RESET_B(one), .Q(DQ[1]), .Q_N(d_qn[1]));
-  sg13g2_dfrbp_1 d_reg2 (.CLK(clk_buf), .D(D[2]), .RESET_B(one), .Q(DQ[2]), .Q_N(d_qn[2]));
-  sg13g2_dfrbp_1 d_reg3 (.CLK(clk_buf), .D(D[3]), .RESET_B(one), .Q(DQ[3]), .Q_N(d_qn[3]));
-  sg13g2_dfrbp_1 d_reg4 (.CLK(clk_buf), .D(D[4]), .RESET_B(one), .Q(DQ[4]), .Q_N(d_qn[4]));
-  sg13g2_dfrbp_1 d_reg5 (.CLK(clk_buf), .D(D[5]), .RESET_B(one), .Q(DQ[5]), .Q_N(d_qn[5]));
-  sg13g2_dfrbp_1 d_reg6 (.CLK(clk_buf), .D(D[6]), .RESET_B(one), .Q(DQ[6]), .Q_N(d_qn[6]));
-  sg13g2_dfrbp_1 d_reg7 (.CLK(clk_buf), .D(D[7]), .RESET_B(one), .Q(DQ[7]), .Q_N(d_qn[7]));
-  sg13g2_dfrbp_1 wen_reg (.CLK(clk_buf), .D(WEN), .RESET_B(one), .Q(wen_q), .Q_N(WE));
+  // data and write-enable registers; the data needs no Q_N
+  sg13g2_dfrbpq_1 d_reg0 (.CLK(clk_buf), .D(D[0]), .RESET_B(one), .Q(DQ[0]));
+  sg13g2_dfrbpq_1 d_reg1 (.CLK(clk_buf), .D(D[1]), .RESET_B(one), .Q(DQ[1]));
+  sg13g2_dfrbpq_1 d_reg2 (.CLK(clk_buf), .D(D[2]), .RESET_B(one), .Q(DQ[2]));
+  sg13g2_dfrbpq_1 d_reg3 (.CLK(clk_buf), .D(D[3]), .RESET_B(one), .Q(DQ[3]));
+  sg13g2_dfrbpq_1 d_reg4 (.CLK(clk_buf), .D(D[4]), .RESET_B(one), .Q(DQ[4]));
+  sg13g2_dfrbpq_1 d_reg5 (.CLK(clk_buf), .D(D[5]), .RESET_B(one), .Q(DQ[5]));
+  sg13g2_dfrbpq_1 d_reg6 (.CLK(clk_buf), .D(D[6]), .RESET_B(one), .Q(DQ[6]));
+  sg13g2_dfrbpq_1 d_reg7 (.CLK(clk_buf), .D(D[7]), .RESET_B(one), .Q(DQ[7]));
+  sg13g2_dfrbp_1  wen_reg (.CLK(clk_buf), .D(WEN), .RESET_B(one), .Q(wen_q), .Q_N(WE));
 
   // busy register, cleared by the controller
-  sg13g2_inv_1   cen_inv  (.A(CEN), .Y(cen_n));
   sg13g2_dfrbp_1 busy_reg (.CLK(clk_buf), .D(cen_n), .RESET_B(DONE_N), .Q(BUSY), .Q_N(busy_n));
 
   // predecode A[1:0], active low
