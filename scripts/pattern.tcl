@@ -14,27 +14,33 @@ set pins_in {CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7}
 proc checker {row} { expr {$row % 2 ? 0xAA : 0x55} }
 proc inverse {value} { expr {~$value & 0xFF} }
 
-# Each port: period and first edge in ns, then one entry a cycle: {R row}, {W row data} or {N}.
-# A pattern may also hold track, a list of {cycle value} for the test input on port A's cycles,
-# and marks, which name the accesses that the figures are taken from.
+# Each port: period and first edge in ns, then one entry a cycle: {R row}, {W row data} or {N}. Port B may
+# also hold shift, a list of offsets in ns added to its edges. A pattern holds initial, the sixteen words
+# that the array starts from. It may also hold track, a list of {cycle value} for the test input on port
+# A's cycles, and marks, which name the accesses that the figures are taken from.
 
+# rows holding checkerboard, or its inverse where invert is 1
+proc checker_rows {{invert 0}} {
+    lmap row {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { expr {$invert ? [inverse [checker $row]] : [checker $row]} }
+}
+
+# Both ports write a word that starts inverted. A different-row read of port A is repeated with the test
+# input forcing the same-row path, then both ports read the two written words and row 6 with port B's edge
+# 0, 130 ps after and 130 ps before port A's, so each port reads back the other's write.
 proc pattern_function {} {
-    set a {
-        {W 5 0x3C} {W 6 0xA5} {R 10} {R 9} {R 6} {W 10 0xF0} {R 10} {R 5}
-        {R 9} {R 10} {R 9} {N} {N}
-    }
-    set b {
-        {W 10 0xA5} {W 9 0x5A} {R 5} {N} {R 6} {R 9} {W 5 0x0F} {R 10}
-        {N} {N} {N} {R 5} {N}
-    }
+    set initial [checker_rows]
+    lset initial 5 0x5A
+    lset initial 6 0x5A
+    lset initial 10 0xC3
     dict create \
-        A [dict create period 10.0 first 2.0 ops $a] \
-        B [dict create period 10.0 first 2.0 ops $b] \
-        track {{0 0} {10 1} {11 0}} \
+        A [dict create period 10.0 first 2.0 ops {{W 5 0xA5} {R 6} {R 6} {R 5} {R 10} {R 6}}] \
+        B [dict create period 10.0 first 2.0 ops {{W 10 0x3C} {N} {N} {R 5} {R 10} {R 6}} \
+            shift {0 0 0 0 0.13 -0.13}] \
+        track {{2 1} {3 0}} initial $initial \
         marks {
-            {clk2q diff A 3} {clk2q same A 4}
-            {pulse diff A 3} {pulse same A 4}
-            {charge diff A 8} {charge forced A 10}
+            {clk2q diff A 1} {clk2q same A 3}
+            {pulse diff A 1} {pulse same A 3}
+            {charge diff A 1} {charge forced A 2}
         }
 }
 
@@ -44,7 +50,7 @@ proc pattern_timing {} {
     dict create \
         A [dict create period 5.0 first 2.0 ops {{W 9 0x5A} {R 9} {R 6} {R 9} {N}}] \
         B [dict create period 5.0 first 2.0 ops {{W 6 0xA5} {N} {R 6} {N} {N}}] \
-        track {{3 1} {4 0}} \
+        track {{3 1} {4 0}} initial [checker_rows 1] \
         marks {
             {clk2q diff A 1} {clk2q same A 2}
             {pulse diff A 1} {pulse same A 2}
@@ -52,54 +58,44 @@ proc pattern_timing {} {
         }
 }
 
-# Asynchronous 100 and 77 MHz; port B starts 260 ps late, so the edges at about 130, 260 and 390 ns
-# come 130, 0 and -130 ps apart, and both ports read one row there.
+# Asynchronous 100 and 77 MHz. Port A writes checkerboard into rows 0 to 3 and port B its inverse into rows
+# 4 to 7, over words that start inverted, so every bit flips. Each port then reads the other's four rows.
+# Port B starts 1.09 ns after time zero, so its eighth edge comes with port A's tenth, where both read row 3.
 proc pattern_traffic {} {
+    set initial [checker_rows]
+    foreach row {0 1 2 3} { lset initial $row [inverse [checker $row]] }
     set a {}
-    for {set row 0} {$row < 8} {incr row} { lappend a [list W $row [checker $row]] }
-    foreach row {8 9 10 11 12} { lappend a [list R $row] }
-    lappend a {R 3}
-    foreach row {13 14 15} { lappend a [list R $row] }
-    for {set row 0} {$row < 8} {incr row} { lappend a [list W $row [inverse [checker $row]]] }
-    lappend a {R 8} {R 0}
-    foreach row {9 10 11 12 13 14 15} { lappend a [list R $row] }
-    foreach row {1 2 4 5 7} { lappend a [list R $row] }
-    lappend a {R 6} {N} {N} {N}
-
+    foreach row {0 1 2 3} { lappend a [list W $row [checker $row]] }
+    foreach row {4 5 6 7} { lappend a [list R $row] }
+    lappend a {N} {R 3}
     set b {}
-    for {set row 8} {$row < 16} {incr row} { lappend b [list W $row [checker $row]] }
-    lappend b {R 0} {R 1} {R 3}
-    foreach row {2 4 5 6 7} { lappend b [list R $row] }
-    foreach row {8 9 10 11} { lappend b [list W $row [inverse [checker $row]]] }
-    lappend b {R 0}
-    foreach row {12 13 14 15} { lappend b [list W $row [inverse [checker $row]]] }
-    foreach row {1 2 3 4 5} { lappend b [list R $row] }
-    lappend b {R 6} {R 7} {N}
-
+    foreach row {4 5 6 7} { lappend b [list W $row [inverse [checker $row]]] }
+    foreach row {0 1 2 3} { lappend b [list R $row] }
     dict create \
         A [dict create period 10.0 first 2.0 ops $a] \
-        B [dict create period [expr {1000.0 / 77.0}] first 2.26 ops $b] \
-        track {} marks {}
+        B [dict create period [expr {1000.0 / 77.0}] first 1.091 ops $b] \
+        track {} initial $initial marks {}
 }
 
-# Both ports read addresses from a fixed-seed generator at 100 and 77 MHz.
+# Both ports read addresses from a fixed-seed generator at 100 and 77 MHz. The window holds four reads of
+# port A and three of port B, and both ports are quiet at its ends.
 proc pattern_power {} {
     set seed 12345
-    foreach port {A B} count {14 11} {
+    foreach port {A B} count {5 4} {
         set ops($port) {}
         for {set n 0} {$n < $count} {incr n} {
             set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
             lappend ops($port) [list R [expr {($seed >> 16) % 16}]]
         }
-        lappend ops($port) {N}
     }
     dict create \
         A [dict create period 10.0 first 2.0 ops $ops(A)] \
         B [dict create period [expr {1000.0 / 77.0}] first 2.26 ops $ops(B)] \
-        track {} marks {{power read A 2 12}} unchecked 1
+        track {} initial [checker_rows] marks {{power read A 1 5}}
 }
 
-# Clocks stopped after a supply ramp; the current is taken once the power-up state has settled.
+# Clocks stopped after a supply ramp; the current is taken once the power-up state has settled. The array
+# powers up by itself here, so it gets no initial state.
 proc pattern_standby {} {
     dict create \
         A [dict create period 10.0 first 2.0 ops {{N} {N} {N} {N} {N} {N}}] \
@@ -139,8 +135,64 @@ proc edge {port n} {
     return $t
 }
 
-# cell storage nodes of the array inside the macro of the harness
-set cell_node {xdut.xarray.xarray.xcell_r%d_c%d}
+# Storage node of one bitcell inside the harness's macro. The schematic array keeps each cell as a
+# subcircuit; the extracted array is flat, with nets such as xcell_r0_c0_q, so set array_naming to flat.
+set array_path xdut.xarray.xarray
+set array_naming hierarchical
+
+proc cell_node {row column node} {
+    global array_path array_naming
+    switch -- $array_naming {
+        hierarchical { return "$array_path.xcell_r${row}_c${column}.$node" }
+        flat { return "$array_path.xcell_r${row}_c${column}_$node" }
+        default { error "unknown array naming '$array_naming'" }
+    }
+}
+
+# Starting levels of the periphery's latches at idle, relative to the macro: node and level, 1 for the
+# supply. Output latches hold 0 and every register holds 0 except the write-enable register, whose 1 means
+# a read. One node of each loop is enough, and every .ic node slows each iteration of the operating point.
+proc periphery_state {} {
+    set state {}
+    foreach port {a b} {
+        set prefix xdut.xport$port
+        for {set column 0} {$column < 8} {incr column} {
+            lappend state $prefix.xcol$column.xlatch.qi 0
+        }
+        foreach register {a_reg0 a_reg1 a_reg2 a_reg3 d_reg0 d_reg1 d_reg2 d_reg3 d_reg4 d_reg5 d_reg6 d_reg7 busy_reg} {
+            lappend state $prefix.xfront.x$register.net5 0
+        }
+        lappend state $prefix.xfront.xwen_reg.net5 1
+    }
+    return $state
+}
+
+# .ic lines of the array's initial words and, for the whole macro, of the periphery
+proc initial_state {pattern} {
+    set lines {}
+    set row 0
+    foreach value [dict get $pattern initial] {
+        set nodes {}
+        for {set bit 0} {$bit < 8} {incr bit} {
+            set stored [expr {($value >> $bit) & 1}]
+            lappend nodes "v([cell_node $row $bit q])=[expr {$stored ? {{vdda}} : 0}]"
+        }
+        lappend lines ".ic [join $nodes { }]"
+        incr row
+    }
+    if {![dict exists $pattern slice]} {
+        set nodes {}
+        foreach {node level} [periphery_state] {
+            lappend nodes "v($node)=[expr {$level ? {{vdd}} : 0}]"
+            if {[llength $nodes] == 8} {
+                lappend lines ".ic [join $nodes { }]"
+                set nodes {}
+            }
+        }
+        if {[llength $nodes]} { lappend lines ".ic [join $nodes { }]" }
+    }
+    return $lines
+}
 
 # pin values of one cycle
 proc pins {op} {
@@ -241,18 +293,8 @@ proc write_stim {name pattern file} {
     }
     puts $out "Vtrack_same_src s_track_same 0 PWL([join [pwl 0 $ttimes $tlevels] { }])"
     if {[dict exists $pattern initial]} {
-        global cell_node
-        set row 0
-        foreach value [dict get $pattern initial] {
-            set nodes {}
-            for {set bit 0} {$bit < 8} {incr bit} {
-                set cell [format $cell_node $row $bit]
-                set stored [expr {($value >> $bit) & 1}]
-                lappend nodes "v($cell.q)=[expr {$stored ? {{vdda}} : 0}]" "v($cell.qb)=[expr {$stored ? 0 : {{vdda}}}]"
-            }
-            puts $out ".ic [join $nodes { }]"
-            incr row
-        }
+        if {[llength [dict get $pattern initial]] != 16} { error "$name: the initial state holds [llength [dict get $pattern initial]] words, not 16" }
+        puts $out [join [initial_state $pattern] \n]
     }
     puts $out ".param tstop=[format %.3fn $stop]"
     close $out

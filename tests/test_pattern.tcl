@@ -34,35 +34,85 @@ set pattern [pattern_function]
 set stop [write_stim function $pattern $folder/function.stim.sp]
 write_expect function $pattern $folder/function.expect $stop
 set expect [lines_of $folder/function.expect]
-check "function stops at 132 ns" [expr {abs($stop - 132.0) < 1e-9}]
+check "function stops at 62 ns" [expr {abs($stop - 62.0) < 1e-9}]
 foreach line {
-    "sample A 3 41.0000 0x5A 8"
-    "sample A 5 61.0000 0xA5 8"
-    "sample B 3 41.0000 0x3C 8"
-    "clk2q same A 42.0000 52.0000 6"
-    "pulse diff A 32.0000 42.0000 9"
-    "charge forced 102.0000 112.0000"
+    "sample A 1 21.0000 0x5A 8"
+    "sample A 3 41.0000 0xA5 8"
+    "sample B 3 41.1300 0xA5 8"
+    "sample B 4 50.8700 0x3C 8"
+    "clk2q same A 32.0000 42.0000 5"
+    "pulse diff A 12.0000 22.0000 6"
+    "charge diff 12.0000 22.0000"
+    "charge forced 22.0000 32.0000"
 } {
     check "function holds '$line'" [expr {$line in $expect}]
 }
 set stim [join [lines_of $folder/function.stim.sp] \n]
 check "clock A rises at 2 ns" [regexp {Vclka_src s_clka 0 PWL\(0 0 2\.0000n 0 2\.0500n \{vdd\} 7\.0000n \{vdd\} 7\.0500n 0 } $stim]
-check "test input rises half a cycle before A's cycle 10" [regexp {Vtrack_same_src s_track_same 0 PWL\(0 0 97\.0000n 0 97\.0500n \{vdd\} 107\.0000n \{vdd\} 107\.0500n 0\)} $stim]
+check "test input rises half a cycle before A's cycle 2" [regexp {Vtrack_same_src s_track_same 0 PWL\(0 0 17\.0000n 0 17\.0500n \{vdd\} 27\.0000n \{vdd\} 27\.0500n 0\)} $stim]
 
-# the traffic pattern puts same-row reads 130 ps apart, together, and 130 ps the other way
+# both ports read one row with B's edge together, 130 ps later and 130 ps earlier
+set accesses [lsearch -all -inline -index 0 [lmap line $expect {if {$line eq ""} continue; split $line}] access]
+foreach {cycle gap} {3 0.0 4 0.13 5 -0.13} {
+    set one [lsearch -inline -index 2 [lsearch -all -inline -index 1 $accesses A] $cycle]
+    set two [lsearch -inline -index 2 [lsearch -all -inline -index 1 $accesses B] $cycle]
+    set measured [expr {[lindex $two 3] - [lindex $one 3]}]
+    check "function cycle $cycle reads row [lindex $one 5] on both ports, B later by $gap ns" \
+        [expr {[lindex $one 5] == [lindex $two 5] && [lindex $one 6] eq "R" && [lindex $two 6] eq "R" && abs($measured - $gap) < 0.002}]
+}
+
+# initial state: row 5 holds 0x5A (bit 0 clear, bit 1 set), and the periphery starts at idle
+check "cell r5 c0 starts at 0" [string match "*v(xdut.xarray.xarray.xcell_r5_c0.q)=0 v(xdut.xarray.xarray.xcell_r5_c1.q)=*" $stim]
+check "cell r5 c1 starts at 1" [string match "*v(xdut.xarray.xarray.xcell_r5_c1.q)={vdda} *" $stim]
+check "output latch starts at 0" [string match "*v(xdut.xportb.xcol7.xlatch.qi)=0*" $stim]
+check "write-enable register starts on a read" [string match "*v(xdut.xporta.xfront.xwen_reg.net5)={vdd}*" $stim]
+check "busy register starts clear" [string match "*v(xdut.xporta.xfront.xbusy_reg.net5)=0*" $stim]
+check "every cell starts set, through one node" [expr {[regexp -all {xcell_r\d+_c\d\.q\)=} $stim] == 128 && [regexp -all {xcell_r\d+_c\d\.qb\)=} $stim] == 0}]
+set array_naming flat
+check "flat naming joins the node with an underscore" [expr {[cell_node 3 7 qb] eq "xdut.xarray.xarray.xcell_r3_c7_qb"}]
+set array_naming mixed
+check "an unknown naming is refused" [catch {cell_node 0 0 q}]
+set array_naming hierarchical
+check "hierarchical naming keeps the cell" [expr {[cell_node 3 7 qb] eq "xdut.xarray.xarray.xcell_r3_c7.qb"}]
+set short [dict replace $pattern initial {0 1 2}]
+check "an initial state of three words is refused" [catch {write_stim short $short $folder/short.stim.sp}]
+
+# the traffic pattern: both ports write four rows each over inverted words and read the other's, and
+# both read row 3 with their edges together
 set pattern [pattern_traffic]
 set stop [write_stim traffic $pattern $folder/traffic.stim.sp]
 write_expect traffic $pattern $folder/traffic.expect $stop
-set accesses [lsearch -all -inline -index 0 [lmap line [lines_of $folder/traffic.expect] {if {$line eq ""} continue; split $line}] access]
-foreach {a b gap} {13 10 0.13 26 20 0.0 39 30 -0.13} {
-    set one [lsearch -inline -index 2 [lsearch -all -inline -index 1 $accesses A] $a]
-    set two [lsearch -inline -index 2 [lsearch -all -inline -index 1 $accesses B] $b]
-    set measured [expr {[lindex $two 3] - [lindex $one 3]}]
-    check "A cycle $a and B cycle $b read row [lindex $one 5], B later by $gap ns" \
-        [expr {[lindex $one 5] == [lindex $two 5] && [lindex $one 6] eq "R" && [lindex $two 6] eq "R" && abs($measured - $gap) < 0.002}]
+set expect [lines_of $folder/traffic.expect]
+set accesses [lsearch -all -inline -index 0 [lmap line $expect {if {$line eq ""} continue; split $line}] access]
+check "traffic stops by 106 ns" [expr {$stop < 106.0}]
+set one [lsearch -inline -index 2 [lsearch -all -inline -index 1 $accesses A] 9]
+set two [lsearch -inline -index 2 [lsearch -all -inline -index 1 $accesses B] 7]
+check "A cycle 9 and B cycle 7 read row 3 within 10 ps" \
+    [expr {[lindex $one 5] == 3 && [lindex $two 5] == 3 && [lindex $one 6] eq "R" && [lindex $two 6] eq "R" && abs([lindex $two 3] - [lindex $one 3]) < 0.01}]
+foreach port {A B} rows {{0 1 2 3} {4 5 6 7}} other {B A} {
+    set written [lmap a [lsearch -all -inline -index 1 $accesses $port] { if {[lindex $a 6] ne "W"} continue; lindex $a 5 }]
+    set read [lmap a [lsearch -all -inline -index 1 $accesses $other] { if {[lindex $a 6] ne "R"} continue; lindex $a 5 }]
+    check "port $port writes rows $rows" [expr {$written eq $rows}]
+    check "port $other reads rows $rows" [expr {[llength [lmap row $rows { if {$row ni $read} continue; set row }]] == 4}]
 }
-set reads [llength [lsearch -all -index 6 $accesses R]]
-check "traffic reads every word through both ports" [expr {[llength [lsort -unique [lmap a $accesses {lindex $a 5}]]] == 16 && $reads >= 32}]
+foreach {row value} {0 0x55 1 0xAA 4 0xAA 7 0x55} {
+    check "row $row is read back as $value" [expr {[llength [lsearch -all -regexp $expect "^sample . \\d+ \\S+ $value 8$"]] > 0}]
+}
+check "row 0 starts inverted" [string match "*v(xdut.xarray.xarray.xcell_r0_c0.q)=0 *" [join [lines_of $folder/traffic.stim.sp] \n]]
+
+# the power window holds four reads of port A and three of port B
+set pattern [pattern_power]
+set stop [write_stim power $pattern $folder/power.stim.sp]
+write_expect power $pattern $folder/power.expect $stop
+set expect [lmap line [lines_of $folder/power.expect] {if {$line eq ""} continue; split $line}]
+set window [lsearch -inline -index 0 $expect power]
+lassign $window - - from to
+set inside [dict create A 0 B 0]
+foreach access [lsearch -all -inline -index 0 $expect access] {
+    if {[lindex $access 3] >= $from && [lindex $access 3] < $to} { dict incr inside [lindex $access 1] }
+}
+check "power window is 40 ns" [expr {abs($to - $from - 40.0) < 1e-9}]
+check "power window holds 4 reads of A and 3 of B" [expr {[dict get $inside A] == 4 && [dict get $inside B] == 3}]
 
 # patterns outside the specification or garbled are refused
 proc pattern_clash {} {
