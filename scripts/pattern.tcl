@@ -18,6 +18,10 @@ proc inverse {value} { expr {~$value & 0xFF} }
 # also hold shift, a list of offsets in ns added to its edges. A pattern holds initial, the sixteen words
 # that the array starts from. It may also hold track, a list of {cycle value} for the test input on port
 # A's cycles, and marks, which name the accesses that the figures are taken from.
+#
+# The whole-macro patterns launch each cycle's inputs 0.5 ns after the previous edge and keep the clocks
+# high for 2 ns. Every input and clock event then falls inside an access, where the simulator takes short
+# steps anyway, instead of adding two events of its own to every cycle.
 
 # rows holding checkerboard, or its inverse where invert is 1
 proc checker_rows {{invert 0}} {
@@ -36,7 +40,7 @@ proc pattern_function {} {
         A [dict create period 10.0 first 2.0 ops {{W 5 0xA5} {R 6} {R 6} {R 5} {R 10} {R 6}}] \
         B [dict create period 10.0 first 2.0 ops {{W 10 0x3C} {N} {N} {R 5} {R 10} {R 6}} \
             shift {0 0 0 0 0.13 -0.13}] \
-        track {{2 1} {3 0}} initial $initial \
+        track {{2 1} {3 0}} initial $initial launch 0.5 high 2.0 \
         marks {
             {clk2q diff A 1} {clk2q same A 3}
             {pulse diff A 1} {pulse same A 3}
@@ -50,7 +54,7 @@ proc pattern_timing {} {
     dict create \
         A [dict create period 5.0 first 2.0 ops {{W 9 0x5A} {R 9} {R 6} {R 9} {N}}] \
         B [dict create period 5.0 first 2.0 ops {{W 6 0xA5} {N} {R 6} {N} {N}}] \
-        track {{3 1} {4 0}} initial [checker_rows 1] \
+        track {{3 1} {4 0}} initial [checker_rows 1] launch 0.5 high 2.0 \
         marks {
             {clk2q diff A 1} {clk2q same A 2}
             {pulse diff A 1} {pulse same A 2}
@@ -74,7 +78,7 @@ proc pattern_traffic {} {
     dict create \
         A [dict create period 10.0 first 2.0 ops $a] \
         B [dict create period [expr {1000.0 / 77.0}] first 1.091 ops $b] \
-        track {} initial $initial marks {}
+        track {} initial $initial launch 0.5 high 2.0 marks {}
 }
 
 # Both ports read addresses from a fixed-seed generator at 100 and 77 MHz. The window holds four reads of
@@ -91,7 +95,7 @@ proc pattern_power {} {
     dict create \
         A [dict create period 10.0 first 2.0 ops $ops(A)] \
         B [dict create period [expr {1000.0 / 77.0}] first 2.26 ops $ops(B)] \
-        track {} initial [checker_rows] marks {{power read A 1 5}}
+        track {} initial [checker_rows] launch 0.5 high 2.0 marks {{power read A 1 5}}
 }
 
 # Clocks stopped after a supply ramp; the current is taken once the power-up state has settled. The array
@@ -194,6 +198,22 @@ proc initial_state {pattern} {
     return $lines
 }
 
+# Time at which a cycle's registered inputs change: half a period before its edge, or with launch, that
+# long after the previous edge, as an upstream register on the same clock would drive them. The test input
+# is not registered, so it always changes half a period before the edge.
+proc launch {pattern port n} {
+    if {[dict exists $pattern launch] && $n > 0} {
+        return [expr {[edge $port [expr {$n - 1}]] + [dict get $pattern launch]}]
+    }
+    expr {max(0.1, [edge $port $n] - [dict get $port period] / 2.0)}
+}
+
+# clock high time, half a period unless the pattern gives it
+proc high_time {pattern port} {
+    if {[dict exists $pattern high]} { return [dict get $pattern high] }
+    expr {[dict get $port period] / 2.0}
+}
+
 # pin values of one cycle
 proc pins {op} {
     set values [dict create CLK 0 CEN 1 WEN 1]
@@ -257,8 +277,7 @@ proc write_stim {name pattern file} {
         foreach pin $inputs { set level($pin) {} }
         for {set n 0} {$n < [llength $ops]} {incr n} {
             set values [$levels [lindex $ops $n]]
-            set t [expr {max(0.1, [edge $p $n] - $half)}]
-            lappend times $t
+            lappend times [launch $pattern $p $n]
             # without the front end's registers, the write, data and row selects change at the edge itself,
             # as registered levels would, and hold through the access
             lappend registered [expr {max(0.1, [edge $p $n])}]
@@ -277,7 +296,7 @@ proc write_stim {name pattern file} {
         set clevels {}
         if {![dict exists $pattern stopped]} {
             for {set n 0} {$n < [llength $ops]} {incr n} {
-                lappend ctimes [edge $p $n] [expr {[edge $p $n] + $half}]
+                lappend ctimes [edge $p $n] [expr {[edge $p $n] + [high_time $pattern $p]}]
                 lappend clevels 1 0
             }
         }

@@ -48,7 +48,8 @@ foreach line {
     check "function holds '$line'" [expr {$line in $expect}]
 }
 set stim [join [lines_of $folder/function.stim.sp] \n]
-check "clock A rises at 2 ns" [regexp {Vclka_src s_clka 0 PWL\(0 0 2\.0000n 0 2\.0500n \{vdd\} 7\.0000n \{vdd\} 7\.0500n 0 } $stim]
+check "clock A rises at 2 ns and stays high for 2 ns" [regexp {Vclka_src s_clka 0 PWL\(0 0 2\.0000n 0 2\.0500n \{vdd\} 4\.0000n \{vdd\} 4\.0500n 0 } $stim]
+check "row address of A's cycle 3 is launched 0.5 ns after edge 2" [regexp {Va0a_src s_a0a 0 PWL\(0 \{vdd\} 2\.5000n \{vdd\} 2\.5500n 0 22\.5000n 0 22\.5500n \{vdd\} 32\.5000n} $stim]
 check "test input rises half a cycle before A's cycle 2" [regexp {Vtrack_same_src s_track_same 0 PWL\(0 0 17\.0000n 0 17\.0500n \{vdd\} 27\.0000n \{vdd\} 27\.0500n 0\)} $stim]
 
 # both ports read one row with B's edge together, 130 ps later and 130 ps earlier
