@@ -140,9 +140,9 @@ proc edge {port n} {
 }
 
 # Storage node of one bitcell inside the harness's macro. The schematic array keeps each cell as a
-# subcircuit; the extracted array is flat, with nets such as xcell_r0_c0_q, so set array_naming to flat.
-set array_path xdut.xarray.xarray
-set array_naming hierarchical
+# subcircuit; the extracted array that signoff simulates is flat, with nets such as xcell_r0_c0_q.
+set array_path xdut.xarray
+set array_naming flat
 
 proc cell_node {row column node} {
     global array_path array_naming

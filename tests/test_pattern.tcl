@@ -63,18 +63,19 @@ foreach {cycle gap} {3 0.0 4 0.13 5 -0.13} {
 }
 
 # initial state: row 5 holds 0x5A (bit 0 clear, bit 1 set), and the periphery starts at idle
-check "cell r5 c0 starts at 0" [string match "*v(xdut.xarray.xarray.xcell_r5_c0.q)=0 v(xdut.xarray.xarray.xcell_r5_c1.q)=*" $stim]
-check "cell r5 c1 starts at 1" [string match "*v(xdut.xarray.xarray.xcell_r5_c1.q)={vdda} *" $stim]
+check "cell r5 c0 starts at 0" [string match "*v(xdut.xarray.xcell_r5_c0_q)=0 v(xdut.xarray.xcell_r5_c1_q)=*" $stim]
+check "cell r5 c1 starts at 1" [string match "*v(xdut.xarray.xcell_r5_c1_q)={vdda} *" $stim]
 check "output latch starts at 0" [string match "*v(xdut.xportb.xcol7.xlatch.qi)=0*" $stim]
 check "write-enable register starts on a read" [string match "*v(xdut.xporta.xfront.xwen_reg.net5)={vdd}*" $stim]
 check "busy register starts clear" [string match "*v(xdut.xporta.xfront.xbusy_reg.net5)=0*" $stim]
-check "every cell starts set, through one node" [expr {[regexp -all {xcell_r\d+_c\d\.q\)=} $stim] == 128 && [regexp -all {xcell_r\d+_c\d\.qb\)=} $stim] == 0}]
+check "every cell starts set, through one node" [expr {[regexp -all {xcell_r\d+_c\d_q\)=} $stim] == 128 && [regexp -all {xcell_r\d+_c\d_qb\)=} $stim] == 0}]
 set array_naming flat
-check "flat naming joins the node with an underscore" [expr {[cell_node 3 7 qb] eq "xdut.xarray.xarray.xcell_r3_c7_qb"}]
+check "flat naming joins the node with an underscore" [expr {[cell_node 3 7 qb] eq "xdut.xarray.xcell_r3_c7_qb"}]
 set array_naming mixed
 check "an unknown naming is refused" [catch {cell_node 0 0 q}]
 set array_naming hierarchical
-check "hierarchical naming keeps the cell" [expr {[cell_node 3 7 qb] eq "xdut.xarray.xarray.xcell_r3_c7.qb"}]
+check "hierarchical naming keeps the cell" [expr {[cell_node 3 7 qb] eq "xdut.xarray.xcell_r3_c7.qb"}]
+set array_naming flat
 set short [dict replace $pattern initial {0 1 2}]
 check "an initial state of three words is refused" [catch {write_stim short $short $folder/short.stim.sp}]
 
@@ -99,7 +100,7 @@ foreach port {A B} rows {{0 1 2 3} {4 5 6 7}} other {B A} {
 foreach {row value} {0 0x55 1 0xAA 4 0xAA 7 0x55} {
     check "row $row is read back as $value" [expr {[llength [lsearch -all -regexp $expect "^sample . \\d+ \\S+ $value 8$"]] > 0}]
 }
-check "row 0 starts inverted" [string match "*v(xdut.xarray.xarray.xcell_r0_c0.q)=0 *" [join [lines_of $folder/traffic.stim.sp] \n]]
+check "row 0 starts inverted" [string match "*v(xdut.xarray.xcell_r0_c0_q)=0 *" [join [lines_of $folder/traffic.stim.sp] \n]]
 
 # the power window holds four reads of port A and three of port B
 set pattern [pattern_power]
