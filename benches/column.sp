@@ -11,7 +11,7 @@ Darter-Bank column: column 0 split at sense enable through both ports, array in 
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WL_N0 WL_N1 WL_N2 WL_N3 WL_N4 WL_N5 WL_N6 WL_N7 WL_N8 WL_N9 WL_N10 WL_N11 WL_N12 WL_N13 WL_N14 WL_N15
 + BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
-+ TBL TBL_PAIR TWL_OWN TWL_OTHER TRACK_SAME VDD VDDA VSS
++ TBL TBL_PAIR TWL_OWN TWL_OTHER TRACK_SAME VDD VDDA_BL VDDA_TBL VSS
 
 * busy register and the decode delay in front of READY
 xbusy BUSY BUSY_N CLK ACC DONE_N VDD VSS sg13g2_dfrbp_1
@@ -21,7 +21,7 @@ xready2 READY ready1 VDD VSS sg13g2_buf_1
 * self-timed control
 xcontrol READY BUSY WE TBL WLEN WLEN_N PRE_N SE ISO_N WREN DONE_N VDD VSS darter_controller
 xtrackend WLEN WLEN_N TRACK_SAME TWL_OWN TWL_OTHER VDD VSS darter_track_end
-xtrackpre PRE_N TBL TBL_PAIR VDDA darter_precharge
+xtrackpre PRE_N TBL TBL_PAIR VDDA_TBL darter_precharge
 
 * wordline drivers
 xwl0 RS0 WLEN WL_N0 WL0 VDD VSS darter_wl_driver
@@ -42,28 +42,29 @@ xwl14 RS14 WLEN WL_N14 WL14 VDD VSS darter_wl_driver
 xwl15 RS15 WLEN WL_N15 WL15 VDD VSS darter_wl_driver
 
 * column 0 in full, the other columns' precharge
-xcol0 BL0 BLB0 PRE_N WREN SE ISO_N D0 Q0 VDD VDDA VSS darter_column
-xpre1 PRE_N BL1 BLB1 VDDA darter_precharge
-xpre2 PRE_N BL2 BLB2 VDDA darter_precharge
-xpre3 PRE_N BL3 BLB3 VDDA darter_precharge
-xpre4 PRE_N BL4 BLB4 VDDA darter_precharge
-xpre5 PRE_N BL5 BLB5 VDDA darter_precharge
-xpre6 PRE_N BL6 BLB6 VDDA darter_precharge
-xpre7 PRE_N BL7 BLB7 VDDA darter_precharge
+xcol0 BL0 BLB0 PRE_N WREN SE ISO_N D0 Q0 VDD VDDA_BL VSS darter_column
+xpre1 PRE_N BL1 BLB1 VDDA_BL darter_precharge
+xpre2 PRE_N BL2 BLB2 VDDA_BL darter_precharge
+xpre3 PRE_N BL3 BLB3 VDDA_BL darter_precharge
+xpre4 PRE_N BL4 BLB4 VDDA_BL darter_precharge
+xpre5 PRE_N BL5 BLB5 VDDA_BL darter_precharge
+xpre6 PRE_N BL6 BLB6 VDDA_BL darter_precharge
+xpre7 PRE_N BL7 BLB7 VDDA_BL darter_precharge
 .ends
 
 .subckt column_slice CLKA ACCA WEA D0A RS0A RS1A RS2A RS3A RS4A RS5A RS6A RS7A RS8A RS9A RS10A RS11A RS12A RS13A RS14A RS15A QA0
-+ CLKB ACCB WEB D0B RS0B RS1B RS2B RS3B RS4B RS5B RS6B RS7B RS8B RS9B RS10B RS11B RS12B RS13B RS14B RS15B QB0 TRACK_SAME VDD VDDA VSS
++ CLKB ACCB WEB D0B RS0B RS1B RS2B RS3B RS4B RS5B RS6B RS7B RS8B RS9B RS10B RS11B RS12B RS13B RS14B RS15B QB0 TRACK_SAME VDD VDDA
++ VDDA_BLA VDDA_TBLA VDDA_BLB VDDA_TBLB VSS
 xporta CLKA ACCA WEA D0A RS0A RS1A RS2A RS3A RS4A RS5A RS6A RS7A RS8A RS9A RS10A RS11A RS12A RS13A RS14A RS15A QA0
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLA_N0 WLA_N1 WLA_N2 WLA_N3 WLA_N4 WLA_N5 WLA_N6 WLA_N7 WLA_N8 WLA_N9 WLA_N10 WLA_N11 WLA_N12 WLA_N13 WLA_N14 WLA_N15
 + BLA0 BLAB0 BLA1 BLAB1 BLA2 BLAB2 BLA3 BLAB3 BLA4 BLAB4 BLA5 BLAB5 BLA6 BLAB6 BLA7 BLAB7
-+ TBLA RA_BLAB TWLA_A TWLA_B TRACK_SAME VDD VDDA VSS column_port
++ TBLA RA_BLAB TWLA_A TWLA_B TRACK_SAME VDD VDDA_BLA VDDA_TBLA VSS column_port
 xportb CLKB ACCB WEB D0B RS0B RS1B RS2B RS3B RS4B RS5B RS6B RS7B RS8B RS9B RS10B RS11B RS12B RS13B RS14B RS15B QB0
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLB_N0 WLB_N1 WLB_N2 WLB_N3 WLB_N4 WLB_N5 WLB_N6 WLB_N7 WLB_N8 WLB_N9 WLB_N10 WLB_N11 WLB_N12 WLB_N13 WLB_N14 WLB_N15
 + BLB0 BLBB0 BLB1 BLBB1 BLB2 BLBB2 BLB3 BLBB3 BLB4 BLBB4 BLB5 BLBB5 BLB6 BLBB6 BLB7 BLBB7
-+ TBLB RB_BLBB TWLB_B TWLB_A TRACK_SAME VDD VDDA VSS column_port
++ TBLB RB_BLBB TWLB_B TWLB_A TRACK_SAME VDD VDDA_BLB VDDA_TBLB VSS column_port
 xtrack0 WLA_N0 WLB_N0 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
 xtrack1 WLA_N1 WLB_N1 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
 xtrack2 WLA_N2 WLB_N2 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
@@ -88,8 +89,13 @@ xarray WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13
 + TWLA_A TWLA_B TBLA RA_BLAB RA_BLB RA_BLBB TWLB_A TWLB_B TBLB RB_BLA RB_BLAB RB_BLBB VDDA VSS darter_array_load
 .ends
 
+* the cells and each port's main and tracking precharge on their own sources
 Vvdd vdd 0 {vdd}
 Vvdda vdda 0 {vdda}
+Vbla vdda_bla 0 {vdda}
+Vtbla vdda_tbla 0 {vdda}
+Vblb vdda_blb 0 {vdda}
+Vtblb vdda_tblb 0 {vdda}
 Vdrive vdrive 0 {vdd}
 
 * every input through a kit buffer
@@ -140,16 +146,38 @@ Cqa0 qa0 0 10f
 Cqb0 qb0 0 10f
 
 xdut clka acca wea d0a rs0a rs1a rs2a rs3a rs4a rs5a rs6a rs7a rs8a rs9a rs10a rs11a rs12a rs13a rs14a rs15a qa0
-+ clkb accb web d0b rs0b rs1b rs2b rs3b rs4b rs5b rs6b rs7b rs8b rs9b rs10b rs11b rs12b rs13b rs14b rs15b qb0 track_same vdd vdda 0 column_slice
++ clkb accb web d0b rs0b rs1b rs2b rs3b rs4b rs5b rs6b rs7b rs8b rs9b rs10b rs11b rs12b rs13b rs14b rs15b qb0 track_same vdd vdda
++ vdda_bla vdda_tbla vdda_blb vdda_tblb 0 column_slice
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
-save v(vdd) v(vdda) v(clka) v(clkb) v(qa0) v(qb0) v(xdut.xporta.se) v(xdut.xportb.se) v(xdut.bla0) v(xdut.blab0) v(xdut.blb0) v(xdut.blbb0) i(vvdd) i(vvdda)
+save v(vdd) v(vdda) v(clka) v(clkb) v(qa0) v(qb0) v(xdut.xporta.se) v(xdut.xportb.se) v(xdut.bla0) v(xdut.blab0) v(xdut.blb0) v(xdut.blbb0) i(vvdd) i(vvdda) i(vbla) i(vtbla) i(vblb) i(vtblb)
 save v(xdut.wla0) v(xdut.wla1) v(xdut.wla2) v(xdut.wla3) v(xdut.wla4) v(xdut.wla5) v(xdut.wla6) v(xdut.wla7) v(xdut.wla8) v(xdut.wla9) v(xdut.wla10) v(xdut.wla11) v(xdut.wla12) v(xdut.wla13) v(xdut.wla14) v(xdut.wla15) v(xdut.wlb0) v(xdut.wlb1) v(xdut.wlb2) v(xdut.wlb3) v(xdut.wlb4) v(xdut.wlb5) v(xdut.wlb6) v(xdut.wlb7) v(xdut.wlb8) v(xdut.wlb9) v(xdut.wlb10) v(xdut.wlb11) v(xdut.wlb12) v(xdut.wlb13) v(xdut.wlb14) v(xdut.wlb15)
 tran 5p $&tstop 0 200p
 let qvdd = integ(-i(vvdd))
-let qvdda = integ(-i(vvdda))
+let qvdda = integ(-i(vvdda) - i(vbla) - i(vtbla) - i(vblb) - i(vtblb))
+
+* port A's precharge charge in a quiet different-row read (2 to 7 ns) and in the same-row read with
+* both wordlines rising together (22 to 27 ns)
+let qbla = integ(-i(vbla))
+let qtbla = integ(-i(vtbla))
+meas tran bla_0 find qbla at=2n
+meas tran bla_1 find qbla at=7n
+meas tran bla_4 find qbla at=22n
+meas tran bla_5 find qbla at=27n
+meas tran tbla_0 find qtbla at=2n
+meas tran tbla_1 find qtbla at=7n
+meas tran tbla_4 find qtbla at=22n
+meas tran tbla_5 find qtbla at=27n
+let charge_bl_diff_fc = (bla_1 - bla_0) * 1e15
+let charge_bl_same_fc = (bla_5 - bla_4) * 1e15
+let charge_tbl_diff_fc = (tbla_1 - tbla_0) * 1e15
+let charge_tbl_same_fc = (tbla_5 - tbla_4) * 1e15
+echo charge_bl_diff_fc = $&charge_bl_diff_fc
+echo charge_bl_same_fc = $&charge_bl_same_fc
+echo charge_tbl_diff_fc = $&charge_tbl_diff_fc
+echo charge_tbl_same_fc = $&charge_tbl_same_fc
 rusage time
 linearize v(vdd) v(vdda) v(clka) v(clkb) v(qa0) v(qb0) v(xdut.xporta.se) v(xdut.xportb.se) v(xdut.bla0) v(xdut.blab0) v(xdut.blb0) v(xdut.blbb0) qvdd qvdda v(xdut.wla0) v(xdut.wla1) v(xdut.wla2) v(xdut.wla3) v(xdut.wla4) v(xdut.wla5) v(xdut.wla6) v(xdut.wla7) v(xdut.wla8) v(xdut.wla9) v(xdut.wla10) v(xdut.wla11) v(xdut.wla12) v(xdut.wla13) v(xdut.wla14) v(xdut.wla15) v(xdut.wlb0) v(xdut.wlb1) v(xdut.wlb2) v(xdut.wlb3) v(xdut.wlb4) v(xdut.wlb5) v(xdut.wlb6) v(xdut.wlb7) v(xdut.wlb8) v(xdut.wlb9) v(xdut.wlb10) v(xdut.wlb11) v(xdut.wlb12) v(xdut.wlb13) v(xdut.wlb14) v(xdut.wlb15)
 set wr_singlescale

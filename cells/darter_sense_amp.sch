@@ -111,7 +111,7 @@ C {lab_pin.sym} 1380 640 2 0 {name=l64 sig_type=std_logic lab=VSS}
 T {NAND 0.15/2.0: as M15} 1300 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 640 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 610 2 0 {name=l65 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1760 640 0 0 {name=l66 sig_type=std_logic lab=SE}
+C {lab_pin.sym} 1760 640 0 0 {name=l66 sig_type=std_logic lab=PCH_N}
 C {lab_pin.sym} 1800 670 2 0 {name=l67 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1800 640 2 0 {name=l68 sig_type=std_logic lab=VDD}
-T {TAIL hold 0.5/0.13: keeps the tail at VDD while SE is low, because a floating tail let the latch pair leak the reference bitline into the falling one (80 mV droop)} 1720 690 0 0 0.2 0.2 {}
+T {TAIL hold 0.5/0.13: charges the tail to VDD only with the isolation closed. The tail then floats at VDD through the read, so no path runs from VDD into a bitline, and a tail left at ground would draw both bitlines down (80 mV)} 1720 690 0 0 0.2 0.2 {}

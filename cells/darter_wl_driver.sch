@@ -27,7 +27,7 @@ C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=WLEN}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=WL_N}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=VDD}
-T {NAND 1.2/0.13: WL_N rise at TRIP ends WL} 800 50 0 0 0.2 0.2 {}
+T {NAND 1.2/0.13: WL_N rise completes the WL fall} 800 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 0 0 0 {name=MP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 1140 0 0 0 {name=l14 lab=RS}
@@ -35,14 +35,14 @@ C {lab_pin.sym} 1180 30 0 1 {name=l15 lab=WL_N}
 C {lab_pin.sym} 1180 0 0 1 {name=l16 lab=VDD}
 T {NAND 0.6/0.13: RS falls only when idle} 1120 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 0 0 0 {name=MP3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 1500 -30 0 1 {name=l17 lab=WLEN}
 C {lab_pin.sym} 1460 0 0 0 {name=l18 lab=WL_N}
 C {lab_pin.sym} 1500 30 0 1 {name=l19 lab=WL}
 C {lab_pin.sym} 1500 0 0 1 {name=l20 lab=VDD}
-T {PU 2.0/0.13: 16 PG gates and 5 fF wire} 1440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PU 2.0/0.13: 16 PG gates and 5 fF wire. Its source is WLEN, so the selected WL falls with WLEN, one gate after the trip, ahead of WL_N} 1440 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MN3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l21 lab=WL}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=WL_N}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=VSS}
-T {PD 1.0/0.13: WL fall at TRIP} 1760 50 0 0 0.2 0.2 {}
+T {PD 2.0/0.13: WL fall within 15 ps of WL_N} 1760 50 0 0 0.2 0.2 {}
