@@ -89,48 +89,48 @@ C {lab_pin.sym} 1140 200 0 0 {name=l46 lab=trip_n}
 C {lab_pin.sym} 1180 230 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1180 200 0 1 {name=l48 lab=VSS}
 T {trip 2/0.13: idle low} 1120 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 200 0 0 {name=MPT5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 200 0 0 {name=MPT5 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1460 200 0 0 {name=l50 lab=trip_n}
 C {lab_pin.sym} 1500 230 0 1 {name=l51 lab=trip}
 C {lab_pin.sym} 1500 200 0 1 {name=l52 lab=VDD}
-T {trip 8/0.13: drives the WLEN stop and SE_N} 1440 250 0 0 0.2 0.2 {}
+T {trip 6/0.13: drives the WLEN stop and SE_N} 1440 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MNL1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l53 lab=WLEN}
 C {lab_pin.sym} 1780 200 0 0 {name=l54 lab=ready_n}
 C {lab_pin.sym} 1820 230 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1820 200 0 1 {name=l56 lab=VSS}
 T {WLEN 1/0.13: idle hold} 1760 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 200 0 0 {name=MNL2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 200 0 0 {name=MNL2 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 170 0 1 {name=l57 lab=WLEN}
 C {lab_pin.sym} 2100 200 0 0 {name=l58 lab=trip}
 C {lab_pin.sym} 2140 230 0 1 {name=l59 lab=wlen_mid}
 C {lab_pin.sym} 2140 200 0 1 {name=l60 lab=VSS}
-T {WLEN 8/0.13: read stop, 16 row gates, 16 PU sources and the selected WL} 2080 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 200 0 0 {name=MNL3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {WLEN 6/0.13: read stop, 16 row gates, 16 PU sources and the selected WL} 2080 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 200 0 0 {name=MNL3 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 170 0 1 {name=l61 lab=wlen_mid}
 C {lab_pin.sym} 2420 200 0 0 {name=l62 lab=write_n}
 C {lab_pin.sym} 2460 230 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 2460 200 0 1 {name=l64 lab=VSS}
-T {WLEN 8/0.13: read stop, 16 row loads} 2400 250 0 0 0.2 0.2 {}
+T {WLEN 6/0.13: read stop, 16 row loads} 2400 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNL4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l65 lab=wlen_mid}
 C {lab_pin.sym} 180 400 0 0 {name=l66 lab=delay3}
 C {lab_pin.sym} 220 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l68 lab=VSS}
 T {WLEN 2/0.13: write stop after extension} 160 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPL1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPL1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 500 400 0 0 {name=l70 lab=ready_n}
 C {lab_pin.sym} 540 430 0 1 {name=l71 lab=wlen_top}
 C {lab_pin.sym} 540 400 0 1 {name=l72 lab=VDD}
-T {WLEN 6/0.13: powers the selected WL} 480 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=MPL2 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {WLEN 4/0.13: powers the selected WL} 480 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=MPL2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 370 0 1 {name=l73 lab=wlen_top}
 C {lab_pin.sym} 820 400 0 0 {name=l74 lab=trip}
 C {lab_pin.sym} 860 430 0 1 {name=l75 lab=WLEN}
 C {lab_pin.sym} 860 400 0 1 {name=l76 lab=VDD}
-T {WLEN 6/0.13: powers the selected WL} 800 450 0 0 0.2 0.2 {}
+T {WLEN 2/0.13: powers the selected WL. Kept narrow, because it shares its gate with the stop device and conducted against it through the trip edge} 800 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 400 0 0 {name=MPL3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 370 0 1 {name=l77 lab=wlen_top}
 C {lab_pin.sym} 1140 400 0 0 {name=l78 lab=write_n}
