@@ -1,11 +1,6 @@
-Darter-Bank read path: one port's reads with each block on its own supply
+Darter-Bank read path with block supplies
 
-* Port A of the macro without its front end: the busy register and READY's decode delay, the
-* controller, tracking end and gating, 16 wordline drivers and all eight columns, each block fed from
-* its own source. Port B is idle with its bitlines precharged. The accesses are a different-row read
-* of row 2, the same read with TRACK_SAME forcing the same-row path, and a write to row 4.
 .include spice/darter_array_load.sp
-.param ready_load=0
 
 * block supplies
 Vvdd VDD 0 {vdd}
@@ -22,7 +17,7 @@ Vcell VDDA_CELL 0 {vdda}
 Vother VDDA_OTHER 0 {vdda}
 Vdrive vdrive 0 {vdd}
 
-* inputs through kit buffers
+* read row 2, read it again with TRACK_SAME high, write row 4
 Vclk s_clk 0 PWL(0 0 2n 0 2.05n {vdd} 4.5n {vdd} 4.55n 0 7n 0 7.05n {vdd} 9.5n {vdd} 9.55n 0 12n 0 12.05n {vdd} 14.5n {vdd} 14.55n 0)
 xdrv_clk CLK s_clk vdrive 0 sg13g2_buf_1
 Vacc s_acc 0 PWL(0 {vdd})
@@ -84,7 +79,8 @@ xdrv_d7 D7 s_d7 vdrive 0 sg13g2_buf_1
 xbusy BUSY BUSY_N CLK ACC DONE_N VDD_FE VSS sg13g2_dfrbp_1
 xready1 ready1 BUSY VDD_FE VSS sg13g2_buf_1
 xready2 READY ready1 VDD_FE VSS sg13g2_buf_1
-Cready READY 0 {ready_load}
+* 8 fF on READY beyond its own load, so a late fall of READY would show as a second WLEN pulse
+Cready READY 0 8f
 
 * self-timed control
 xcontrol READY BUSY WE TBLA WLEN WLEN_N PRE_N SE ISO_N WREN DONE_N VDD_CTL VSS darter_controller
@@ -125,7 +121,7 @@ xwl13 RS13 WLEN WL_N13 WLA13 VDD_WL VSS darter_wl_driver
 xwl14 RS14 WLEN WL_N14 WLA14 VDD_WL VSS darter_wl_driver
 xwl15 RS15 WLEN WL_N15 WLA15 VDD_WL VSS darter_wl_driver
 
-* columns of port A, precharge of port B
+* port A's columns, port B idle and precharged
 xpre0 PRE_N BLA0 BLAB0 VDDA_BL darter_precharge
 xwrite0 WREN D0 BLA0 BLAB0 VDD_WD VSS darter_write_driver
 xsense0 SE ISO_N BLA0 BLAB0 SA0 SAB0 VDD_SA VSS darter_sense_amp
@@ -185,7 +181,6 @@ xarray WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13
 + TWLA_A TWLA_B TBLA RA_BLAB RA_BLB RA_BLBB TWLB_A TWLB_B TBLB RB_BLA RB_BLAB RB_BLBB VDDA_CELL VSS darter_array_load
 Vvss VSS 0 0
 
-* checkerboard, and the tracking wordlines where a long idle leaves them
 * checkerboard
 .ic v(xarray.xarray.xcell_r0_c0.q)={vdda} v(xarray.xarray.xcell_r0_c0.qb)=0 v(xarray.xarray.xcell_r0_c1.q)=0 v(xarray.xarray.xcell_r0_c1.qb)={vdda} v(xarray.xarray.xcell_r0_c2.q)={vdda} v(xarray.xarray.xcell_r0_c2.qb)=0 v(xarray.xarray.xcell_r0_c3.q)=0 v(xarray.xarray.xcell_r0_c3.qb)={vdda}
 .ic v(xarray.xarray.xcell_r0_c4.q)={vdda} v(xarray.xarray.xcell_r0_c4.qb)=0 v(xarray.xarray.xcell_r0_c5.q)=0 v(xarray.xarray.xcell_r0_c5.qb)={vdda} v(xarray.xarray.xcell_r0_c6.q)={vdda} v(xarray.xarray.xcell_r0_c6.qb)=0 v(xarray.xarray.xcell_r0_c7.q)=0 v(xarray.xarray.xcell_r0_c7.qb)={vdda}
