@@ -86,7 +86,7 @@ crossed: all
 	        signoff sim signoff/darter_bank.toml $$bench --corner $$1 --at temp=$$2 --at vdd=$$3 --at vdda=$$3 \
 	            --samples 0 -j 2 --out build/crossed/$$tag > build/crossed/$$tag.log 2>&1 \
 	            || echo "$$bench at $$crossing: signoff sim failed, see build/crossed/$$tag.log"; \
-	        grep -E '^(row|$$bench )' build/crossed/$$tag.log || echo "$$bench at $$crossing: no figures"; \
+	        grep -E "^(row|$$bench )" build/crossed/$$tag.log || echo "$$bench at $$crossing: no figures"; \
 	    done; \
 	done
 
