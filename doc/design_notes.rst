@@ -135,8 +135,8 @@ Failure: with like bitlines of neighbouring columns facing each other, a checker
 column's reference line beside its neighbour's falling line. An array-only run with estimated loads lost 35
 to 45 % of the split to this.
 
-Fix: a VSS shield track between neighbouring columns (spice/darter_array_load.sp is written for a 3.4 um
-wide cell with eight tracks). The two ports' lines were already separated by a supply track.
+Fix: a VSS shield track between neighbouring columns (the estimated wire load, since replaced by the drawn
+array, was written for a 3.4 um wide cell with eight tracks). The two ports' lines were already separated by a supply track.
 
 Sense amplifier and controller details
 --------------------------------------
@@ -159,3 +159,267 @@ sense amplifier needs (trtol = 1) adds about 30 %. The 432 ns traffic run took 2
 1,953 to 2,167 s over the corners in the CI run of commit 05b9046, well over the specification's 600 s,
 and it stopped at signoff's default 30-minute run limit until its bench raised the limit. The README's
 bench table gives the other benches' times.
+
+Read path, second cut
+---------------------
+
+The first cut's wordline fell about 200 ps after the tracking bitline tripped, because the trip node carried
+WLEN's wide gates and WLEN drove sixteen wordline NANDs. The second cut senses the tracking bitline with a
+5 um PMOS on a node that carries one inverter and nothing else, latches it, and drives the trip through a
+6 um driver. The wordline driver's pull-up PMOS takes its source from WLEN, so the selected wordline falls
+with WLEN one gate after the trip, ahead of WL_N. WLEN_N is a NAND of READY and the latched trip, and it
+pulls both tracking wordlines down through 4 um devices. The latch is released only while READY is low and
+WLEN needs READY high with the latch clear, so WLEN cannot turn on again within an access whatever the
+delays. The sense amplifier's tail holder is gated by PCH_N, so the tail is charged only while the isolation
+is closed and no path leads from VDD into a bitline through the latch.
+
+Failures met on the way, all on the schematic with estimated wire loads:
+
+- The first sensor fired with the tracking bitline at 0.43 V and its node went to -66 mV. A weak NMOS on
+  TBL (0.15/2) coupled the falling line into the node. The NMOS was removed and READY alone resets the node.
+- The sensor node moved at only 5 mV/ps while it drove WLEN's stop device. The node now carries one
+  inverter, and a separate driver gives the trip.
+- Two nets named trip and TRIP were one net, because SPICE names do not depend on case. The driver's output
+  was renamed before any result was used.
+- WLEN_N taken from WLEN let the tracking bitline run down to 40 mV. WLEN_N now comes from the latched trip
+  and the pull-downs are 4 um, so the line stops at 0.38 V (read_path bench, tt).
+- The controller's charge rose to 644 fC a read. A current trace showed two drivers conducting through
+  slow edges (a 300 ps reset of the latch and a slow SE_N edge) and the WLEN pull-up fighting its stop
+  device at the trip. A PMOS reset from READY, a 2 um SE_N pull-up and narrower WLEN pull-up and trip
+  driver brought it to 611 fC, still above the first cut's 500 fC.
+- k = 3 cut the saving to 7.4 % (read_path, tt), so k stays 2.
+
+Figures of the second cut, schematic with estimated wire loads (read_path and column benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_hot
+   * - Trip to wordline fall
+     - 144 ps
+     - 100 ps
+   * - Tracking bitline at the trip and at its lowest
+     - 455 and 379 mV
+     - 651 and 576 mV
+   * - Split that the latch sees against the bitline split
+     - 312 of 365 mV
+     - 294 of 330 mV
+   * - WLEN after its fall, 8 fF more on READY (read, write)
+     -
+     - 7.4 and 87.5 mV peak
+
+The target of 60 to 100 ps from the trip to the wordline's fall is not met. The path is still the sensor,
+its inverter, the trip driver, WLEN and the wordline, each 35 to 70 ps, and the sensor fires cleanly only
+once the tracking bitline is near 0.45 to 0.6 V. The split at sense enable therefore stays near 330 mV on
+the schematic instead of 150 to 250 mV.
+
+Charge of one different-row read by block at tt (read_path bench, block supplies probed at bench level;
+the first cut's figures come from the same bench with the first cut's cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - First cut
+     - Second cut
+   * - Controller
+     - 500 fC
+     - 611 fC
+   * - Controller while SE is high
+     - 191 fC
+     - 227 fC
+   * - Sense amplifiers
+     - 283 fC
+     - 287 fC
+   * - Output latches
+     - 115 fC
+     - 163 fC
+   * - Wordline drivers
+     - 43 fC
+     - 23 fC
+   * - Tracking end and gating
+     - 28 fC
+     - 49 fC
+
+The controller's charge while SE is high was not cut. The drivers that still conduct through the trip edge
+are the WLEN and SE drivers.
+
+Front-end clock gate
+--------------------
+
+One sg13g2_lgcp_1, enabled while CEN is low or BUSY is high, gates the clock of all fourteen registers, so
+an idle port's registers hold still. The busy register sits on the same gated net as the address registers,
+so READY's dummy decode still starts with the address registers' clock-to-Q, and an edge with CEN high still
+reaches it while BUSY is set, which clears a busy register that powered up set. The data registers became
+sg13g2_dfrbpq_1, since their Q_N was unused. Figures from the frontend bench at tt (front-end supply
+probed at bench level):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Charge of one read
+     - 591 fC
+     - 643 fC
+   * - Charge of an idle cycle
+     - 319 fC
+     - 13.1 fC
+   * - READY after the clock edge
+     - 740 ps
+     - 831 ps
+   * - Row select after the clock edge
+     - 564 ps
+     - 658 ps
+
+Initial state and time step
+---------------------------
+
+Every whole-macro bench and the column bench start the array from .ic, with the words that the pattern
+expects, and the whole-macro benches also start the output latches and the registers. scripts/pattern.tcl
+writes these lines in one place.
+
+Failure: .ic on 404 nodes made the operating point cost 89 of 180 CPU s on a 22 ns slice, because every .ic
+node slows each of its iterations, and .nodeset left the bitcells stuck at 0.53 V. One node of each
+bistable loop (172 nodes) with the option noopiter brought the operating point to 31 s.
+
+Failure: .ic on sense-amplifier nodes that do not exist voided the run with a syntax error. Only latch and
+register nodes get an initial state.
+
+The time step was chosen against trtol = 1 on the function bench at every corner, with the same
+noopiter setting (changes in %):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - CPU s
+     - Clock-to-Q diff / same
+     - Pulse diff / same
+     - Charge diff / forced
+   * - tt
+     - 0 / 0
+     - 308.5 to 264.4
+     - +0.82 / +0.79
+     - -0.13 / +0.04
+     - -0.35 / -0.34
+   * - ss_cold
+     - 0 / 0
+     - 371.1 to 269.5
+     - +0.80 / +0.32
+     - +0.53 / +0.26
+     - +0.35 / -0.03
+   * - ff_hot
+     - 0 / 0
+     - 267.9 to 248.3
+     - +0.93 / +0.68
+     - -0.17 / +0.19
+     - -0.23 / +0.16
+   * - sf_cold
+     - 0 / 0
+     - 345.2 to 293.2
+     - +0.56 / +0.46
+     - -0.08 / -0.01
+     - -0.38 / 0.00
+   * - fs_hot
+     - 0 / 0
+     - 313.7 to 266.8
+     - +1.25 / +0.52
+     - +0.11 / -0.01
+     - -0.69 / +0.24
+
+trtol = 2 keeps every figure within 2 %, and every configuration now sets it with KLU and noopiter. trtol = 3
+moved the different-row charge by -2.09 % at tt and the saving from 7.93 to 10.25 %, so it was rejected.
+These runs were made on the first cut's read path with the front-end clock gate.
+
+Failure: with every input launched just after the clock edge, the test input TRACK_SAME, which no register
+holds, changed inside the different-row read. It keeps its half-cycle timing.
+
+Shorter patterns
+----------------
+
+The traffic pattern is 105 ns long. Port A writes checkerboard into rows 0 to 3 and port B its inverse into
+rows 4 to 7, over words that start inverted, so every bit flips, and each port then reads back the other's
+four rows. Port B starts 1.09 ns after time zero, so its eighth edge comes with port A's tenth, where both
+ports read row 3 with overlapping wordlines. Nine reads are checked. The same-row reads with edge gaps near
++130, 0 and -130 ps moved to the function bench, whose clocks take any phase, so it checks three same-row
+overlaps at every corner. The function bench now holds six cycles, and the power bench a 40 ns window of
+four port A and three port B reads.
+
+Attempts at the traffic run's CPU time (the figure is the ngspice process's own user and system time from
+scripts/cpu_time.tcl, not ngspice's analysis time, which is wall-clock):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CPU s
+   * - 432 ns pattern, first cut, tt (CI run of commit 05b9046, analysis time)
+     - 2,167
+   * - 105 ns, every latch from .ic, trtol = 3, tt
+     - 574.7
+   * - 105 ns, trimmed .ic, trtol = 2, schematic array, tt / ss_cold / ff_hot / sf_cold / fs_hot
+     - 480.7 / 531.6 / 595.3 / 558.4 / 538.4
+   * - as above with latches in place of the flip-flops, tt (not kept)
+     - 541.8
+   * - second-cut read path on the extracted array, tt / ff_hot
+     - 579.9 / 607.3
+
+Latch registers were no faster on the function bench either (277.4 s against 264.4 s at tt), so the
+registers stay flip-flops. Each run spends about 20 s on setup and about 30 s on its operating point, and
+the rest follows the bursts of access activity, not the simulated time.
+
+Array layout
+------------
+
+layout/darter_array.tcl draws the 8T cell and the replica cell in Magic and places 16 x 8 cells and both
+16-cell replica columns. Rows alternate upside down, so neighbours share the VSS rail and the wordline band,
+and odd columns are mirrored. Each column carries the tracks BLA, VSS, BLB, VDDA, BLBB, VSS, BLAB, with a
+VSS track shared between columns, as the wire-load estimate assumed. Well and substrate ties sit in three
+1.6 um tie columns, at both edges and between columns 3 and 4, so every device is within 20 um of a tie.
+The main wordlines run on Metal1 and stop short of the replica columns, and each replica column has its two
+tracking wordlines on Metal2 between VSS shields. The script reads k from scripts/gen_array.tcl.
+
+The cell is 4.78 x 3.46 um, 16.5 um2 a bit, three times the 5.44 um2 that the estimate assumed, because
+of the 0.50 um pass gates and the two ports' tracks. The array with both replica columns and its tie columns
+is 55.88 x 57.76 um (3,228 um2, 25.2 um2 a bit).
+
+Extracted wiring capacitance (Magic, C only) against the estimate, which assumed a 25.6 um bitline and a
+34 um wordline:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Estimate
+   * - BLA0
+     - 20.5 fF (17.4 fF to VSS)
+     - 12.5 fF
+   * - BLB0
+     - 20.9 fF
+     - 12.5 fF
+   * - TBLA, TBLB
+     - 19.3, 20.9 fF
+     - 12.0, 12.5 fF
+   * - WLA0
+     - 18.7 fF (9.9 fF to WLB0, 5.0 fF to WLA1)
+     - 6.8 fF
+   * - TWLA_A, TWLA_B
+     - 29.7, 30.2 fF (27 fF to the VSS shields)
+     - 5.1 fF
+
+Failures met while drawing:
+
+- The first array extracted no devices, and DRC passed on it, because Magic could not find the subcells.
+  The script adds its output folder to Magic's path.
+- Magic then loaded the previous run's cells and painted over them, so the replica-tie fault was first
+  caught only because both ties were present. The script deletes its old cells before drawing.
+- Metal1 area, Via1 enclosure and one diagonal Metal1 spacing failed in the cells. The pads were enlarged.
+- Without shields the tracking wordline TWLA_A coupled 14.8 fF to TWLA_B and 12.7 fF to RA_BLAB, which in a
+  different-row read would lift the idle tracking wordline. VSS shields cut this to 2.4 and 0.05 fF, and
+  the replica column grew from 5.60 to 6.42 um.

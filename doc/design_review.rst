@@ -2,7 +2,8 @@ Design review
 =============
 
 The Darter-Bank architecture was read against the specification by reviewers who had no part in it, and
-the faults they could show were fixed before design work began. A second reading added two cases.
+the faults they could show were fixed before design work began. A second reading added two cases, and a
+reading of the first cut, measured on its schematic, added the seven cases R3.1 to R3.7.
 This table keeps each finding, its severity, the fix, and the test or run that covers it. Where the covering
 test belongs to a part that is not built yet, the table says so, and signoff/pending lists that part.
 
@@ -22,8 +23,8 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
      - high
      - The replica holders sit on VDD. VDDA feeds only the cells and the precharge of the main and tracking
        bitlines (darter_holder, spice/darter_bank.sp).
-     - precharge_saving_pct of the function bench. The planted fault that gates the two-stacked PMOS with
-       WLA_N twice is not built yet.
+     - precharge_saving_pct of the function bench. The planted fault tracking_gate_twice gates the
+       two-stacked PMOS with WLA_N twice and must fail it.
    * - 2
      - A cell ratio of 4.6 gives I_same/I_diff = 0.85 and a saving of only 5 to 7 %.
      - high
@@ -49,7 +50,7 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
      - Another port's write edge or the next column's falling line moved a reference bitline by 100 mV or more.
      - high
      - A supply track between the two ports' bitlines, mirrored columns, and coupling capacitors in the
-       estimated wire load (spice/darter_array_load.sp).
+       estimated wire load, now replaced by the drawn array (layout/darter_array.tcl).
      - split_diff on the column bench, whose cases include the other port writing opposite data into another
        row of column 0 inside the reader's wordline-to-sense window
    * - 6
@@ -68,7 +69,8 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
      - medium
      - Each fault is aimed at a row that it moves (precharge saving, split and model agreement, LVS, the
        logic bench's one-hot check).
-     - not built yet: the [[fault]] entries come with the model, the layout and the logic flow
+     - the [[fault]] entries tracking_gate_twice (precharge_saving) and replica_tie (the array's LVS); the
+       replica-dummy and predecoder faults are not built yet and come with the model and the logic flow
    * - 9
      - The model's agreement had no transistor reference.
      - medium
@@ -102,3 +104,58 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
        wordline timing, and its bench must try both port orders with wordlines that do not overlap.
      - not built yet: the model; the rule stands in its entry of signoff/pending. The pattern generator
        already refuses such a pattern for every transistor bench.
+   * - R3.1
+     - The read spent far more bitline charge than its budget. The trip node carried WLEN's wide gates and
+       WLEN drove sixteen wordline NANDs, so the wordline fell about 200 ps after the trip, the tracking
+       bitline ran on to 0.21 V, the split at SE was 534 mV and a different-row read drew 99 fC of
+       main-bitline and 25 fC of tracking precharge at tt.
+     - high
+     - A trip sensor on a node that carries one inverter, a latch and a driver, a wordline driver whose
+       pull-up takes its source from WLEN, and 4 um tracking pull-downs driven from the latched trip. The
+       trip reaches the wordline's fall in 144 ps at tt on the schematic, short of the 60 to 100 ps aimed at,
+       and the main-bitline charge stays above the project's 60 fC row (signoff/pending).
+     - the project's row bitline_charge_diff (column bench at tt); split rows; benches/read_path.sp
+   * - R3.2
+     - The precharge saving was 8.15 % on the function pattern and 7.72 % on the timing pattern at tt, with
+       no margin, and the tracking precharge drew more in a different-row read than on the forced path.
+     - high
+     - The faster turn-off of R3.1, and the saving on the timing pattern as a row of its own.
+     - precharge_saving (function bench) and the project's row precharge_saving_timing (timing bench), both
+       at tt; the fault tracking_gate_twice must fail precharge_saving
+   * - R3.3
+     - WLEN could turn on again within an access if the write delay or the trip cleared before READY fell,
+       a race of 22 ps at ff_hot and 15 ps with 8 fF more on READY.
+     - medium
+     - The trip latch is released only while READY is low, and WLEN needs READY high with the latch clear.
+     - benches/read_path.sp at ff_hot with 8 fF more on READY: WLEN peaks at 7.4 mV (read) and 87.5 mV
+       (write) after its fall
+   * - R3.4
+     - The sense amplifier's tail holder fed the falling bitline through the latch NMOS while SE was low and
+       the isolation open, so the latch saw 418 mV of a 534 mV split.
+     - medium
+     - The tail holder is gated by PCH_N, so the tail is charged only while the isolation is closed.
+     - benches/read_path.sp: the latch sees 312 of 365 mV at tt; split rows
+   * - R3.5
+     - One read cost 2.0 pJ against a 0.5 pJ plan, and the idle port clocked its fourteen registers every
+       cycle (320 to 410 fC a cycle).
+     - medium
+     - The registers' clock is gated by CEN through sg13g2_lgcp_1. The busy register shares the gated net
+       with the address registers, and the gate stays enabled while BUSY is high, so an idle edge still
+       clears a busy register that powered up set. The idle cycle fell to 13 fC. The controller's charge
+       while SE is high was not cut (227 fC against 191 fC).
+     - benches/frontend.sp and benches/read_path.sp (design benches); read_power
+   * - R3.6
+     - The traffic run took 2,167 s at tt against 600 CPU s, and the figure was ngspice's analysis time,
+       which is wall-clock time.
+     - high
+     - cpu_s is the ngspice process's own user and system time (scripts/cpu_time.tcl, with its tests). The
+       array and the latches start from .ic, trtol = 2 with noopiter was chosen against trtol = 1 at every
+       corner, and the traffic pattern is 105 ns long. The same-row reads with edge gaps of +130, 0 and
+       -130 ps moved to the function bench.
+     - traffic_cpu at every corner, and the project's cpu rows of every transistor bench
+   * - R3.7
+     - CI summed to some 300 CPU minutes, too much for a two-core machine within 120 minutes.
+     - high
+     - Shorter function, power, traffic and column patterns, and .ci/run prints the CPU sum of the whole
+       run. The README's bench table gives each bench's CPU time at each corner.
+     - .ci/run's CPU line
