@@ -29,7 +29,9 @@ puts "darter_array.tcl: tracking rows $replica_rows (k = [llength $replica_rows]
 # VSS rail and the wordline band, and odd columns are mirrored left to right.
 set cell_w 4.78
 set cell_h 3.46
-set replica_w 6.42
+set replica_w 8.20
+set twl_x {5.60 7.20}
+set shield_x 6.30
 set tie_w 1.60
 
 drc off
@@ -62,6 +64,15 @@ proc strip {diff contact x1 x2 ymid w pads} {
 proc via1_at {x y} {
     rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+}
+
+# Land a Metal1 pad on a Metal3 track through a stacked Metal2 pad
+proc via2_at {x y} {
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
 # Draw the devices shared by the bitcell and the replica cell
@@ -148,23 +159,32 @@ puts "darter_array.tcl: drew darter_bitcell"
 
 # Draw the replica cells. Their gate lines stop short of the left edge so that
 # they never touch column 0's wordlines. A tracking cell lands them on the two
-# tracking wordline tracks on the right, and a dummy ties them to the VSS rail.
-# VSS tracks shield the tracking wordlines from each other and from BLAB, which
-# would otherwise couple 15 fF and 13 fF.
+# tracking wordlines on the right, and a dummy ties them to the VSS rail.
+# The tracking wordlines run on Metal3, with VSS shields 0.5 to 0.8 um away
+# between them and on the edge. On Metal2 at minimum space to their shields
+# they carried 30 fF each, six times what the read path was sized for. The
+# port A track keeps 1 um from BLAB, whose coupling grows past 0.2 fF nearer.
 foreach {name tracking} {darter_replica 1 darter_replica_dummy 0} {
     load $name
     draw_core $replica_w 1
-    foreach xt {4.78 5.19 5.60 6.01} {
-        rect metal2 [expr {$xt - 0.10}] 0 [expr {$xt + 0.10}] $cell_h
-    }
+    rect metal2 4.68 0 4.88 $cell_h
     rect metal2 [expr {$replica_w - 0.10}] 0 $replica_w $cell_h
+    foreach xt $twl_x {
+        rect metal3 [expr {$xt - 0.10}] 0 [expr {$xt + 0.10}] $cell_h
+    }
+    rect metal3 [expr {$shield_x - 0.10}] 0 [expr {$shield_x + 0.10}] $cell_h
+    rect metal3 [expr {$replica_w - 0.10}] 0 $replica_w $cell_h
+    lassign $twl_x track_a track_b
     if {$tracking} {
-        rect metal1 0.40 3.14 5.34 3.30
-        rect metal1 5.04 3.14 5.34 3.36
-        rect via1 5.09 3.15 5.29 3.35
-        rect metal1 0.40 2.80 6.16 2.96
-        rect metal1 5.86 2.76 6.16 2.98
-        rect via1 5.91 2.77 6.11 2.97
+        rect metal1 0.40 3.14 [expr {$track_a + 0.15}] 3.30
+        via2_at $track_a 3.25
+
+        # run the port A pads to the top edge, where they meet the next row's
+        rect metal2 [expr {$track_a - 0.19}] 3.25 [expr {$track_a + 0.19}] $cell_h
+        rect metal3 [expr {$track_a - 0.15}] 3.25 [expr {$track_a + 0.15}] $cell_h
+
+        rect metal1 1.535 2.80 [expr {$track_b + 0.15}] 2.96
+        via2_at $track_b 2.87
     } else {
         rect metal1 0.40 3.14 5.15 3.30
         rect metal1 0.40 2.80 5.15 2.96
@@ -227,6 +247,7 @@ proc place {cell instance x0 width row mirror_x} {
 # The middle tie keeps every device within 20 um of a tie (LU.a, LU.b).
 set x 0
 set vss_tracks {0.125}
+set vss_shields {}
 set vdda_tracks {0.80}
 set ties [list [list darter_tie $x 0]]
 set x $tie_w
@@ -238,8 +259,10 @@ foreach tag {a b} mirror {0 1} {
         place $cell Xreplica_${tag}_r$r $x $replica_w $r $mirror
     }
     if {!$mirror} { lappend vss_tracks $x }
+    lappend vss_shields [expr {$x + ($mirror ? $replica_w - $shield_x : $shield_x)}]
+    if {!$mirror} { lappend vss_shields [expr {$x + $replica_w}] }
     lappend vdda_tracks [expr {$x + ($mirror ? $replica_w - 2.39 : 2.39)}]
-    foreach t {1.20 3.58 4.78 5.60} {
+    foreach t {1.20 3.58 4.78} {
         lappend vss_tracks [expr {$x + ($mirror ? $replica_w - $t : $t)}]
     }
     set x [expr {$x + $replica_w}]
@@ -289,6 +312,9 @@ foreach xs $vss_tracks {
     rect metal2 [expr {$xs - 0.12}] [expr {$strap_low + 0.15}] [expr {$xs + 0.12}] [expr {$strap_low + 0.45}]
     rect via2 [expr {$xs - 0.10}] [expr {$strap_low + 0.20}] [expr {$xs + 0.10}] [expr {$strap_low + 0.40}]
 }
+foreach xs $vss_shields {
+    rect metal3 [expr {$xs - 0.10}] $strap_low [expr {$xs + 0.10}] 0
+}
 foreach xs $vdda_tracks {
     rect metal2 [expr {$xs - 0.10}] $array_h [expr {$xs + 0.10}] $strap_high
     rect metal2 [expr {$xs - 0.12}] [expr {$strap_high - 0.45}] [expr {$xs + 0.12}] [expr {$strap_high - 0.15}]
@@ -317,11 +343,17 @@ for {set c 0} {$c < $columns} {incr c} {
     }
 }
 lassign $replica_x xa xb
-foreach name {TBLA RA_BLB RA_BLBB RA_BLAB TWLA_A TWLA_B} t {0.41 1.98 2.80 4.37 5.19 6.01} {
+foreach name {TBLA RA_BLB RA_BLBB RA_BLAB} t {0.41 1.98 2.80 4.37} {
     sticky_label $name metal2 [expr {$xa + $t}] $label_y
 }
-foreach name {RB_BLA TBLB RB_BLBB RB_BLAB TWLB_A TWLB_B} t {0.41 1.98 2.80 4.37 5.19 6.01} {
+foreach name {RB_BLA TBLB RB_BLBB RB_BLAB} t {0.41 1.98 2.80 4.37} {
     sticky_label $name metal2 [expr {$xb + $replica_w - $t}] $label_y
+}
+foreach name {TWLA_A TWLA_B} t $twl_x {
+    sticky_label $name metal3 [expr {$xa + $t}] $label_y
+}
+foreach name {TWLB_A TWLB_B} t $twl_x {
+    sticky_label $name metal3 [expr {$xb + $replica_w - $t}] $label_y
 }
 sticky_label VSS metal3 [expr {$array_w / 2.0 + 0.6}] [expr {$strap_low + 0.30}]
 sticky_label VDDA metal3 [expr {$array_w / 2.0 + 0.6}] [expr {$strap_high - 0.30}]
