@@ -369,6 +369,13 @@ scripts/cpu_time.tcl, not ngspice's analysis time, which is wall-clock):
    * - second-cut read path on the extracted array, tt / ff_hot
      - 579.9 / 607.3
 
+A looser reltol was the third attempt. On a 25 ns slice of the traffic run at tt, reltol = 2e-3 cut the CPU
+time by 27 % and reltol = 4e-3 by 38 %, while trtol = 3 saved 5 % and moving the extracted array's coupling
+capacitors to ground saved nothing. On the function bench reltol = 2e-3 saved 16 % but moved the
+different-row charge by -4.2 % and the same-row pulse by -2.8 % at tt, so it was rejected by the 2 % rule.
+The CPU time also grows with the machine's load: the function run at tt took 231 s with about six runs on the
+machine and 324 s with eight. traffic_cpu therefore stays in signoff/pending.
+
 Latch registers were no faster on the function bench either (277.4 s against 264.4 s at tt), so the
 registers stay flip-flops. Each run spends about 20 s on setup and about 30 s on its operating point, and
 the rest follows the bursts of access activity, not the simulated time.
