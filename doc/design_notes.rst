@@ -336,6 +336,13 @@ trtol = 2 keeps every figure within 2 %, and every configuration now sets it wit
 moved the different-row charge by -2.09 % at tt and the saving from 7.93 to 10.25 %, so it was rejected.
 These runs were made on the first cut's read path with the front-end clock gate.
 
+Failure: on the extracted array the function bench stopped at ff_hot with 'timestep too small' at
+33.47 ns, inside the same-row read of cycle 3, in the clean-clone CI run of commit 5e65b67. rshunt = 1e12
+did not help. method=gear ran through but moved the different-row charge by -2.15 % at tt. A maximum step
+of 100 ps instead of 200 ps in the function bench ran through at every corner and stayed within 2 % of the
+200 ps runs of that CI run on every clock-to-Q, pulse width and charge at tt, ss_cold, sf_cold and fs_hot
+(largest change +1.15 %, the forced charge at ss_cold), with the same bits.
+
 Failure: with every input launched just after the clock edge, the test input TRACK_SAME, which no register
 holds, changed inside the different-row read. It keeps its half-cycle timing.
 
@@ -430,3 +437,87 @@ Failures met while drawing:
 - Without shields the tracking wordline TWLA_A coupled 14.8 fF to TWLA_B and 12.7 fF to RA_BLAB, which in a
   different-row read would lift the idle tracking wordline. VSS shields cut this to 2.4 and 0.05 fF, and
   the replica column grew from 5.60 to 6.42 um.
+
+Tracking wordline on the drawn array
+------------------------------------
+
+Failure: on the first extraction each tracking wordline carried about 30 fF, 27 fF of it to its VSS
+shields, against the 5 fF that the read path was sized for. The one 1 um PMOS of the selected row raised it
+slowly, the wordline pulse grew, and the column bench at tt gave a split at sense enable of 544 mV and a
+main-bitline charge of 165 fC (schematic with estimated loads: 351 mV and 90 fC).
+
+Fix: the tracking wordlines moved to Metal3, 0.20 um wide, 0.5 to 0.8 um from Metal3 VSS shields, and the
+replica column grew from 6.42 to 8.20 um. Each now carries about 10.5 fF, the two lines of one replica
+column couple 2.0 fF, and each couples at most 0.23 fF to a replica bitline. The column bench at tt then gave
+303 mV and 290 mV of split and 103 fC of main-bitline charge, and the function bench a saving of 10.3 %.
+
+A stronger tracking gating was tried next on the Metal3 lines: the own-port PMOS at 3 um, each stacked PMOS
+at 6 um, 8 um track-end pull-downs and a wider wordline NAND. At tt it cut the main-bitline charge to 84 fC
+and raised the saving to 12.8 % and the early end of the different-row pulse to 16.1 % (column and function
+benches). It was not kept, because writes then failed at ff_hot: the sixteen NAND inputs load WLEN, which
+also sources the wordline, so the write wordline rose 120 ps later, peaked at 1.27 V and stayed above 1.2 V
+for 215 ps instead of 325 ps, and the cell, which needs 450 to 500 ps there, did not flip. A lighter
+variant (2 and 4 um) failed the same way. The gating can return once the write has margin of its own.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at the crossings that the locked corners leave out (make crossed,
+extracted array, the second-cut read path with the Metal3 tracking wordlines). The corner named sets the
+process and the res, cap and hbt corners, and temperature and both supplies are set over it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - rnm
+     - cell_write flip
+     - sense
+     - column splits (diff / same)
+     - function
+   * - ss, 85 C, 1.08 V
+     - 170 mV
+     - 210 ps
+     - 0 errors
+     - 289 / -125 mV, 3 bit errors
+     - 0 errors, same-row clock-to-Q 3.74 ns, saving 11.6 %
+   * - ss, -40 C, 1.32 V
+     - 236 mV
+     - 159 ps
+     - 0 errors
+     - 343 / 335 mV
+     - 0 errors, 2.20 ns, 10.0 %
+   * - ff, 85 C, 1.08 V
+     - 130 mV
+     - 173 ps
+     - 0 errors
+     - 251 / 236 mV
+     - 0 errors, 2.26 ns, 7.1 %
+   * - sf, 85 C, 1.32 V
+     - 215 mV
+     - 731 ps
+     - 0 errors
+     - 274 / -278 mV, 2 bit errors
+     - write fails, no output changes
+   * - fs, -40 C, 1.32 V
+     - 177 mV
+     - 94 ps
+     - 0 errors
+     - 346 / 335 mV
+     - 0 errors, 1.80 ns, 10.9 %
+
+Two crossings fail, and both stand in signoff/pending under keys of the project's own. The saving at the
+fast process is below 8 % (7.1 % here, as at ff_hot), which the specification asks only at typical.
+
+At sf, 85 C and 1.32 V the cell cannot be written in time. The slow NMOS pass gates (0.15/0.50) against
+fast minimum-length pull-ups at the high supply need 731 ps of wordline in the one-cell bench, against
+151 ps at tt and 194 ps at sf_cold. A write stop four delay stages later (a 900 ps write pulse there) still
+left the cell unflipped in the column bench, so that change was not kept. The cell needs more write margin
+(a stronger pass gate, a weaker pull-up or a write assist), which also moves the read margin and the layout.
+
+At ss, 85 C and 1.08 V the column bench misreads three same-row reads, while the function bench reads
+correctly there. The column bench runs 5 ns cycles, half the specification's 100 MHz period, and it is the
+suspect, but no run has shown it yet.
+
+The design has no kit resistors or capacitors. The extracted wiring capacitors are plain capacitors that
+no res or cap corner scales, so the crossing of passives against transistors does not apply.

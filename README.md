@@ -55,29 +55,35 @@ specification. Both supplies take the same value.
 
 ## Results
 
-Figures from the schematic with the estimated wire loads of spice/darter_array_load.sp, at tt (1.2 V,
-27 C) unless a corner is named. After `make check` the full table is in
+Figures at tt (1.2 V, 27 C) unless a corner is named. The array is its extracted layout (C only) in every
+row below; the periphery is simulated from its schematics. After `make check` the full table is in
 build/signoff/darter_bank/spec/table.md.
 
 | Row | Figure at tt | Over the corners | Limit | Source |
 |---|---|---|---|---|
-| function errors (wrong bits, missed samples, stray wordline pulses) | 0 | 0 at every corner | 0 | schematic |
-| same-row clock-to-Q, 10 fF | 2.03 ns | 3.27 ns at ss_cold | at most 5 ns | schematic |
-| split at sense enable, different row | 522 mV | lowest 488 mV at ff_hot | at least 100 mV | schematic |
-| split at sense enable, same row | 452 mV | lowest 424 mV at sf_cold | at least 100 mV | schematic |
-| splits on 30 mismatch samples | lowest 464 / 405 mV | | at least 100 mV | schematic |
-| precharge saving against the forced same-row path | 8.2 % | | at least 8 % | schematic |
-| supply power, both ports reading random rows | 361 uW | | at most 400 uW | schematic |
-| standby current, clocks stopped | 153 nA | | at most 200 nA | schematic |
+| function errors (wrong bits, missed samples, stray wordline pulses) | 0 | 0 at every corner | 0 | extracted array |
+| same-row clock-to-Q, 10 fF | @CQ_TT@ | @CQ_WORST@ | at most 5 ns | extracted array |
+| split at sense enable, different row | 303 mV | lowest 272 mV at ff_hot | at least 100 mV | extracted array |
+| split at sense enable, same row | 290 mV | lowest 255 mV at ff_hot | at least 100 mV | extracted array |
+| splits on 30 mismatch samples | lowest 276 / 267 mV | | at least 100 mV | extracted array |
+| precharge saving against the forced same-row path, function pattern | @SAVE_F@ | | at least 8 % | extracted array |
+| precharge saving, timing pattern (the project's row) | 10.3 % | | at least 8 % | extracted array |
+| main-bitline precharge charge of a different-row read (the project's row) | 103 fC | | at most 60 fC | extracted array |
+| supply power, both ports reading random rows | 383 uW | | at most 400 uW | extracted array |
+| standby current, clocks stopped | 159 nA | | at most 200 nA | extracted array |
 | read noise margin, both wordlines on | 180 mV | lowest 116 mV at fs_hot | at least 100 mV | schematic |
-| traffic bit errors, 40 reads, 3 same-row overlaps | 0 | 0 at every corner | 0 | schematic |
-| traffic CPU time | 2,167 s | 1,953 to 2,167 s | at most 600 s | schematic |
-| different-row wordline pulse shorter than same-row (stretch) | 8.1 % | | at least 15 % | schematic |
-| standby current at ff_hot (stretch) | | 4,664 nA | at most 2,000 nA | schematic |
-| tracking wordlines after a long idle (the project's row) | 0.007 mV | | at most 100 mV | schematic |
+| traffic bit errors, 9 reads, 1 same-row overlap | 0 | 0 at every corner | 0 | extracted array |
+| traffic CPU time | 630 s | 600 to 646 s | at most 600 s | extracted array |
+| different-row wordline pulse shorter than same-row (stretch) | @EARLY@ | | at least 15 % | extracted array |
+| standby current at ff_hot (stretch) | | 4,476 nA | at most 2,000 nA | extracted array |
+| tracking wordlines after a long idle (the project's row) | 0.004 mV | at most 0.011 mV | at most 100 mV | extracted array |
 
-The figures come from the CI run of commit 05b9046 on 2026-12-20 (54 minutes on eight cores), whose
-circuits are those of this release.
+Other figures of the same runs at tt: a different-row read draws 103 fC of main-bitline and 25.6 fC of
+tracking precharge charge from port A's sources, and a same-row read with both wordlines rising together
+97.5 fC and 24.0 fC (column bench). The bitcell is 4.78 x 3.46 um (16.5 um2), and the array with both
+replica columns and its tie columns is 59.44 x 57.76 um (3,433 um2 by its LVS figure).
+
+@RUNS@
 
 Rows that are not met at a corner, and every part not built yet, stand in signoff/pending with their
 figures.
@@ -121,20 +127,34 @@ temperature and supply). It is not part of CI, and its logs land in build/crosse
 
 ## Benches
 
-| Bench | Circuit | Figures | CPU s at tt |
-|---|---|---|---|
-| function | whole macro, 13 cycles of 10 ns, both ports | errors, clock-to-Q, wordline pulses, precharge saving | 480 |
-| traffic | whole macro, 100 and 77 MHz, 432 ns | bit errors, reads checked, same-row overlaps, CPU time | 2,167 |
-| column | array, every column's precharge, column 0's periphery, both ports' controllers and replicas | lowest split of each mode | 159 |
-| power | whole macro, both ports reading random rows | supply power | 781 |
-| standby | whole macro from a supply ramp, clocks stopped | current, tracking wordline level | 34 |
-| rnm | one bitcell, DC | read noise margin | about 2 (whole signoff sim, wall time) |
-| timing | whole macro, 5 cycles, design use only | as function | about 140 |
+| Bench | Circuit | Figures |
+|---|---|---|
+| function | whole macro, 6 cycles of 10 ns on each port, three same-row reads with clock gaps of +130, 0 and -130 ps | errors, clock-to-Q, wordline pulses, precharge saving, CPU time |
+| traffic | whole macro, asynchronous 100 and 77 MHz, 105 ns | bit errors, reads checked, same-row overlaps, CPU time |
+| column | array, every column's precharge, column 0's periphery, both ports' controllers and replicas, 6 cycles of 5 ns | lowest split of each mode, port A's precharge charges, CPU time |
+| power | whole macro, both ports reading random rows, 40 ns window | supply power, CPU time |
+| standby | whole macro from a supply ramp, clocks stopped | current, tracking wordline level, CPU time |
+| rnm | one bitcell, DC | read noise margin, CPU time |
+| timing | whole macro, a short read-path run | as function |
 
-The CPU seconds are ngspice's analysis time in the same CI run; the rnm figure is the wall time of one
-`signoff sim` of it. The design benches cell_current,
-cell_write, holder, sense and port_timing are run with `signoff sim` and hold no row.
+The design benches cell_current, cell_write, holder, sense, port_timing, read_path and frontend are run with
+`signoff sim` and hold no row.
 
-The traffic run is the longest: 432 ns of the whole macro under asynchronous 100 and 77 MHz clocks. It
-takes about 36 CPU minutes a corner, over the specification's ten (see signoff/pending), and its bench
-raises signoff's run limit to 90 minutes.
+CPU seconds of each run (the ngspice process's own user and system time, read by scripts/cpu_time.tcl):
+
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| function | @F_TT@ | @F_SS@ | @F_FF@ | @F_SF@ | @F_FS@ |
+| traffic | 630 | 646 | 625 | 630 | 600 |
+| column | 156 | 149 | 163 | 157 | 141 |
+| column, 30 mismatch samples at tt | 129 to 161, 4,377 in all | | | | |
+| column in darter_array | 148 | 128 | 152 | | |
+| power | 327 | | | | |
+| standby | 66 | | 56 | | |
+| rnm | 1.5 | 1.1 | 1.3 | 1.3 | 1.4 |
+| timing | 221 | | | | |
+| function under the planted fault tracking_gate_twice | 269 | | | | |
+
+@CPURUN@ The traffic run stays over the specification's ten CPU minutes at four corners
+(signoff/pending gives its attempts). CPU time grows with the machine's load, because every core runs a
+simulation during CI.
