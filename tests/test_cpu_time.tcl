@@ -1,21 +1,10 @@
 #!/usr/bin/env tclsh
 # Tests of scripts/cpu_time.tcl
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] harness.tcl]
 set cases [file join $root tests cases cpu_time]
-set failures 0
-set passes 0
 
-proc run {args} {
-    global root
-    set code [catch {exec tclsh [file join $root scripts cpu_time.tcl] {*}$args 2>@1} output]
-    list $code $output
-}
-
-proc check {label ok} {
-    global failures passes
-    if {$ok} { incr passes; puts "ok   $label" } else { incr failures; puts "FAIL $label" }
-}
+proc run {args} { run_script cpu_time.tcl {*}$args }
 
 proc reads {output expected} {
     if {![regexp {^cpu_s = (\S+)$} $output -> value]} { return 0 }
@@ -49,5 +38,4 @@ foreach {label arguments} [list \
     check "$label fails" [expr {$code != 0 && ![string match "*cpu_s =*" $output]}]
 }
 
-puts "cpu_time: $passes passed, $failures failed"
-exit [expr {$failures > 0}]
+finish cpu_time

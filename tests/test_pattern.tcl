@@ -1,15 +1,8 @@
 #!/usr/bin/env tclsh
 # Tests of scripts/pattern.tcl
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] harness.tcl]
 source [file join $root scripts pattern.tcl]
-set failures 0
-set passes 0
-
-proc check {label ok} {
-    global failures passes
-    if {$ok} { incr passes; puts "ok   $label" } else { incr failures; puts "FAIL $label" }
-}
 
 proc lines_of {path} {
     set in [open $path r]
@@ -129,5 +122,4 @@ check "a read of an unwritten row is refused" [catch {write_expect early [patter
 check "an unknown operation is refused" [catch {pins {X 3}}]
 check "a row out of range is refused" [catch {pins {R 16}}]
 
-puts "pattern: $passes passed, $failures failed"
-exit [expr {$failures > 0}]
+finish pattern

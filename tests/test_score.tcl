@@ -1,26 +1,15 @@
 #!/usr/bin/env tclsh
 # Tests of scripts/score.tcl
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] harness.tcl]
 set cases [file join $root tests cases score]
-set failures 0
-set passes 0
 
-proc run {args} {
-    global root
-    set code [catch {exec tclsh [file join $root scripts score.tcl] {*}$args 2>@1} output]
-    list $code $output
-}
+proc run {args} { run_script score.tcl {*}$args }
 
 proc figures {output} {
     set found [dict create]
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] { dict set found $name $value }
     return $found
-}
-
-proc check {label ok} {
-    global failures passes
-    if {$ok} { incr passes; puts "ok   $label" } else { incr failures; puts "FAIL $label" }
 }
 
 proc near {found name expected} {
@@ -67,5 +56,4 @@ foreach {label arguments} [list \
     check "$label fails" [expr {$code != 0}]
 }
 
-puts "score: $passes passed, $failures failed"
-exit [expr {$failures > 0}]
+finish score
