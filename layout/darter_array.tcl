@@ -84,27 +84,30 @@ proc draw_core {width tie} {
     rect nwell 0 1.13 $width 2.05
 
     # draw the pull-downs (Q, VSS, QB)
-    strip ndiff ndc 1.045 3.735 0.47 0.25 {1.195 2.39 3.585}
+    strip ndiff ndc 1.045 3.735 0.47 0.40 {1.195 2.39 3.585}
     rect metal1 2.31 0 2.47 0.60
 
     # draw the pull-ups (Q, VDDA, QB)
     strip pdiff pdc 1.045 3.735 1.59 0.15 {1.195 2.39 3.585}
-    rect metal1 2.24 1.46 2.54 1.78
-    rect via1 2.29 1.49 2.49 1.69
+    rect metal1 2.24 1.49 2.54 1.81
+    rect via1 2.29 1.52 2.49 1.72
 
-    # narrow each inverter gate from 0.25 um to 0.13 um over the pull-up
-    rect poly 1.465 0.165 1.715 0.71
-    rect poly 1.44 0.71 1.74 1.01
-    rect poly 1.465 1.01 1.595 1.845
-    rect poly 3.065 0.165 3.315 1.05
-    rect poly 3.04 1.05 3.34 1.35
-    rect poly 3.185 1.35 3.315 1.845
+    # narrow each inverter gate from 0.25 um to 0.20 um over the pull-up. The
+    # gates end 0.09 um above the rail edge, so the mirrored row's gates sit at
+    # the 0.18 um poly space, and the gate contacts keep 0.14 um from the wider
+    # pull-down diffusion.
+    rect poly 1.465 0.09 1.715 0.74
+    rect poly 1.44 0.74 1.74 1.04
+    rect poly 1.465 1.04 1.665 1.845
+    rect poly 3.065 0.09 3.315 1.08
+    rect poly 3.04 1.08 3.34 1.38
+    rect poly 3.115 1.38 3.315 1.845
 
     # cross-couple the inverters
-    rect pc 1.51 0.78 1.67 0.94
-    rect metal1 1.46 0.78 3.665 0.94
-    rect pc 3.11 1.12 3.27 1.28
-    rect metal1 1.115 1.12 3.32 1.28
+    rect pc 1.51 0.81 1.67 0.97
+    rect metal1 1.46 0.81 3.665 0.97
+    rect pc 3.11 1.15 3.27 1.31
+    rect metal1 1.115 1.15 3.32 1.31
 
     # route the storage nodes
     rect metal1 1.115 0.34 1.275 2.59
