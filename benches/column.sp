@@ -169,18 +169,18 @@ tran 5p $&tstop 0 200p
 let qvdd = integ(-i(vvdd))
 let qvdda = integ(-i(vvdda) - i(vbla) - i(vtbla) - i(vblb) - i(vtblb))
 
-* port A's precharge charge in a different-row read with no write (2 to 7 ns) and in the same-row read with
-* both wordlines rising together (17 to 22 ns)
+* port A's precharge charge in a different-row read beside port B's write (2 to 7 ns) and in the same-row
+* read with both wordlines rising together (12 to 17 ns)
 let qbla = integ(-i(vbla))
 let qtbla = integ(-i(vtbla))
 meas tran bla_0 find qbla at=2n
 meas tran bla_1 find qbla at=7n
-meas tran bla_4 find qbla at=17n
-meas tran bla_5 find qbla at=22n
+meas tran bla_4 find qbla at=12n
+meas tran bla_5 find qbla at=17n
 meas tran tbla_0 find qtbla at=2n
 meas tran tbla_1 find qtbla at=7n
-meas tran tbla_4 find qtbla at=17n
-meas tran tbla_5 find qtbla at=22n
+meas tran tbla_4 find qtbla at=12n
+meas tran tbla_5 find qtbla at=17n
 let charge_bl_diff_fc = (bla_1 - bla_0) * 1e15
 let charge_bl_same_fc = (bla_5 - bla_4) * 1e15
 let charge_tbl_diff_fc = (tbla_1 - tbla_0) * 1e15

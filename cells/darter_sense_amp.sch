@@ -97,21 +97,51 @@ C {lab_pin.sym} 500 640 0 0 {name=l54 sig_type=std_logic lab=SE_N}
 C {lab_pin.sym} 540 610 2 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 640 2 0 {name=l56 sig_type=std_logic lab=VDD}
 T {NAND 0.3/0.13} 460 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 640 0 0 {name=M15 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 640 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 610 2 0 {name=l57 sig_type=std_logic lab=PCH_N}
 C {lab_pin.sym} 920 640 0 0 {name=l58 sig_type=std_logic lab=ISO_N}
 C {lab_pin.sym} 960 670 2 0 {name=l59 sig_type=std_logic lab=STACK}
 C {lab_pin.sym} 960 640 2 0 {name=l60 sig_type=std_logic lab=VSS}
-T {NAND 0.15/2.0: the precharge turns on some 400 ps after the isolation closes, because ISO_N rises with SE and a precharge pulse during the latch's resolution raised the lower node and read the word inverted} 880 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 640 0 0 {name=M16 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND3 0.3/0.13: ISO_N cuts the precharge the moment the isolation opens} 880 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 640 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 610 2 0 {name=l61 sig_type=std_logic lab=STACK}
 C {lab_pin.sym} 1340 640 0 0 {name=l62 sig_type=std_logic lab=SE_N}
-C {lab_pin.sym} 1380 670 2 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 670 2 0 {name=l63 sig_type=std_logic lab=STACK2}
 C {lab_pin.sym} 1380 640 2 0 {name=l64 sig_type=std_logic lab=VSS}
-T {NAND 0.15/2.0: as M15} 1300 690 0 0 0.2 0.2 {}
+T {NAND3 0.3/0.13: SE_N starts the precharge as SE falls} 1300 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 640 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 610 2 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1760 640 0 0 {name=l66 sig_type=std_logic lab=PCH_N}
 C {lab_pin.sym} 1800 670 2 0 {name=l67 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1800 640 2 0 {name=l68 sig_type=std_logic lab=VDD}
 T {TAIL hold 0.5/0.13: charges the tail to VDD only with the isolation closed. The tail then floats at VDD through the read, so no path runs from VDD into a bitline, and a tail left at ground would draw both bitlines down (80 mV)} 1720 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 840 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 810 2 0 {name=l69 sig_type=std_logic lab=STACK2}
+C {lab_pin.sym} 80 840 0 0 {name=l70 sig_type=std_logic lab=ISO_D}
+C {lab_pin.sym} 120 870 2 0 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 840 2 0 {name=l72 sig_type=std_logic lab=VSS}
+T {NAND3 0.3/0.13: ISO_D rises well after SE_N falls, so the precharge cannot pulse while the latch resolves} 40 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 840 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 870 2 0 {name=l73 sig_type=std_logic lab=ISO_MID}
+C {lab_pin.sym} 500 840 0 0 {name=l74 sig_type=std_logic lab=ISO_N}
+C {lab_pin.sym} 540 810 2 0 {name=l75 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 840 2 0 {name=l76 sig_type=std_logic lab=VDD}
+T {DELAY 0.3/0.13} 460 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 840 0 0 {name=M20 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 810 2 0 {name=l77 sig_type=std_logic lab=ISO_MID}
+C {lab_pin.sym} 920 840 0 0 {name=l78 sig_type=std_logic lab=ISO_N}
+C {lab_pin.sym} 960 870 2 0 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 840 2 0 {name=l80 sig_type=std_logic lab=VSS}
+T {DELAY 0.15/0.5: slow fall, slow ISO_D rise} 880 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 840 0 0 {name=M21 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 870 2 0 {name=l81 sig_type=std_logic lab=ISO_D}
+C {lab_pin.sym} 1340 840 0 0 {name=l82 sig_type=std_logic lab=ISO_MID}
+C {lab_pin.sym} 1380 810 2 0 {name=l83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 840 2 0 {name=l84 sig_type=std_logic lab=VDD}
+T {DELAY 0.15/0.5: slow ISO_D rise} 1300 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 840 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1800 810 2 0 {name=l85 sig_type=std_logic lab=ISO_D}
+C {lab_pin.sym} 1760 840 0 0 {name=l86 sig_type=std_logic lab=ISO_MID}
+C {lab_pin.sym} 1800 870 2 0 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 840 2 0 {name=l88 sig_type=std_logic lab=VSS}
+T {DELAY 0.3/0.13} 1720 890 0 0 0.2 0.2 {}

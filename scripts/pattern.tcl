@@ -111,22 +111,23 @@ proc pattern_standby {} {
         }
 }
 
-# Column 0's split at sense enable in every case: different-row reads of both ports at once with no write,
-# different-row reads while the other port writes opposite data into another row of column 0 just after the
-# reader's wordline rises, both wordlines of one row together, and the other port's wordline half-way
-# through the reader's tracking time. The array starts in checkerboard.
+# Column 0's split at sense enable in every case: a different-row read of each port while the other port
+# writes opposite data into another row of column 0 just after the reader's wordline rises, both wordlines
+# of one row together, and the other port's wordline half-way through the reader's tracking time. A read
+# beside a write is the harder different-row case, so no read runs beside an idle port. The array starts in
+# checkerboard.
 proc pattern_column {} {
     set initial [lmap row [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0 end] { checker $row }]
-    set a {{R 2} {R 4} {W 11 0x55} {R 6} {R 7} {R 8}}
-    set b {{R 3} {W 8 0xAA} {R 5} {R 6} {R 7} {R 8}}
-    set shift {0 0.05 -0.05 0 0.09 -0.09}
+    set a {{R 4} {W 11 0x55} {R 6} {R 7} {R 8}}
+    set b {{W 8 0xAA} {R 5} {R 6} {R 7} {R 8}}
+    set shift {0.05 -0.05 0 0.09 -0.09}
     dict create \
         A [dict create period 5.0 first 2.0 ops $a] \
         B [dict create period 5.0 first 2.0 ops $b shift $shift] \
         track {} initial $initial slice 1 \
         marks {
-            {split diff A 0} {split diff B 0} {split diff A 1} {split diff B 2}
-            {split same A 3} {split same B 3} {split same A 4} {split same B 5}
+            {split diff A 0} {split diff B 1}
+            {split same A 2} {split same B 2} {split same A 3} {split same B 4}
         }
 }
 
