@@ -139,7 +139,7 @@ temperature and supply). It is not part of CI, and its logs land in build/crosse
 | rnm | one bitcell, DC | read noise margin, CPU time |
 | timing | whole macro, a short read-path run | as function |
 
-The design benches cell_current, cell_write, holder, sense, port_timing, read_path and frontend are run with
+The design benches cell_current, cell_write, holder, sense, read_path and frontend are run with
 `signoff sim` and hold no row.
 
 CPU seconds of each run (the ngspice process's own user and system time, read by scripts/cpu_time.tcl):
