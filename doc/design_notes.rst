@@ -43,6 +43,65 @@ the minimum length. The figures of the cell as built:
 The read margin at fs_hot is 16 mV above the specification's 100 mV, which is the narrowest margin of the
 cell.
 
+Cell write margin
+-----------------
+
+Failure: at the sf process, 85 C and 1.32 V the cell (PU 0.15/0.13, PD 0.25/0.25) needed 731 ps of wordline
+to flip (cell_write bench) and the array could not be written (make crossed). The minimum-length pull-ups
+at the fast PMOS corner nearly matched the long pass gates at the slow NMOS corner, so the write sat on the
+edge of its static limit. A 900 ps write pulse still left the cell unflipped in the column bench.
+
+Fix: the pull-ups were lengthened to 0.15/0.16 and the pull-downs widened to 0.28/0.25, within the same
+4.78 x 3.46 um cell. The pull-ups set the write, and the wider pull-downs return the read margin that the
+longer pull-ups take away. The sweep below covers the five locked corners and the five crossings (rnm and
+cell_write benches, schematic cell), with the lowest read margin and the slowest write over all ten, and the
+same-row read current against the different-row one at tt (cell_current bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - PU
+     - PD
+     - Lowest read margin
+     - Slowest write
+     - I_same / I_diff
+   * - 0.15/0.13
+     - 0.25/0.25
+     - 116 mV (fs_hot)
+     - 731 ps (sf, 85 C, 1.32 V)
+     - 0.787
+   * - 0.15/0.15
+     - 0.25/0.25
+     - 109 mV
+     - 213 ps
+     - 0.787
+   * - 0.15/0.16
+     - 0.28/0.25
+     - 115 mV (fs_hot)
+     - 206 ps (sf, 85 C, 1.32 V)
+     - 0.804
+   * - 0.15/0.20
+     - 0.25/0.25
+     - 95 mV
+     - 173 ps
+     -
+   * - 0.15/0.20
+     - 0.40/0.25
+     - 131 mV
+     - 233 ps
+     - 0.853
+
+Failure: the 0.15/0.20 and 0.40/0.25 cell was drawn first. Its wider pull-downs hold the stored 0 lower when
+both wordlines are on, so a same-row read lost only 15 % of the cell current instead of 21 %, and the
+replica column's same-row slowdown shrank with it. The precharge saving fell to 6.6 % on the function
+pattern and 7.0 % on the timing pattern at tt, below the specification's 8 %. The 0.15/0.16 and 0.28/0.25
+cell keeps the read margin of the cell before it and most of its same-row loss.
+
+With the cell as built, the rnm bench gives 115 mV at fs_hot and 119 mV at ff, 85 C, 1.08 V, and the slowest
+write takes 206 ps at sf, 85 C, 1.32 V. The cell_current bench gives 27.9 uA different-row and 22.5 uA
+same-row at tt. Its operating point with a .nodeset had settled in the wrong state once the pull-ups were
+lengthened, so the bench now starts the cells from .ic and reads the currents after 300 ps.
+
 Tracking time against the controller's delay
 --------------------------------------------
 
@@ -108,6 +167,17 @@ from one light NAND of the latched trip and the write flag, so they move togethe
 the amplifier's internal precharge to about 400 ps (NMOS 0.15/2.0), and holds the latch's tail at VDD
 through a 0.5 um PMOS while SE is low. Before that hold, the floating tail let the latch pair leak the
 reference bitline into the falling one, and the reference drooped by 80 mV in every read.
+
+Failure: at the ss process, 85 C and 1.08 V the column bench, whose cycles are 5 ns long, misread same-row
+reads of port B (split -125 mV). The slow 0.15/2.0 pull-down took the amplifier's precharge more than 1.4 ns
+to turn on after SE fell, so the latch still held the last word when the next access opened the isolation,
+and it drove 0.3 V of that word into the bitlines before the wordline rose. The precharge is now a NAND3 of
+ISO_N, SE_N and ISO_D, ISO_N delayed by two slow inverters. ISO_D rises well after SE_N falls, so no
+precharge pulse can come while the latch resolves. SE_N starts the precharge as SE falls, and ISO_N stops
+it the moment the isolation opens, so no path from VDD into a bitline is left either. The output latch is a
+set-reset latch whose inputs go idle when both amplifier nodes are high, so an early precharge cannot upset
+the captured word. The column bench then read every word at ss, 85 C, 1.08 V (lowest split 293 mV), tt and
+ff_hot, and the sense bench resolved every case at all five corners.
 
 Simulation time step
 --------------------

@@ -84,7 +84,7 @@ proc draw_core {width tie} {
     rect nwell 0 1.13 $width 2.05
 
     # draw the pull-downs (Q, VSS, QB)
-    strip ndiff ndc 1.045 3.735 0.47 0.40 {1.195 2.39 3.585}
+    strip ndiff ndc 1.045 3.735 0.47 0.28 {1.195 2.39 3.585}
     rect metal1 2.31 0 2.47 0.60
 
     # draw the pull-ups (Q, VDDA, QB)
@@ -92,16 +92,16 @@ proc draw_core {width tie} {
     rect metal1 2.24 1.49 2.54 1.81
     rect via1 2.29 1.52 2.49 1.72
 
-    # narrow each inverter gate from 0.25 um to 0.20 um over the pull-up. The
+    # narrow each inverter gate from 0.25 um to 0.16 um over the pull-up. The
     # gates end 0.09 um above the rail edge, so the mirrored row's gates sit at
-    # the 0.18 um poly space, and the gate contacts keep 0.14 um from the wider
-    # pull-down diffusion.
+    # the 0.18 um poly space, and the gate contacts sit far enough up to keep
+    # 0.14 um from a pull-down of up to 0.40 um.
     rect poly 1.465 0.09 1.715 0.74
     rect poly 1.44 0.74 1.74 1.04
-    rect poly 1.465 1.04 1.665 1.845
+    rect poly 1.465 1.04 1.625 1.845
     rect poly 3.065 0.09 3.315 1.08
     rect poly 3.04 1.08 3.34 1.38
-    rect poly 3.115 1.38 3.315 1.845
+    rect poly 3.155 1.38 3.315 1.845
 
     # cross-couple the inverters
     rect pc 1.51 0.81 1.67 0.97
