@@ -453,6 +453,39 @@ different-row charge by -4.2 % and the same-row pulse by -2.8 % at tt, so it was
 The CPU time also grows with the machine's load: the function run at tt took 231 s with about six runs on the
 machine and 324 s with eight. traffic_cpu therefore stays in signoff/pending.
 
+A fourth attempt set trtol = 3 in the traffic deck alone, since that run judges only bits. Both settings
+ran at every corner on the same design (the 0.15/0.20 and 0.40/0.25 cell of the section on write margin,
+with about nine runs on the machine). Every bit matched and the supply charges moved by at most 0.37 %,
+but one wordline pulse at ff_hot moved by -2.07 % (pulse widths interpolated on the 20 ps output grid), and
+the CPU time fell by only 2 to 15 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - 2
+     - 649 s
+     - 678 s
+     - 670 s
+     - 659 s
+     - 619 s
+   * - 3
+     - 594 s
+     - 629 s
+     - 572 s
+     - 559 s
+     - 605 s
+
+The 2 % rule rejects it, and the gain would not hold the run under 600 s on a loaded machine in any case.
+On a 14 ns slice, vntol = 1e-4 cut the transient iterations by 5 %, and itl4 = 30 changed nothing, because
+every rejected time point is a truncation-error rejection (100 of 418 at tt). An access keeps the step near
+25 ps from the clock edge to the end of the precharge, about 3 ns, whatever the pattern around it.
+
 Latch registers were no faster on the function bench either (277.4 s against 264.4 s at tt), so the
 registers stay flip-flops. Each run spends about 20 s on setup and about 30 s on its operating point, and
 the rest follows the bursts of access activity, not the simulated time.
