@@ -83,7 +83,7 @@ xready2 READY ready1 VDD_FE VSS sg13g2_buf_1
 Cready READY 0 8f
 
 * self-timed control
-xcontrol READY BUSY WE TBLA WLEN WLEN_N PRE_N SE ISO_N WREN DONE_N VDD_CTL VSS darter_controller
+xcontrol READY BUSY WE TBLA WLEN WLSUPPLY WLEN_N PRE_N SE ISO_N WREN DONE_N VDD_CTL VSS darter_controller
 xtrackend WLEN WLEN_N TRACK_SAME TWLA_A TWLA_B VDD_TE VSS darter_track_end
 xtrackpre PRE_N TBLA RA_BLAB VDDA_TBL darter_precharge
 xtrack0 WL_N0 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
@@ -104,22 +104,22 @@ xtrack14 WL_N14 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
 xtrack15 WL_N15 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
 
 * wordline drivers
-xwl0 RS0 WLEN WL_N0 WLA0 VDD_WL VSS darter_wl_driver
-xwl1 RS1 WLEN WL_N1 WLA1 VDD_WL VSS darter_wl_driver
-xwl2 RS2 WLEN WL_N2 WLA2 VDD_WL VSS darter_wl_driver
-xwl3 RS3 WLEN WL_N3 WLA3 VDD_WL VSS darter_wl_driver
-xwl4 RS4 WLEN WL_N4 WLA4 VDD_WL VSS darter_wl_driver
-xwl5 RS5 WLEN WL_N5 WLA5 VDD_WL VSS darter_wl_driver
-xwl6 RS6 WLEN WL_N6 WLA6 VDD_WL VSS darter_wl_driver
-xwl7 RS7 WLEN WL_N7 WLA7 VDD_WL VSS darter_wl_driver
-xwl8 RS8 WLEN WL_N8 WLA8 VDD_WL VSS darter_wl_driver
-xwl9 RS9 WLEN WL_N9 WLA9 VDD_WL VSS darter_wl_driver
-xwl10 RS10 WLEN WL_N10 WLA10 VDD_WL VSS darter_wl_driver
-xwl11 RS11 WLEN WL_N11 WLA11 VDD_WL VSS darter_wl_driver
-xwl12 RS12 WLEN WL_N12 WLA12 VDD_WL VSS darter_wl_driver
-xwl13 RS13 WLEN WL_N13 WLA13 VDD_WL VSS darter_wl_driver
-xwl14 RS14 WLEN WL_N14 WLA14 VDD_WL VSS darter_wl_driver
-xwl15 RS15 WLEN WL_N15 WLA15 VDD_WL VSS darter_wl_driver
+xwl0 RS0 WLEN WLSUPPLY WL_N0 WLA0 VDD_WL VSS darter_wl_driver
+xwl1 RS1 WLEN WLSUPPLY WL_N1 WLA1 VDD_WL VSS darter_wl_driver
+xwl2 RS2 WLEN WLSUPPLY WL_N2 WLA2 VDD_WL VSS darter_wl_driver
+xwl3 RS3 WLEN WLSUPPLY WL_N3 WLA3 VDD_WL VSS darter_wl_driver
+xwl4 RS4 WLEN WLSUPPLY WL_N4 WLA4 VDD_WL VSS darter_wl_driver
+xwl5 RS5 WLEN WLSUPPLY WL_N5 WLA5 VDD_WL VSS darter_wl_driver
+xwl6 RS6 WLEN WLSUPPLY WL_N6 WLA6 VDD_WL VSS darter_wl_driver
+xwl7 RS7 WLEN WLSUPPLY WL_N7 WLA7 VDD_WL VSS darter_wl_driver
+xwl8 RS8 WLEN WLSUPPLY WL_N8 WLA8 VDD_WL VSS darter_wl_driver
+xwl9 RS9 WLEN WLSUPPLY WL_N9 WLA9 VDD_WL VSS darter_wl_driver
+xwl10 RS10 WLEN WLSUPPLY WL_N10 WLA10 VDD_WL VSS darter_wl_driver
+xwl11 RS11 WLEN WLSUPPLY WL_N11 WLA11 VDD_WL VSS darter_wl_driver
+xwl12 RS12 WLEN WLSUPPLY WL_N12 WLA12 VDD_WL VSS darter_wl_driver
+xwl13 RS13 WLEN WLSUPPLY WL_N13 WLA13 VDD_WL VSS darter_wl_driver
+xwl14 RS14 WLEN WLSUPPLY WL_N14 WLA14 VDD_WL VSS darter_wl_driver
+xwl15 RS15 WLEN WLSUPPLY WL_N15 WLA15 VDD_WL VSS darter_wl_driver
 
 * port A's columns, port B idle and precharged
 xpre0 PRE_N BLA0 BLAB0 VDDA_BL darter_precharge
@@ -182,38 +182,22 @@ xarray WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13
 Vvss VSS 0 0
 
 * checkerboard
-.ic v(xarray.xarray.xcell_r0_c0.q)={vdda} v(xarray.xarray.xcell_r0_c0.qb)=0 v(xarray.xarray.xcell_r0_c1.q)=0 v(xarray.xarray.xcell_r0_c1.qb)={vdda} v(xarray.xarray.xcell_r0_c2.q)={vdda} v(xarray.xarray.xcell_r0_c2.qb)=0 v(xarray.xarray.xcell_r0_c3.q)=0 v(xarray.xarray.xcell_r0_c3.qb)={vdda}
-.ic v(xarray.xarray.xcell_r0_c4.q)={vdda} v(xarray.xarray.xcell_r0_c4.qb)=0 v(xarray.xarray.xcell_r0_c5.q)=0 v(xarray.xarray.xcell_r0_c5.qb)={vdda} v(xarray.xarray.xcell_r0_c6.q)={vdda} v(xarray.xarray.xcell_r0_c6.qb)=0 v(xarray.xarray.xcell_r0_c7.q)=0 v(xarray.xarray.xcell_r0_c7.qb)={vdda}
-.ic v(xarray.xarray.xcell_r1_c0.q)=0 v(xarray.xarray.xcell_r1_c0.qb)={vdda} v(xarray.xarray.xcell_r1_c1.q)={vdda} v(xarray.xarray.xcell_r1_c1.qb)=0 v(xarray.xarray.xcell_r1_c2.q)=0 v(xarray.xarray.xcell_r1_c2.qb)={vdda} v(xarray.xarray.xcell_r1_c3.q)={vdda} v(xarray.xarray.xcell_r1_c3.qb)=0
-.ic v(xarray.xarray.xcell_r1_c4.q)=0 v(xarray.xarray.xcell_r1_c4.qb)={vdda} v(xarray.xarray.xcell_r1_c5.q)={vdda} v(xarray.xarray.xcell_r1_c5.qb)=0 v(xarray.xarray.xcell_r1_c6.q)=0 v(xarray.xarray.xcell_r1_c6.qb)={vdda} v(xarray.xarray.xcell_r1_c7.q)={vdda} v(xarray.xarray.xcell_r1_c7.qb)=0
-.ic v(xarray.xarray.xcell_r2_c0.q)={vdda} v(xarray.xarray.xcell_r2_c0.qb)=0 v(xarray.xarray.xcell_r2_c1.q)=0 v(xarray.xarray.xcell_r2_c1.qb)={vdda} v(xarray.xarray.xcell_r2_c2.q)={vdda} v(xarray.xarray.xcell_r2_c2.qb)=0 v(xarray.xarray.xcell_r2_c3.q)=0 v(xarray.xarray.xcell_r2_c3.qb)={vdda}
-.ic v(xarray.xarray.xcell_r2_c4.q)={vdda} v(xarray.xarray.xcell_r2_c4.qb)=0 v(xarray.xarray.xcell_r2_c5.q)=0 v(xarray.xarray.xcell_r2_c5.qb)={vdda} v(xarray.xarray.xcell_r2_c6.q)={vdda} v(xarray.xarray.xcell_r2_c6.qb)=0 v(xarray.xarray.xcell_r2_c7.q)=0 v(xarray.xarray.xcell_r2_c7.qb)={vdda}
-.ic v(xarray.xarray.xcell_r3_c0.q)=0 v(xarray.xarray.xcell_r3_c0.qb)={vdda} v(xarray.xarray.xcell_r3_c1.q)={vdda} v(xarray.xarray.xcell_r3_c1.qb)=0 v(xarray.xarray.xcell_r3_c2.q)=0 v(xarray.xarray.xcell_r3_c2.qb)={vdda} v(xarray.xarray.xcell_r3_c3.q)={vdda} v(xarray.xarray.xcell_r3_c3.qb)=0
-.ic v(xarray.xarray.xcell_r3_c4.q)=0 v(xarray.xarray.xcell_r3_c4.qb)={vdda} v(xarray.xarray.xcell_r3_c5.q)={vdda} v(xarray.xarray.xcell_r3_c5.qb)=0 v(xarray.xarray.xcell_r3_c6.q)=0 v(xarray.xarray.xcell_r3_c6.qb)={vdda} v(xarray.xarray.xcell_r3_c7.q)={vdda} v(xarray.xarray.xcell_r3_c7.qb)=0
-.ic v(xarray.xarray.xcell_r4_c0.q)={vdda} v(xarray.xarray.xcell_r4_c0.qb)=0 v(xarray.xarray.xcell_r4_c1.q)=0 v(xarray.xarray.xcell_r4_c1.qb)={vdda} v(xarray.xarray.xcell_r4_c2.q)={vdda} v(xarray.xarray.xcell_r4_c2.qb)=0 v(xarray.xarray.xcell_r4_c3.q)=0 v(xarray.xarray.xcell_r4_c3.qb)={vdda}
-.ic v(xarray.xarray.xcell_r4_c4.q)={vdda} v(xarray.xarray.xcell_r4_c4.qb)=0 v(xarray.xarray.xcell_r4_c5.q)=0 v(xarray.xarray.xcell_r4_c5.qb)={vdda} v(xarray.xarray.xcell_r4_c6.q)={vdda} v(xarray.xarray.xcell_r4_c6.qb)=0 v(xarray.xarray.xcell_r4_c7.q)=0 v(xarray.xarray.xcell_r4_c7.qb)={vdda}
-.ic v(xarray.xarray.xcell_r5_c0.q)=0 v(xarray.xarray.xcell_r5_c0.qb)={vdda} v(xarray.xarray.xcell_r5_c1.q)={vdda} v(xarray.xarray.xcell_r5_c1.qb)=0 v(xarray.xarray.xcell_r5_c2.q)=0 v(xarray.xarray.xcell_r5_c2.qb)={vdda} v(xarray.xarray.xcell_r5_c3.q)={vdda} v(xarray.xarray.xcell_r5_c3.qb)=0
-.ic v(xarray.xarray.xcell_r5_c4.q)=0 v(xarray.xarray.xcell_r5_c4.qb)={vdda} v(xarray.xarray.xcell_r5_c5.q)={vdda} v(xarray.xarray.xcell_r5_c5.qb)=0 v(xarray.xarray.xcell_r5_c6.q)=0 v(xarray.xarray.xcell_r5_c6.qb)={vdda} v(xarray.xarray.xcell_r5_c7.q)={vdda} v(xarray.xarray.xcell_r5_c7.qb)=0
-.ic v(xarray.xarray.xcell_r6_c0.q)={vdda} v(xarray.xarray.xcell_r6_c0.qb)=0 v(xarray.xarray.xcell_r6_c1.q)=0 v(xarray.xarray.xcell_r6_c1.qb)={vdda} v(xarray.xarray.xcell_r6_c2.q)={vdda} v(xarray.xarray.xcell_r6_c2.qb)=0 v(xarray.xarray.xcell_r6_c3.q)=0 v(xarray.xarray.xcell_r6_c3.qb)={vdda}
-.ic v(xarray.xarray.xcell_r6_c4.q)={vdda} v(xarray.xarray.xcell_r6_c4.qb)=0 v(xarray.xarray.xcell_r6_c5.q)=0 v(xarray.xarray.xcell_r6_c5.qb)={vdda} v(xarray.xarray.xcell_r6_c6.q)={vdda} v(xarray.xarray.xcell_r6_c6.qb)=0 v(xarray.xarray.xcell_r6_c7.q)=0 v(xarray.xarray.xcell_r6_c7.qb)={vdda}
-.ic v(xarray.xarray.xcell_r7_c0.q)=0 v(xarray.xarray.xcell_r7_c0.qb)={vdda} v(xarray.xarray.xcell_r7_c1.q)={vdda} v(xarray.xarray.xcell_r7_c1.qb)=0 v(xarray.xarray.xcell_r7_c2.q)=0 v(xarray.xarray.xcell_r7_c2.qb)={vdda} v(xarray.xarray.xcell_r7_c3.q)={vdda} v(xarray.xarray.xcell_r7_c3.qb)=0
-.ic v(xarray.xarray.xcell_r7_c4.q)=0 v(xarray.xarray.xcell_r7_c4.qb)={vdda} v(xarray.xarray.xcell_r7_c5.q)={vdda} v(xarray.xarray.xcell_r7_c5.qb)=0 v(xarray.xarray.xcell_r7_c6.q)=0 v(xarray.xarray.xcell_r7_c6.qb)={vdda} v(xarray.xarray.xcell_r7_c7.q)={vdda} v(xarray.xarray.xcell_r7_c7.qb)=0
-.ic v(xarray.xarray.xcell_r8_c0.q)={vdda} v(xarray.xarray.xcell_r8_c0.qb)=0 v(xarray.xarray.xcell_r8_c1.q)=0 v(xarray.xarray.xcell_r8_c1.qb)={vdda} v(xarray.xarray.xcell_r8_c2.q)={vdda} v(xarray.xarray.xcell_r8_c2.qb)=0 v(xarray.xarray.xcell_r8_c3.q)=0 v(xarray.xarray.xcell_r8_c3.qb)={vdda}
-.ic v(xarray.xarray.xcell_r8_c4.q)={vdda} v(xarray.xarray.xcell_r8_c4.qb)=0 v(xarray.xarray.xcell_r8_c5.q)=0 v(xarray.xarray.xcell_r8_c5.qb)={vdda} v(xarray.xarray.xcell_r8_c6.q)={vdda} v(xarray.xarray.xcell_r8_c6.qb)=0 v(xarray.xarray.xcell_r8_c7.q)=0 v(xarray.xarray.xcell_r8_c7.qb)={vdda}
-.ic v(xarray.xarray.xcell_r9_c0.q)=0 v(xarray.xarray.xcell_r9_c0.qb)={vdda} v(xarray.xarray.xcell_r9_c1.q)={vdda} v(xarray.xarray.xcell_r9_c1.qb)=0 v(xarray.xarray.xcell_r9_c2.q)=0 v(xarray.xarray.xcell_r9_c2.qb)={vdda} v(xarray.xarray.xcell_r9_c3.q)={vdda} v(xarray.xarray.xcell_r9_c3.qb)=0
-.ic v(xarray.xarray.xcell_r9_c4.q)=0 v(xarray.xarray.xcell_r9_c4.qb)={vdda} v(xarray.xarray.xcell_r9_c5.q)={vdda} v(xarray.xarray.xcell_r9_c5.qb)=0 v(xarray.xarray.xcell_r9_c6.q)=0 v(xarray.xarray.xcell_r9_c6.qb)={vdda} v(xarray.xarray.xcell_r9_c7.q)={vdda} v(xarray.xarray.xcell_r9_c7.qb)=0
-.ic v(xarray.xarray.xcell_r10_c0.q)={vdda} v(xarray.xarray.xcell_r10_c0.qb)=0 v(xarray.xarray.xcell_r10_c1.q)=0 v(xarray.xarray.xcell_r10_c1.qb)={vdda} v(xarray.xarray.xcell_r10_c2.q)={vdda} v(xarray.xarray.xcell_r10_c2.qb)=0 v(xarray.xarray.xcell_r10_c3.q)=0 v(xarray.xarray.xcell_r10_c3.qb)={vdda}
-.ic v(xarray.xarray.xcell_r10_c4.q)={vdda} v(xarray.xarray.xcell_r10_c4.qb)=0 v(xarray.xarray.xcell_r10_c5.q)=0 v(xarray.xarray.xcell_r10_c5.qb)={vdda} v(xarray.xarray.xcell_r10_c6.q)={vdda} v(xarray.xarray.xcell_r10_c6.qb)=0 v(xarray.xarray.xcell_r10_c7.q)=0 v(xarray.xarray.xcell_r10_c7.qb)={vdda}
-.ic v(xarray.xarray.xcell_r11_c0.q)=0 v(xarray.xarray.xcell_r11_c0.qb)={vdda} v(xarray.xarray.xcell_r11_c1.q)={vdda} v(xarray.xarray.xcell_r11_c1.qb)=0 v(xarray.xarray.xcell_r11_c2.q)=0 v(xarray.xarray.xcell_r11_c2.qb)={vdda} v(xarray.xarray.xcell_r11_c3.q)={vdda} v(xarray.xarray.xcell_r11_c3.qb)=0
-.ic v(xarray.xarray.xcell_r11_c4.q)=0 v(xarray.xarray.xcell_r11_c4.qb)={vdda} v(xarray.xarray.xcell_r11_c5.q)={vdda} v(xarray.xarray.xcell_r11_c5.qb)=0 v(xarray.xarray.xcell_r11_c6.q)=0 v(xarray.xarray.xcell_r11_c6.qb)={vdda} v(xarray.xarray.xcell_r11_c7.q)={vdda} v(xarray.xarray.xcell_r11_c7.qb)=0
-.ic v(xarray.xarray.xcell_r12_c0.q)={vdda} v(xarray.xarray.xcell_r12_c0.qb)=0 v(xarray.xarray.xcell_r12_c1.q)=0 v(xarray.xarray.xcell_r12_c1.qb)={vdda} v(xarray.xarray.xcell_r12_c2.q)={vdda} v(xarray.xarray.xcell_r12_c2.qb)=0 v(xarray.xarray.xcell_r12_c3.q)=0 v(xarray.xarray.xcell_r12_c3.qb)={vdda}
-.ic v(xarray.xarray.xcell_r12_c4.q)={vdda} v(xarray.xarray.xcell_r12_c4.qb)=0 v(xarray.xarray.xcell_r12_c5.q)=0 v(xarray.xarray.xcell_r12_c5.qb)={vdda} v(xarray.xarray.xcell_r12_c6.q)={vdda} v(xarray.xarray.xcell_r12_c6.qb)=0 v(xarray.xarray.xcell_r12_c7.q)=0 v(xarray.xarray.xcell_r12_c7.qb)={vdda}
-.ic v(xarray.xarray.xcell_r13_c0.q)=0 v(xarray.xarray.xcell_r13_c0.qb)={vdda} v(xarray.xarray.xcell_r13_c1.q)={vdda} v(xarray.xarray.xcell_r13_c1.qb)=0 v(xarray.xarray.xcell_r13_c2.q)=0 v(xarray.xarray.xcell_r13_c2.qb)={vdda} v(xarray.xarray.xcell_r13_c3.q)={vdda} v(xarray.xarray.xcell_r13_c3.qb)=0
-.ic v(xarray.xarray.xcell_r13_c4.q)=0 v(xarray.xarray.xcell_r13_c4.qb)={vdda} v(xarray.xarray.xcell_r13_c5.q)={vdda} v(xarray.xarray.xcell_r13_c5.qb)=0 v(xarray.xarray.xcell_r13_c6.q)=0 v(xarray.xarray.xcell_r13_c6.qb)={vdda} v(xarray.xarray.xcell_r13_c7.q)={vdda} v(xarray.xarray.xcell_r13_c7.qb)=0
-.ic v(xarray.xarray.xcell_r14_c0.q)={vdda} v(xarray.xarray.xcell_r14_c0.qb)=0 v(xarray.xarray.xcell_r14_c1.q)=0 v(xarray.xarray.xcell_r14_c1.qb)={vdda} v(xarray.xarray.xcell_r14_c2.q)={vdda} v(xarray.xarray.xcell_r14_c2.qb)=0 v(xarray.xarray.xcell_r14_c3.q)=0 v(xarray.xarray.xcell_r14_c3.qb)={vdda}
-.ic v(xarray.xarray.xcell_r14_c4.q)={vdda} v(xarray.xarray.xcell_r14_c4.qb)=0 v(xarray.xarray.xcell_r14_c5.q)=0 v(xarray.xarray.xcell_r14_c5.qb)={vdda} v(xarray.xarray.xcell_r14_c6.q)={vdda} v(xarray.xarray.xcell_r14_c6.qb)=0 v(xarray.xarray.xcell_r14_c7.q)=0 v(xarray.xarray.xcell_r14_c7.qb)={vdda}
-.ic v(xarray.xarray.xcell_r15_c0.q)=0 v(xarray.xarray.xcell_r15_c0.qb)={vdda} v(xarray.xarray.xcell_r15_c1.q)={vdda} v(xarray.xarray.xcell_r15_c1.qb)=0 v(xarray.xarray.xcell_r15_c2.q)=0 v(xarray.xarray.xcell_r15_c2.qb)={vdda} v(xarray.xarray.xcell_r15_c3.q)={vdda} v(xarray.xarray.xcell_r15_c3.qb)=0
-.ic v(xarray.xarray.xcell_r15_c4.q)=0 v(xarray.xarray.xcell_r15_c4.qb)={vdda} v(xarray.xarray.xcell_r15_c5.q)={vdda} v(xarray.xarray.xcell_r15_c5.qb)=0 v(xarray.xarray.xcell_r15_c6.q)=0 v(xarray.xarray.xcell_r15_c6.qb)={vdda} v(xarray.xarray.xcell_r15_c7.q)={vdda} v(xarray.xarray.xcell_r15_c7.qb)=0
+.ic v(xarray.xcell_r0_c0_q)={vdda} v(xarray.xcell_r0_c1_q)=0 v(xarray.xcell_r0_c2_q)={vdda} v(xarray.xcell_r0_c3_q)=0 v(xarray.xcell_r0_c4_q)={vdda} v(xarray.xcell_r0_c5_q)=0 v(xarray.xcell_r0_c6_q)={vdda} v(xarray.xcell_r0_c7_q)=0
+.ic v(xarray.xcell_r1_c0_q)=0 v(xarray.xcell_r1_c1_q)={vdda} v(xarray.xcell_r1_c2_q)=0 v(xarray.xcell_r1_c3_q)={vdda} v(xarray.xcell_r1_c4_q)=0 v(xarray.xcell_r1_c5_q)={vdda} v(xarray.xcell_r1_c6_q)=0 v(xarray.xcell_r1_c7_q)={vdda}
+.ic v(xarray.xcell_r2_c0_q)={vdda} v(xarray.xcell_r2_c1_q)=0 v(xarray.xcell_r2_c2_q)={vdda} v(xarray.xcell_r2_c3_q)=0 v(xarray.xcell_r2_c4_q)={vdda} v(xarray.xcell_r2_c5_q)=0 v(xarray.xcell_r2_c6_q)={vdda} v(xarray.xcell_r2_c7_q)=0
+.ic v(xarray.xcell_r3_c0_q)=0 v(xarray.xcell_r3_c1_q)={vdda} v(xarray.xcell_r3_c2_q)=0 v(xarray.xcell_r3_c3_q)={vdda} v(xarray.xcell_r3_c4_q)=0 v(xarray.xcell_r3_c5_q)={vdda} v(xarray.xcell_r3_c6_q)=0 v(xarray.xcell_r3_c7_q)={vdda}
+.ic v(xarray.xcell_r4_c0_q)={vdda} v(xarray.xcell_r4_c1_q)=0 v(xarray.xcell_r4_c2_q)={vdda} v(xarray.xcell_r4_c3_q)=0 v(xarray.xcell_r4_c4_q)={vdda} v(xarray.xcell_r4_c5_q)=0 v(xarray.xcell_r4_c6_q)={vdda} v(xarray.xcell_r4_c7_q)=0
+.ic v(xarray.xcell_r5_c0_q)=0 v(xarray.xcell_r5_c1_q)={vdda} v(xarray.xcell_r5_c2_q)=0 v(xarray.xcell_r5_c3_q)={vdda} v(xarray.xcell_r5_c4_q)=0 v(xarray.xcell_r5_c5_q)={vdda} v(xarray.xcell_r5_c6_q)=0 v(xarray.xcell_r5_c7_q)={vdda}
+.ic v(xarray.xcell_r6_c0_q)={vdda} v(xarray.xcell_r6_c1_q)=0 v(xarray.xcell_r6_c2_q)={vdda} v(xarray.xcell_r6_c3_q)=0 v(xarray.xcell_r6_c4_q)={vdda} v(xarray.xcell_r6_c5_q)=0 v(xarray.xcell_r6_c6_q)={vdda} v(xarray.xcell_r6_c7_q)=0
+.ic v(xarray.xcell_r7_c0_q)=0 v(xarray.xcell_r7_c1_q)={vdda} v(xarray.xcell_r7_c2_q)=0 v(xarray.xcell_r7_c3_q)={vdda} v(xarray.xcell_r7_c4_q)=0 v(xarray.xcell_r7_c5_q)={vdda} v(xarray.xcell_r7_c6_q)=0 v(xarray.xcell_r7_c7_q)={vdda}
+.ic v(xarray.xcell_r8_c0_q)={vdda} v(xarray.xcell_r8_c1_q)=0 v(xarray.xcell_r8_c2_q)={vdda} v(xarray.xcell_r8_c3_q)=0 v(xarray.xcell_r8_c4_q)={vdda} v(xarray.xcell_r8_c5_q)=0 v(xarray.xcell_r8_c6_q)={vdda} v(xarray.xcell_r8_c7_q)=0
+.ic v(xarray.xcell_r9_c0_q)=0 v(xarray.xcell_r9_c1_q)={vdda} v(xarray.xcell_r9_c2_q)=0 v(xarray.xcell_r9_c3_q)={vdda} v(xarray.xcell_r9_c4_q)=0 v(xarray.xcell_r9_c5_q)={vdda} v(xarray.xcell_r9_c6_q)=0 v(xarray.xcell_r9_c7_q)={vdda}
+.ic v(xarray.xcell_r10_c0_q)={vdda} v(xarray.xcell_r10_c1_q)=0 v(xarray.xcell_r10_c2_q)={vdda} v(xarray.xcell_r10_c3_q)=0 v(xarray.xcell_r10_c4_q)={vdda} v(xarray.xcell_r10_c5_q)=0 v(xarray.xcell_r10_c6_q)={vdda} v(xarray.xcell_r10_c7_q)=0
+.ic v(xarray.xcell_r11_c0_q)=0 v(xarray.xcell_r11_c1_q)={vdda} v(xarray.xcell_r11_c2_q)=0 v(xarray.xcell_r11_c3_q)={vdda} v(xarray.xcell_r11_c4_q)=0 v(xarray.xcell_r11_c5_q)={vdda} v(xarray.xcell_r11_c6_q)=0 v(xarray.xcell_r11_c7_q)={vdda}
+.ic v(xarray.xcell_r12_c0_q)={vdda} v(xarray.xcell_r12_c1_q)=0 v(xarray.xcell_r12_c2_q)={vdda} v(xarray.xcell_r12_c3_q)=0 v(xarray.xcell_r12_c4_q)={vdda} v(xarray.xcell_r12_c5_q)=0 v(xarray.xcell_r12_c6_q)={vdda} v(xarray.xcell_r12_c7_q)=0
+.ic v(xarray.xcell_r13_c0_q)=0 v(xarray.xcell_r13_c1_q)={vdda} v(xarray.xcell_r13_c2_q)=0 v(xarray.xcell_r13_c3_q)={vdda} v(xarray.xcell_r13_c4_q)=0 v(xarray.xcell_r13_c5_q)={vdda} v(xarray.xcell_r13_c6_q)=0 v(xarray.xcell_r13_c7_q)={vdda}
+.ic v(xarray.xcell_r14_c0_q)={vdda} v(xarray.xcell_r14_c1_q)=0 v(xarray.xcell_r14_c2_q)={vdda} v(xarray.xcell_r14_c3_q)=0 v(xarray.xcell_r14_c4_q)={vdda} v(xarray.xcell_r14_c5_q)=0 v(xarray.xcell_r14_c6_q)={vdda} v(xarray.xcell_r14_c7_q)=0
+.ic v(xarray.xcell_r15_c0_q)=0 v(xarray.xcell_r15_c1_q)={vdda} v(xarray.xcell_r15_c2_q)=0 v(xarray.xcell_r15_c3_q)={vdda} v(xarray.xcell_r15_c4_q)=0 v(xarray.xcell_r15_c5_q)={vdda} v(xarray.xcell_r15_c6_q)=0 v(xarray.xcell_r15_c7_q)={vdda}
 
 .control
 set num_threads=1
