@@ -54,12 +54,12 @@ C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=ready_n}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=VSS}
 T {sensor reset 0.3/0.13: only while READY is low. No NMOS sits on TBL, because its gate coupled the falling TBL into this node and delayed the trip by 150 ps} 1760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 0 0 0 {name=MNT3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 0 0 0 {name=MNT3 l=0.13u w=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 -30 0 1 {name=l25 lab=trip_n}
 C {lab_pin.sym} 2100 0 0 0 {name=l26 lab=sensor}
 C {lab_pin.sym} 2140 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 2140 0 0 1 {name=l28 lab=VSS}
-T {gain 3/0.13: the sensor node carries only this inverter} 2080 50 0 0 0.2 0.2 {}
+T {gain 5/0.13: the sensor node carries only this inverter; trip_n carries the trip driver and the WLEN_N NAND} 2080 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 0 0 0 {name=MPT4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 -30 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 2420 0 0 0 {name=l30 lab=sensor}
@@ -102,24 +102,24 @@ C {lab_pin.sym} 1780 200 0 0 {name=l54 lab=ready_n}
 C {lab_pin.sym} 1820 230 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1820 200 0 1 {name=l56 lab=VSS}
 T {WLSUPPLY 1/0.13: idle hold} 1760 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 200 0 0 {name=MNL2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 200 0 0 {name=MNL2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 170 0 1 {name=l57 lab=WLSUPPLY}
 C {lab_pin.sym} 2100 200 0 0 {name=l58 lab=trip}
 C {lab_pin.sym} 2140 230 0 1 {name=l59 lab=wlen_mid}
 C {lab_pin.sym} 2140 200 0 1 {name=l60 lab=VSS}
-T {WLSUPPLY 8/0.13: read stop. It carries only the 16 wordline drivers' source junctions and the selected wordline, so the wordline falls two gates after the trip} 2080 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 200 0 0 {name=MNL3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {WLSUPPLY 12/0.13: read stop. It carries only the 16 wordline drivers' source junctions and the selected wordline, so the wordline falls two gates after the trip} 2080 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 200 0 0 {name=MNL3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 170 0 1 {name=l61 lab=wlen_mid}
 C {lab_pin.sym} 2420 200 0 0 {name=l62 lab=write_n}
 C {lab_pin.sym} 2460 230 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 2460 200 0 1 {name=l64 lab=VSS}
-T {WLSUPPLY 8/0.13: read stop, as MNL2; its gate is static in an access} 2400 250 0 0 0.2 0.2 {}
+T {WLSUPPLY 12/0.13: read stop, as MNL2; its gate is static in an access} 2400 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNL4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l65 lab=wlen_mid}
-C {lab_pin.sym} 180 400 0 0 {name=l66 lab=delay3}
+C {lab_pin.sym} 180 400 0 0 {name=l66 lab=delay5}
 C {lab_pin.sym} 220 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l68 lab=VSS}
-T {WLSUPPLY 2/0.13: write stop after extension} 160 450 0 0 0.2 0.2 {}
+T {WLSUPPLY 2/0.13: write stop five stages after the trip. Three stages left the write wordline at the full level for only 280 ps at ff_hot} 160 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPL1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 500 400 0 0 {name=l70 lab=ready_n}
@@ -140,10 +140,10 @@ C {lab_pin.sym} 1180 400 0 1 {name=l80 lab=VDD}
 T {WLSUPPLY 1/0.13: holds during extension} 1120 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 400 0 0 {name=MPL4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 1 {name=l81 lab=wlen_hold}
-C {lab_pin.sym} 1460 400 0 0 {name=l82 lab=delay3}
+C {lab_pin.sym} 1460 400 0 0 {name=l82 lab=delay5}
 C {lab_pin.sym} 1500 430 0 1 {name=l83 lab=WLSUPPLY}
 C {lab_pin.sym} 1500 400 0 1 {name=l84 lab=VDD}
-T {WLSUPPLY 1/0.13: holds during extension} 1440 450 0 0 0.2 0.2 {}
+T {WLSUPPLY 1/0.13: holds until the write stop} 1440 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MNLB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l85 lab=WLEN_N}
 C {lab_pin.sym} 1780 400 0 0 {name=l86 lab=READY}

@@ -47,9 +47,9 @@ C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=WLEN}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 lab=force_n}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=VDD}
 T {NAND 0.3/0.13: test path only} 1760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MP3 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MP3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=force_n}
 C {lab_pin.sym} 220 230 0 1 {name=l27 lab=TWL_OTHER}
 C {lab_pin.sym} 220 200 0 1 {name=l28 lab=VDD}
-T {force 6/0.13: as the gating stack} 160 250 0 0 0.2 0.2 {}
+T {force 1.2/0.13: as the gating stack} 160 250 0 0 0.2 0.2 {}

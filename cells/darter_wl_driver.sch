@@ -16,7 +16,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=WL_N}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=WLEN}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=nand_mid}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
-T {NAND 1.6/0.13: WL_N carries the WL driver and 15 um of tracking gates} 160 50 0 0 0.2 0.2 {}
+T {NAND 1.6/0.13: WL_N carries the WL driver and 6 um of tracking gates} 160 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=nand_mid}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=RS}
@@ -41,12 +41,12 @@ C {lab_pin.sym} 1460 0 0 0 {name=l18 lab=WL_N}
 C {lab_pin.sym} 1500 30 0 1 {name=l19 lab=WL}
 C {lab_pin.sym} 1500 0 0 1 {name=l20 lab=VDD}
 T {pass 2/0.13: 8 PG gates and the wire, raised to the full supply} 1440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MN4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MN4 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l21 lab=WL}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=wl_on}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 lab=WLSUPPLY}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=VSS}
-T {pass 1.5/0.13: takes the WL down with WLSUPPLY, where MP3 alone stalls near its threshold} 1760 50 0 0 0.2 0.2 {}
+T {pass 2.5/0.13: takes the WL down with WLSUPPLY, where MP3 alone stalls near its threshold} 1760 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2120 0 0 0 {name=MN3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 -30 0 1 {name=l25 lab=WL}
 C {lab_pin.sym} 2100 0 0 0 {name=l26 lab=WL_N}
