@@ -30,27 +30,27 @@ xready1 ready1 BUSY VDD VSS sg13g2_buf_1
 xready2 READY ready1 VDD VSS sg13g2_buf_1
 
 * self-timed control
-xcontrol READY BUSY WE TBL WLEN WLSUPPLY WLEN_N PRE_N SE ISO_N WREN DONE_N VDD VSS darter_controller
+xcontrol READY BUSY WE TBL WLEN WLEN_N PRE_N SE ISO_N WREN DONE_N VDD VSS darter_controller
 xtrackend WLEN WLEN_N TRACK_SAME TWL_OWN TWL_OTHER VDD VSS darter_track_end
 xtrackpre PRE_N TBL TBL_PAIR VDDA_TBL darter_precharge
 
 * wordline drivers
-xwl0 RS0 WLEN WLSUPPLY WL_N0 WL0 VDD VSS darter_wl_driver
-xwl1 RS1 WLEN WLSUPPLY WL_N1 WL1 VDD VSS darter_wl_driver
-xwl2 RS2 WLEN WLSUPPLY WL_N2 WL2 VDD VSS darter_wl_driver
-xwl3 RS3 WLEN WLSUPPLY WL_N3 WL3 VDD VSS darter_wl_driver
-xwl4 RS4 WLEN WLSUPPLY WL_N4 WL4 VDD VSS darter_wl_driver
-xwl5 RS5 WLEN WLSUPPLY WL_N5 WL5 VDD VSS darter_wl_driver
-xwl6 RS6 WLEN WLSUPPLY WL_N6 WL6 VDD VSS darter_wl_driver
-xwl7 RS7 WLEN WLSUPPLY WL_N7 WL7 VDD VSS darter_wl_driver
-xwl8 RS8 WLEN WLSUPPLY WL_N8 WL8 VDD VSS darter_wl_driver
-xwl9 RS9 WLEN WLSUPPLY WL_N9 WL9 VDD VSS darter_wl_driver
-xwl10 RS10 WLEN WLSUPPLY WL_N10 WL10 VDD VSS darter_wl_driver
-xwl11 RS11 WLEN WLSUPPLY WL_N11 WL11 VDD VSS darter_wl_driver
-xwl12 RS12 WLEN WLSUPPLY WL_N12 WL12 VDD VSS darter_wl_driver
-xwl13 RS13 WLEN WLSUPPLY WL_N13 WL13 VDD VSS darter_wl_driver
-xwl14 RS14 WLEN WLSUPPLY WL_N14 WL14 VDD VSS darter_wl_driver
-xwl15 RS15 WLEN WLSUPPLY WL_N15 WL15 VDD VSS darter_wl_driver
+xwl0 RS0 WLEN WL_N0 WL0 VDD VSS darter_wl_driver
+xwl1 RS1 WLEN WL_N1 WL1 VDD VSS darter_wl_driver
+xwl2 RS2 WLEN WL_N2 WL2 VDD VSS darter_wl_driver
+xwl3 RS3 WLEN WL_N3 WL3 VDD VSS darter_wl_driver
+xwl4 RS4 WLEN WL_N4 WL4 VDD VSS darter_wl_driver
+xwl5 RS5 WLEN WL_N5 WL5 VDD VSS darter_wl_driver
+xwl6 RS6 WLEN WL_N6 WL6 VDD VSS darter_wl_driver
+xwl7 RS7 WLEN WL_N7 WL7 VDD VSS darter_wl_driver
+xwl8 RS8 WLEN WL_N8 WL8 VDD VSS darter_wl_driver
+xwl9 RS9 WLEN WL_N9 WL9 VDD VSS darter_wl_driver
+xwl10 RS10 WLEN WL_N10 WL10 VDD VSS darter_wl_driver
+xwl11 RS11 WLEN WL_N11 WL11 VDD VSS darter_wl_driver
+xwl12 RS12 WLEN WL_N12 WL12 VDD VSS darter_wl_driver
+xwl13 RS13 WLEN WL_N13 WL13 VDD VSS darter_wl_driver
+xwl14 RS14 WLEN WL_N14 WL14 VDD VSS darter_wl_driver
+xwl15 RS15 WLEN WL_N15 WL15 VDD VSS darter_wl_driver
 
 * column 0 in full, the other columns' precharge
 xcol0 BL0 BLB0 PRE_N WREN SE ISO_N D0 Q0 VDD VDDA_BL VSS darter_column

@@ -41,22 +41,22 @@ xfront clk cen wen a0 a1 a2 a3 data data data data data data data data done_n
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 we busy ready vfront 0 darter_frontend
 
 * next stages
-xwl0 rs0 0 0 wln0 wl0 vdd 0 darter_wl_driver
-xwl1 rs1 0 0 wln1 wl1 vdd 0 darter_wl_driver
-xwl2 rs2 0 0 wln2 wl2 vdd 0 darter_wl_driver
-xwl3 rs3 0 0 wln3 wl3 vdd 0 darter_wl_driver
-xwl4 rs4 0 0 wln4 wl4 vdd 0 darter_wl_driver
-xwl5 rs5 0 0 wln5 wl5 vdd 0 darter_wl_driver
-xwl6 rs6 0 0 wln6 wl6 vdd 0 darter_wl_driver
-xwl7 rs7 0 0 wln7 wl7 vdd 0 darter_wl_driver
-xwl8 rs8 0 0 wln8 wl8 vdd 0 darter_wl_driver
-xwl9 rs9 0 0 wln9 wl9 vdd 0 darter_wl_driver
-xwl10 rs10 0 0 wln10 wl10 vdd 0 darter_wl_driver
-xwl11 rs11 0 0 wln11 wl11 vdd 0 darter_wl_driver
-xwl12 rs12 0 0 wln12 wl12 vdd 0 darter_wl_driver
-xwl13 rs13 0 0 wln13 wl13 vdd 0 darter_wl_driver
-xwl14 rs14 0 0 wln14 wl14 vdd 0 darter_wl_driver
-xwl15 rs15 0 0 wln15 wl15 vdd 0 darter_wl_driver
+xwl0 rs0 0 wln0 wl0 vdd 0 darter_wl_driver
+xwl1 rs1 0 wln1 wl1 vdd 0 darter_wl_driver
+xwl2 rs2 0 wln2 wl2 vdd 0 darter_wl_driver
+xwl3 rs3 0 wln3 wl3 vdd 0 darter_wl_driver
+xwl4 rs4 0 wln4 wl4 vdd 0 darter_wl_driver
+xwl5 rs5 0 wln5 wl5 vdd 0 darter_wl_driver
+xwl6 rs6 0 wln6 wl6 vdd 0 darter_wl_driver
+xwl7 rs7 0 wln7 wl7 vdd 0 darter_wl_driver
+xwl8 rs8 0 wln8 wl8 vdd 0 darter_wl_driver
+xwl9 rs9 0 wln9 wl9 vdd 0 darter_wl_driver
+xwl10 rs10 0 wln10 wl10 vdd 0 darter_wl_driver
+xwl11 rs11 0 wln11 wl11 vdd 0 darter_wl_driver
+xwl12 rs12 0 wln12 wl12 vdd 0 darter_wl_driver
+xwl13 rs13 0 wln13 wl13 vdd 0 darter_wl_driver
+xwl14 rs14 0 wln14 wl14 vdd 0 darter_wl_driver
+xwl15 rs15 0 wln15 wl15 vdd 0 darter_wl_driver
 xwd0 0 dq0 vdd vdd vdd 0 darter_write_driver
 xwd1 0 dq1 vdd vdd vdd 0 darter_write_driver
 xwd2 0 dq2 vdd vdd vdd 0 darter_write_driver

@@ -65,52 +65,52 @@ Xfront CLK CEN WEN A0 A1 A2 A3 D D D D D D D D DONE_N
 + DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 WE BUSY READY VDD 0 darter_frontend
 
 * wordline drivers, wire and eight cells of gate load per row
-Xwl0 RS0 WLEN WLSUPPLY WLN0 WL0 VDD 0 darter_wl_driver
+Xwl0 RS0 WLEN WLN0 WL0 VDD 0 darter_wl_driver
 Xcwl0 WL0 0 cparasitic C=5f
 XMwl0 VDDA WL0 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl1 RS1 WLEN WLSUPPLY WLN1 WL1 VDD 0 darter_wl_driver
+Xwl1 RS1 WLEN WLN1 WL1 VDD 0 darter_wl_driver
 Xcwl1 WL1 0 cparasitic C=5f
 XMwl1 VDDA WL1 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl2 RS2 WLEN WLSUPPLY WLN2 WL2 VDD 0 darter_wl_driver
+Xwl2 RS2 WLEN WLN2 WL2 VDD 0 darter_wl_driver
 Xcwl2 WL2 0 cparasitic C=5f
 XMwl2 VDDA WL2 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl3 RS3 WLEN WLSUPPLY WLN3 WL3 VDD 0 darter_wl_driver
+Xwl3 RS3 WLEN WLN3 WL3 VDD 0 darter_wl_driver
 Xcwl3 WL3 0 cparasitic C=5f
 XMwl3 VDDA WL3 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl4 RS4 WLEN WLSUPPLY WLN4 WL4 VDD 0 darter_wl_driver
+Xwl4 RS4 WLEN WLN4 WL4 VDD 0 darter_wl_driver
 Xcwl4 WL4 0 cparasitic C=5f
 XMwl4 VDDA WL4 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl5 RS5 WLEN WLSUPPLY WLN5 WL5 VDD 0 darter_wl_driver
+Xwl5 RS5 WLEN WLN5 WL5 VDD 0 darter_wl_driver
 Xcwl5 WL5 0 cparasitic C=5f
 XMwl5 VDDA WL5 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl6 RS6 WLEN WLSUPPLY WLN6 WL6 VDD 0 darter_wl_driver
+Xwl6 RS6 WLEN WLN6 WL6 VDD 0 darter_wl_driver
 Xcwl6 WL6 0 cparasitic C=5f
 XMwl6 VDDA WL6 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl7 RS7 WLEN WLSUPPLY WLN7 WL7 VDD 0 darter_wl_driver
+Xwl7 RS7 WLEN WLN7 WL7 VDD 0 darter_wl_driver
 Xcwl7 WL7 0 cparasitic C=5f
 XMwl7 VDDA WL7 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl8 RS8 WLEN WLSUPPLY WLN8 WL8 VDD 0 darter_wl_driver
+Xwl8 RS8 WLEN WLN8 WL8 VDD 0 darter_wl_driver
 Xcwl8 WL8 0 cparasitic C=5f
 XMwl8 VDDA WL8 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl9 RS9 WLEN WLSUPPLY WLN9 WL9 VDD 0 darter_wl_driver
+Xwl9 RS9 WLEN WLN9 WL9 VDD 0 darter_wl_driver
 Xcwl9 WL9 0 cparasitic C=5f
 XMwl9 VDDA WL9 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl10 RS10 WLEN WLSUPPLY WLN10 WL10 VDD 0 darter_wl_driver
+Xwl10 RS10 WLEN WLN10 WL10 VDD 0 darter_wl_driver
 Xcwl10 WL10 0 cparasitic C=5f
 XMwl10 VDDA WL10 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl11 RS11 WLEN WLSUPPLY WLN11 WL11 VDD 0 darter_wl_driver
+Xwl11 RS11 WLEN WLN11 WL11 VDD 0 darter_wl_driver
 Xcwl11 WL11 0 cparasitic C=5f
 XMwl11 VDDA WL11 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl12 RS12 WLEN WLSUPPLY WLN12 WL12 VDD 0 darter_wl_driver
+Xwl12 RS12 WLEN WLN12 WL12 VDD 0 darter_wl_driver
 Xcwl12 WL12 0 cparasitic C=5f
 XMwl12 VDDA WL12 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl13 RS13 WLEN WLSUPPLY WLN13 WL13 VDD 0 darter_wl_driver
+Xwl13 RS13 WLEN WLN13 WL13 VDD 0 darter_wl_driver
 Xcwl13 WL13 0 cparasitic C=5f
 XMwl13 VDDA WL13 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl14 RS14 WLEN WLSUPPLY WLN14 WL14 VDD 0 darter_wl_driver
+Xwl14 RS14 WLEN WLN14 WL14 VDD 0 darter_wl_driver
 Xcwl14 WL14 0 cparasitic C=5f
 XMwl14 VDDA WL14 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
-Xwl15 RS15 WLEN WLSUPPLY WLN15 WL15 VDD 0 darter_wl_driver
+Xwl15 RS15 WLEN WLN15 WL15 VDD 0 darter_wl_driver
 Xcwl15 WL15 0 cparasitic C=5f
 XMwl15 VDDA WL15 VDDA 0 sg13_lv_nmos w=2.4u l=0.15u ng=16 m=1
 
@@ -189,7 +189,7 @@ XMwd3 BLB WREN wd2 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMwd4 wd2 DQ0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * controller and the loads of its outputs
-Xctl READY BUSY WE TBL WLEN WLSUPPLY WLEN_N PRE_N SE ISO_N WREN DONE_N VDD 0 darter_controller
+Xctl READY BUSY WE TBL WLEN WLEN_N PRE_N SE ISO_N WREN DONE_N VDD 0 darter_controller
 XMload_pre VDDA PRE_N VDDA VDDA sg13_lv_pmos w=14.4u l=0.13u ng=24 m=1
 XMload_se 0 SE 0 0 sg13_lv_nmos w=16u l=0.13u ng=16 m=1
 XMload_iso VDDA ISO_N VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=16 m=1

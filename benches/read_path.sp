@@ -83,7 +83,7 @@ xready2 READY ready1 VDD_FE VSS sg13g2_buf_1
 Cready READY 0 8f
 
 * self-timed control
-xcontrol READY BUSY WE TBLA WLEN WLSUPPLY WLEN_N PRE_N SE ISO_N WREN DONE_N VDD_CTL VSS darter_controller
+xcontrol READY BUSY WE TBLA WLEN WLEN_N PRE_N SE ISO_N WREN DONE_N VDD_CTL VSS darter_controller
 xtrackend WLEN WLEN_N TRACK_SAME TWLA_A TWLA_B VDD_TE VSS darter_track_end
 xtrackpre PRE_N TBLA RA_BLAB VDDA_TBL darter_precharge
 xtrack0 WL_N0 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
@@ -104,22 +104,22 @@ xtrack14 WL_N14 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
 xtrack15 WL_N15 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
 
 * wordline drivers
-xwl0 RS0 WLEN WLSUPPLY WL_N0 WLA0 VDD_WL VSS darter_wl_driver
-xwl1 RS1 WLEN WLSUPPLY WL_N1 WLA1 VDD_WL VSS darter_wl_driver
-xwl2 RS2 WLEN WLSUPPLY WL_N2 WLA2 VDD_WL VSS darter_wl_driver
-xwl3 RS3 WLEN WLSUPPLY WL_N3 WLA3 VDD_WL VSS darter_wl_driver
-xwl4 RS4 WLEN WLSUPPLY WL_N4 WLA4 VDD_WL VSS darter_wl_driver
-xwl5 RS5 WLEN WLSUPPLY WL_N5 WLA5 VDD_WL VSS darter_wl_driver
-xwl6 RS6 WLEN WLSUPPLY WL_N6 WLA6 VDD_WL VSS darter_wl_driver
-xwl7 RS7 WLEN WLSUPPLY WL_N7 WLA7 VDD_WL VSS darter_wl_driver
-xwl8 RS8 WLEN WLSUPPLY WL_N8 WLA8 VDD_WL VSS darter_wl_driver
-xwl9 RS9 WLEN WLSUPPLY WL_N9 WLA9 VDD_WL VSS darter_wl_driver
-xwl10 RS10 WLEN WLSUPPLY WL_N10 WLA10 VDD_WL VSS darter_wl_driver
-xwl11 RS11 WLEN WLSUPPLY WL_N11 WLA11 VDD_WL VSS darter_wl_driver
-xwl12 RS12 WLEN WLSUPPLY WL_N12 WLA12 VDD_WL VSS darter_wl_driver
-xwl13 RS13 WLEN WLSUPPLY WL_N13 WLA13 VDD_WL VSS darter_wl_driver
-xwl14 RS14 WLEN WLSUPPLY WL_N14 WLA14 VDD_WL VSS darter_wl_driver
-xwl15 RS15 WLEN WLSUPPLY WL_N15 WLA15 VDD_WL VSS darter_wl_driver
+xwl0 RS0 WLEN WL_N0 WLA0 VDD_WL VSS darter_wl_driver
+xwl1 RS1 WLEN WL_N1 WLA1 VDD_WL VSS darter_wl_driver
+xwl2 RS2 WLEN WL_N2 WLA2 VDD_WL VSS darter_wl_driver
+xwl3 RS3 WLEN WL_N3 WLA3 VDD_WL VSS darter_wl_driver
+xwl4 RS4 WLEN WL_N4 WLA4 VDD_WL VSS darter_wl_driver
+xwl5 RS5 WLEN WL_N5 WLA5 VDD_WL VSS darter_wl_driver
+xwl6 RS6 WLEN WL_N6 WLA6 VDD_WL VSS darter_wl_driver
+xwl7 RS7 WLEN WL_N7 WLA7 VDD_WL VSS darter_wl_driver
+xwl8 RS8 WLEN WL_N8 WLA8 VDD_WL VSS darter_wl_driver
+xwl9 RS9 WLEN WL_N9 WLA9 VDD_WL VSS darter_wl_driver
+xwl10 RS10 WLEN WL_N10 WLA10 VDD_WL VSS darter_wl_driver
+xwl11 RS11 WLEN WL_N11 WLA11 VDD_WL VSS darter_wl_driver
+xwl12 RS12 WLEN WL_N12 WLA12 VDD_WL VSS darter_wl_driver
+xwl13 RS13 WLEN WL_N13 WLA13 VDD_WL VSS darter_wl_driver
+xwl14 RS14 WLEN WL_N14 WLA14 VDD_WL VSS darter_wl_driver
+xwl15 RS15 WLEN WL_N15 WLA15 VDD_WL VSS darter_wl_driver
 
 * port A's columns, port B idle and precharged
 xpre0 PRE_N BLA0 BLAB0 VDDA_BL darter_precharge

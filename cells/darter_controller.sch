@@ -9,15 +9,14 @@ C {ipin.sym} -300 -180 0 0 {name=p2 lab=BUSY}
 C {ipin.sym} -300 -160 0 0 {name=p3 lab=WE}
 C {ipin.sym} -300 -140 0 0 {name=p4 lab=TBL}
 C {opin.sym} -300 -120 0 0 {name=p5 lab=WLEN}
-C {opin.sym} -300 -100 0 0 {name=p6 lab=WLSUPPLY}
-C {opin.sym} -300 -80 0 0 {name=p7 lab=WLEN_N}
-C {opin.sym} -300 -60 0 0 {name=p8 lab=PRE_N}
-C {opin.sym} -300 -40 0 0 {name=p9 lab=SE}
-C {opin.sym} -300 -20 0 0 {name=p10 lab=ISO_N}
-C {opin.sym} -300 0 0 0 {name=p11 lab=WREN}
-C {opin.sym} -300 20 0 0 {name=p12 lab=DONE_N}
-C {iopin.sym} -300 40 0 0 {name=p13 lab=VDD}
-C {iopin.sym} -300 60 0 0 {name=p14 lab=VSS}
+C {opin.sym} -300 -100 0 0 {name=p6 lab=WLEN_N}
+C {opin.sym} -300 -80 0 0 {name=p7 lab=PRE_N}
+C {opin.sym} -300 -60 0 0 {name=p8 lab=SE}
+C {opin.sym} -300 -40 0 0 {name=p9 lab=ISO_N}
+C {opin.sym} -300 -20 0 0 {name=p10 lab=WREN}
+C {opin.sym} -300 0 0 0 {name=p11 lab=DONE_N}
+C {iopin.sym} -300 20 0 0 {name=p12 lab=VDD}
+C {iopin.sym} -300 40 0 0 {name=p13 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=ready_n}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=READY}
@@ -54,12 +53,12 @@ C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=ready_n}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=VSS}
 T {sensor reset 0.3/0.13: only while READY is low. No NMOS sits on TBL, because its gate coupled the falling TBL into this node and delayed the trip by 150 ps} 1760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 0 0 0 {name=MNT3 l=0.13u w=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 0 0 0 {name=MNT3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 -30 0 1 {name=l25 lab=trip_n}
 C {lab_pin.sym} 2100 0 0 0 {name=l26 lab=sensor}
 C {lab_pin.sym} 2140 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 2140 0 0 1 {name=l28 lab=VSS}
-T {gain 5/0.13: the sensor node carries only this inverter; trip_n carries the trip driver and the WLEN_N NAND} 2080 50 0 0 0.2 0.2 {}
+T {gain 3/0.13: the sensor node carries only this inverter} 2080 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 0 0 0 {name=MPT4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 -30 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 2420 0 0 0 {name=l30 lab=sensor}
@@ -97,53 +96,53 @@ C {lab_pin.sym} 1500 230 0 1 {name=l51 lab=trip}
 C {lab_pin.sym} 1500 200 0 1 {name=l52 lab=VDD}
 T {trip 6/0.13: drives the WLEN stop and SE_N} 1440 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MNL1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 1 {name=l53 lab=WLSUPPLY}
+C {lab_pin.sym} 1820 170 0 1 {name=l53 lab=WLEN}
 C {lab_pin.sym} 1780 200 0 0 {name=l54 lab=ready_n}
 C {lab_pin.sym} 1820 230 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1820 200 0 1 {name=l56 lab=VSS}
-T {WLSUPPLY 1/0.13: idle hold} 1760 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 200 0 0 {name=MNL2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2140 170 0 1 {name=l57 lab=WLSUPPLY}
+T {WLEN 1/0.13: idle hold} 1760 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 200 0 0 {name=MNL2 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 170 0 1 {name=l57 lab=WLEN}
 C {lab_pin.sym} 2100 200 0 0 {name=l58 lab=trip}
 C {lab_pin.sym} 2140 230 0 1 {name=l59 lab=wlen_mid}
 C {lab_pin.sym} 2140 200 0 1 {name=l60 lab=VSS}
-T {WLSUPPLY 12/0.13: read stop. It carries only the 16 wordline drivers' source junctions and the selected wordline, so the wordline falls two gates after the trip} 2080 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 200 0 0 {name=MNL3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {WLEN 10/0.13: read stop, 16 row gates, 16 PU and pass sources and the selected WL} 2080 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 200 0 0 {name=MNL3 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 170 0 1 {name=l61 lab=wlen_mid}
 C {lab_pin.sym} 2420 200 0 0 {name=l62 lab=write_n}
 C {lab_pin.sym} 2460 230 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 2460 200 0 1 {name=l64 lab=VSS}
-T {WLSUPPLY 12/0.13: read stop, as MNL2; its gate is static in an access} 2400 250 0 0 0.2 0.2 {}
+T {WLEN 10/0.13: read stop, as MNL2; its gate is static in an access} 2400 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNL4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l65 lab=wlen_mid}
 C {lab_pin.sym} 180 400 0 0 {name=l66 lab=delay5}
 C {lab_pin.sym} 220 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l68 lab=VSS}
-T {WLSUPPLY 2/0.13: write stop five stages after the trip. Three stages left the write wordline at the full level for only 280 ps at ff_hot} 160 450 0 0 0.2 0.2 {}
+T {WLEN 2/0.13: write stop five stages after the trip. With the stronger tracking gating, three stages left the write wordline at the full level for only 280 ps at ff_hot} 160 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPL1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 500 400 0 0 {name=l70 lab=ready_n}
 C {lab_pin.sym} 540 430 0 1 {name=l71 lab=wlen_top}
 C {lab_pin.sym} 540 400 0 1 {name=l72 lab=VDD}
-T {WLSUPPLY 4/0.13: powers the selected WL} 480 450 0 0 0.2 0.2 {}
+T {WLEN 4/0.13: powers the selected WL} 480 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=MPL2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 370 0 1 {name=l73 lab=wlen_top}
 C {lab_pin.sym} 820 400 0 0 {name=l74 lab=trip}
-C {lab_pin.sym} 860 430 0 1 {name=l75 lab=WLSUPPLY}
+C {lab_pin.sym} 860 430 0 1 {name=l75 lab=WLEN}
 C {lab_pin.sym} 860 400 0 1 {name=l76 lab=VDD}
-T {WLSUPPLY 2/0.13: powers the selected WL. Kept narrow, because it shares its gate with the stop device and conducted against it through the trip edge} 800 450 0 0 0.2 0.2 {}
+T {WLEN 2/0.13: powers the selected WL. Kept narrow, because it shares its gate with the stop device and conducted against it through the trip edge} 800 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 400 0 0 {name=MPL3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 370 0 1 {name=l77 lab=wlen_top}
 C {lab_pin.sym} 1140 400 0 0 {name=l78 lab=write_n}
 C {lab_pin.sym} 1180 430 0 1 {name=l79 lab=wlen_hold}
 C {lab_pin.sym} 1180 400 0 1 {name=l80 lab=VDD}
-T {WLSUPPLY 1/0.13: holds during extension} 1120 450 0 0 0.2 0.2 {}
+T {WLEN 1/0.13: holds during extension} 1120 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 400 0 0 {name=MPL4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 1 {name=l81 lab=wlen_hold}
 C {lab_pin.sym} 1460 400 0 0 {name=l82 lab=delay5}
-C {lab_pin.sym} 1500 430 0 1 {name=l83 lab=WLSUPPLY}
+C {lab_pin.sym} 1500 430 0 1 {name=l83 lab=WLEN}
 C {lab_pin.sym} 1500 400 0 1 {name=l84 lab=VDD}
-T {WLSUPPLY 1/0.13: holds until the write stop} 1440 450 0 0 0.2 0.2 {}
+T {WLEN 1/0.13: holds until the write stop} 1440 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MNLB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l85 lab=WLEN_N}
 C {lab_pin.sym} 1780 400 0 0 {name=l86 lab=READY}
@@ -162,12 +161,12 @@ C {lab_pin.sym} 2420 400 0 0 {name=l94 lab=READY}
 C {lab_pin.sym} 2460 430 0 1 {name=l95 lab=WLEN_N}
 C {lab_pin.sym} 2460 400 0 1 {name=l96 lab=VDD}
 T {WLEN_N NAND 1.0/0.13: high whenever READY is low, so the tracking wordlines are held low through idle time} 2400 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MPLC l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MPLC l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 180 600 0 0 {name=l98 lab=trip_n}
 C {lab_pin.sym} 220 630 0 1 {name=l99 lab=WLEN_N}
 C {lab_pin.sym} 220 600 0 1 {name=l100 lab=VDD}
-T {WLEN_N NAND 6/0.13: two 8 um tracking pull-downs, two gates after the sensor, so the tracking bitline stops near the trip point} 160 650 0 0 0.2 0.2 {}
+T {WLEN_N NAND 4/0.13: tracking pull-downs two gates after the sensor, so the tracking bitline stops near the trip point} 160 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MPS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 570 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 500 600 0 0 {name=l102 lab=trip}
@@ -444,27 +443,3 @@ C {lab_pin.sym} 2100 1600 0 0 {name=l282 lab=delay8}
 C {lab_pin.sym} 2140 1630 0 1 {name=l283 lab=delay9}
 C {lab_pin.sym} 2140 1600 0 1 {name=l284 lab=VDD}
 T {delay 0.45/0.13} 2080 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1600 0 0 {name=MNB1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2460 1570 0 1 {name=l285 lab=wlen_b}
-C {lab_pin.sym} 2420 1600 0 0 {name=l286 lab=WLSUPPLY}
-C {lab_pin.sym} 2460 1630 0 1 {name=l287 lab=VSS}
-C {lab_pin.sym} 2460 1600 0 1 {name=l288 lab=VSS}
-T {WLEN buffer 1.5/0.13: drives the 9 um WLEN stage} 2400 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=MPB1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1770 0 1 {name=l289 lab=VDD}
-C {lab_pin.sym} 180 1800 0 0 {name=l290 lab=WLSUPPLY}
-C {lab_pin.sym} 220 1830 0 1 {name=l291 lab=wlen_b}
-C {lab_pin.sym} 220 1800 0 1 {name=l292 lab=VDD}
-T {WLEN buffer 3/0.13: as MNB1} 160 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1800 0 0 {name=MNB2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1770 0 1 {name=l293 lab=WLEN}
-C {lab_pin.sym} 500 1800 0 0 {name=l294 lab=wlen_b}
-C {lab_pin.sym} 540 1830 0 1 {name=l295 lab=VSS}
-C {lab_pin.sym} 540 1800 0 1 {name=l296 lab=VSS}
-T {WLEN 3/0.13: 16 wordline NANDs. WLEN follows WLSUPPLY, so the selected wordline rises from a full supply and falls through its pass gate before WL_N rises} 480 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1800 0 0 {name=MPB2 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1770 0 1 {name=l297 lab=VDD}
-C {lab_pin.sym} 820 1800 0 0 {name=l298 lab=wlen_b}
-C {lab_pin.sym} 860 1830 0 1 {name=l299 lab=WLEN}
-C {lab_pin.sym} 860 1800 0 1 {name=l300 lab=VDD}
-T {WLEN 6/0.13: as MNB2, for equal edges} 800 1850 0 0 0.2 0.2 {}

@@ -11,18 +11,18 @@ C {iopin.sym} -300 -140 0 0 {name=p4 lab=TWL_OWN}
 C {iopin.sym} -300 -120 0 0 {name=p5 lab=TWL_OTHER}
 C {iopin.sym} -300 -100 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=TWL_OWN}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=WLEN_N}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
-T {pull-down 8/0.13: overrides the gating PMOS until WL_N rises, so the tracking bitline stops near the trip point} 160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-down 4.0/0.13: overrides the gating PMOS until WL_N rises, so the tracking bitline stops near the trip point} 160 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=TWL_OTHER}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=WLEN_N}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=VSS}
-T {pull-down 8/0.13: overrides the gating PMOS until WL_N rises, so the tracking bitline stops near the trip point} 480 50 0 0 0.2 0.2 {}
+T {pull-down 4.0/0.13: overrides the gating PMOS until WL_N rises, so the tracking bitline stops near the trip point} 480 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=force_n}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=TRACK_SAME}
