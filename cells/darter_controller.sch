@@ -118,7 +118,7 @@ C {lab_pin.sym} 220 370 0 1 {name=l65 lab=wlen_mid}
 C {lab_pin.sym} 180 400 0 0 {name=l66 lab=delay5}
 C {lab_pin.sym} 220 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l68 lab=VSS}
-T {WLEN 2/0.13: write stop five stages after the trip. With the stronger tracking gating, three stages left the write wordline at the full level for only 280 ps at ff_hot} 160 450 0 0 0.2 0.2 {}
+T {WLEN 2/0.13: write stop five stages after the trip. A faster tracking path shortens the write, and at ff_hot the cell needs the wordline at the full level for some 300 ps} 160 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPL1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 500 400 0 0 {name=l70 lab=ready_n}

@@ -39,7 +39,7 @@ C {lab_pin.sym} 1500 -30 0 1 {name=l17 lab=WLEN}
 C {lab_pin.sym} 1460 0 0 0 {name=l18 lab=WL_N}
 C {lab_pin.sym} 1500 30 0 1 {name=l19 lab=WL}
 C {lab_pin.sym} 1500 0 0 1 {name=l20 lab=VDD}
-T {PU 2.0/0.13: 8 PG gates and the wire. Its source is WLEN, so the selected WL falls with WLEN, one gate after the trip, ahead of WL_N} 1440 50 0 0 0.2 0.2 {}
+T {PU 2.0/0.13: 16 PG gates and the wire. Its source is WLEN, so the selected WL falls with WLEN, one gate after the trip, ahead of WL_N} 1440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MN4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l21 lab=WL}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=wl_on}
