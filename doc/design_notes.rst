@@ -316,6 +316,46 @@ the first cut's figures come from the same bench with the first cut's cells):
 The controller's charge while SE is high was not cut. The drivers that still conduct through the trip edge
 are the WLEN and SE drivers.
 
+Read path, third cut
+--------------------
+
+The read_path bench first ran on the extracted array here. Its .ic lines still named the schematic array's
+hierarchy and voided the run, so they now use the flat storage-node names of the extraction. On the
+extracted array the second cut took 155 ps from the trip to the wordline's fall at tt.
+
+The wordline driver now has an NMOS pass gate (2/0.13) from WLEN to the wordline beside its PMOS pull-up,
+driven by a small inverter of WL_N, so it conducts only while the row is selected and never fights the
+pull-down. The PMOS alone stalled near its threshold and took about 100 ps after WLEN to bring the wordline
+to half the supply. The WLEN read stop grew from 6 to 10 um. The trip then reaches the wordline's fall
+through two gates, the WLEN stop and the pass gate, in 90 ps at tt and 66 ps at ff_hot (read_path bench,
+extracted array, cell before the write-margin change). The write stop moved two delay stages later, because
+the faster read path also shortened the write wordline, which at ff_hot stayed above 1.2 V for only 281 ps.
+It now stays there for 319 to 354 ps.
+
+Failures met on the way, all on the extracted array:
+
+- A wordline supply split from WLEN, with WLEN a buffered copy, and the stronger tracking gating (own path
+  3 um, stacks 6 um, 8 um pull-downs) gave 70 ps from the trip to the wordline's fall and 90 fC of
+  main-bitline charge at tt. Read power rose to 442 uW and standby to 265 nA, so it was dropped. About
+  165 fC a read came from the supply net, its buffer and the wider NAND, and about 110 fC from the 3 um own
+  path fighting the 8 um pull-downs until WL_N rises. The 6 um stacks set the standby figure, which the
+  standby bench takes while a power-up transient is still decaying.
+- A PMOS switch on the tracking precharge supply, gated by WLEN_N, cut the tracking path's charge in the
+  read_path bench from 165 to 85 fC and raised the saving to 11.5 %, but the standby bench read 282 nA.
+  Dropped.
+- Same-row stacks of 2.4 um lengthened the same-row read, and the column bench's same-row split at ss_cold
+  fell to 99.5 mV, because the next read opened the isolation before the sense amplifier's slow precharge had
+  finished. That precharge has since been mended (section on sense enable), but the stacks stayed at 1.2 um.
+- Wider or narrower sensor PMOS and inverter moved the charge by 3 fC or less. A 10 um sensor tripped at
+  578 mV but loaded TBL, and the charge rose. An NMOS differential sensor against VDD tripped at 0.76 V but
+  glitched its node to 0.3 V when enabled, drew about 370 fC a read and cut the saving to 8.0 %. The simple
+  PMOS sensor fires with TBL about one PMOS threshold below VDD, near 0.49 V at tt.
+
+The tracking gating keeps its first sizes, so the split at sense enable stays near 300 mV at tt against the
+150 to 250 mV that the architecture's budget asks, and a different-row read still draws close to 100 fC of
+main-bitline precharge charge. The levers left are k, which changes the drawn array, and a tracking supply
+switch that does not raise standby.
+
 Front-end clock gate
 --------------------
 
