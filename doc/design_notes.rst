@@ -605,9 +605,10 @@ variant (2 and 4 um) failed the same way. The gating can return once the write h
 Crossed corners
 ---------------
 
-Each block's shortest bench was run once at the crossings that the locked corners leave out (make crossed,
-extracted array, the second-cut read path with the Metal3 tracking wordlines). The corner named sets the
-process and the res, cap and hbt corners, and temperature and both supplies are set over it.
+Each block's shortest bench was run once at the crossings that the locked corners leave out (the benches of
+make crossed, extracted array). The corner named sets the process and the res, cap and hbt corners, and
+temperature and both supplies are set over it. The table holds the design as built: the 0.15/0.16 and
+0.28/0.25 cell, the third-cut read path and the NAND3 amplifier precharge.
 
 .. list-table::
    :header-rows: 1
@@ -619,48 +620,44 @@ process and the res, cap and hbt corners, and temperature and both supplies are 
      - column splits (diff / same)
      - function
    * - ss, 85 C, 1.08 V
-     - 170 mV
-     - 210 ps
+     - 175 mV
+     - 199 ps
      - 0 errors
-     - 289 / -125 mV, 3 bit errors
-     - 0 errors, same-row clock-to-Q 3.74 ns, saving 11.6 %
+     - 291 / 278 mV
+     - 0 errors, same-row clock-to-Q 3.92 ns, saving 10.5 %
    * - ss, -40 C, 1.32 V
-     - 236 mV
-     - 159 ps
+     - 244 mV
+     - 142 ps
      - 0 errors
-     - 343 / 335 mV
-     - 0 errors, 2.20 ns, 10.0 %
+     - 349 / 339 mV
+     - 0 errors, 2.30 ns, 10.2 %
    * - ff, 85 C, 1.08 V
-     - 130 mV
-     - 173 ps
+     - 119 mV
+     - 140 ps
      - 0 errors
-     - 251 / 236 mV
-     - 0 errors, 2.26 ns, 7.1 %
+     - 262 / 244 mV
+     - 0 errors, 2.36 ns, 8.3 %
    * - sf, 85 C, 1.32 V
-     - 215 mV
-     - 731 ps
+     - 206 mV
+     - 206 ps
      - 0 errors
-     - 274 / -278 mV, 2 bit errors
-     - write fails, no output changes
+     - 279 / 267 mV
+     - 0 errors, 2.03 ns, 8.0 %
    * - fs, -40 C, 1.32 V
-     - 177 mV
-     - 94 ps
+     - 180 mV
+     - 89 ps
      - 0 errors
-     - 346 / 335 mV
-     - 0 errors, 1.80 ns, 10.9 %
+     - 361 / 343 mV
+     - 0 errors, 1.89 ns, 9.5 %
 
-Two crossings fail, and both stand in signoff/pending under keys of the project's own. The saving at the
-fast process is below 8 % (7.1 % here, as at ff_hot), which the specification asks only at typical.
-
-At sf, 85 C and 1.32 V the cell cannot be written in time. The slow NMOS pass gates (0.15/0.50) against
-fast minimum-length pull-ups at the high supply need 731 ps of wordline in the one-cell bench, against
-151 ps at tt and 194 ps at sf_cold. A write stop four delay stages later (a 900 ps write pulse there) still
-left the cell unflipped in the column bench, so that change was not kept. The cell needs more write margin
-(a stronger pass gate, a weaker pull-up or a write assist), which also moves the read margin and the layout.
-
-At ss, 85 C and 1.08 V the column bench misreads three same-row reads, while the function bench reads
-correctly there. The column bench runs 5 ns cycles, half the specification's 100 MHz period, and it is the
-suspect, but no run has shown it yet.
+Every block works at every crossing. The first run of these benches, on the cell before the write-margin
+change and the second-cut read path, failed at two crossings. At sf, 85 C and 1.32 V the cell could not be
+written (731 ps in the one-cell bench), which the section on cell write margin mends. At ss, 85 C and 1.08 V
+the column bench misread same-row reads, because the sense amplifier's own precharge had not finished when
+the next 5 ns cycle opened the isolation, which the section on sense enable mends. With both mends and the
+second cut's wordline driver, the column bench at that crossing still counted one wordline as two pulses,
+because the driver's PMOS pull-up stalled the falling wordline near half the supply. The third cut's pass
+gate removed the stall.
 
 The design has no kit resistors or capacitors. The extracted wiring capacitors are plain capacitors that
 no res or cap corner scales, so the crossing of passives against transistors does not apply.
