@@ -111,9 +111,10 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
        main-bitline and 25 fC of tracking precharge at tt.
      - high
      - A trip sensor on a node that carries one inverter, a latch and a driver, a wordline driver whose
-       pull-up takes its source from WLEN, and 4 um tracking pull-downs driven from the latched trip. The
-       trip reaches the wordline's fall in 144 ps at tt on the schematic, short of the 60 to 100 ps aimed at,
-       and the main-bitline charge stays above the project's 60 fC row (signoff/pending).
+       pull-up and NMOS pass gate take their source from WLEN, a 10 um WLEN stop, and 4 um tracking
+       pull-downs driven from the latched trip. The trip reaches the wordline's fall in 89 ps at tt and
+       66 ps at ff_hot on the extracted array, but the split at SE stays near 300 mV and the main-bitline
+       charge above the project's 60 fC row (signoff/pending).
      - the project's row bitline_charge_diff (column bench at tt); split rows; benches/read_path.sp
    * - R3.2
      - The precharge saving was 8.15 % on the function pattern and 7.72 % on the timing pattern at tt, with
@@ -156,6 +157,7 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
    * - R3.7
      - CI summed to some 300 CPU minutes, too much for a two-core machine within 120 minutes.
      - high
-     - Shorter function, power, traffic and column patterns, and .ci/run prints the CPU sum of the whole
-       run. The README's bench table gives each bench's CPU time at each corner.
+     - Shorter function, power, traffic and column patterns (the column bench down to five cycles), and
+       .ci/run prints the CPU sum of the whole run. The README's bench table gives each bench's CPU time at
+       each corner.
      - .ci/run's CPU line
