@@ -491,7 +491,7 @@ time by 27 % and reltol = 4e-3 by 38 %, while trtol = 3 saved 5 % and moving the
 capacitors to ground saved nothing. On the function bench reltol = 2e-3 saved 16 % but moved the
 different-row charge by -4.2 % and the same-row pulse by -2.8 % at tt, so it was rejected by the 2 % rule.
 The CPU time also grows with the machine's load: the function run at tt took 231 s with about six runs on the
-machine and 324 s with eight. traffic_cpu therefore stays in signoff/pending.
+machine and 324 s with eight.
 
 A fourth attempt set trtol = 3 in the traffic deck alone, since that run judges only bits. Both settings
 ran at every corner on the same design (the 0.15/0.20 and 0.40/0.25 cell of the section on write margin,
@@ -525,6 +525,17 @@ The 2 % rule rejects it, and the gain would not hold the run under 600 s on a lo
 On a 14 ns slice, vntol = 1e-4 cut the transient iterations by 5 %, and itl4 = 30 changed nothing, because
 every rejected time point is a truncation-error rejection (100 of 418 at tt). An access keeps the step near
 25 ps from the clock edge to the end of the precharge, about 3 ns, whatever the pattern around it.
+
+On the design as built, with trtol = 2, the traffic run came in under the limit at every corner: 514 to
+571 s in the clean-clone CI run of commit df22261, and 529 to 582 s in a whole darter_bank run with two more
+traffic runs on the machine. The margin is thin, and a busier machine can push a corner past 600 s, as the
+earlier CI run that gave 600 to 646 s shows.
+
+The column bench lost its first cycle, in which both ports read different rows beside each other. On the
+six-cycle bench at tt a read beside the other port's write gave the lower split (port A 303 against 306 mV,
+port B 314 against 319 mV), so the five cycles keep the harder case. The different-row charge is now taken
+in the read beside port B's write. Five cycles cut the CI run's CPU sum from 179 to 158.5 minutes together
+with the other changes of this cut.
 
 Latch registers were no faster on the function bench either (277.4 s against 264.4 s at tt), so the
 registers stay flip-flops. Each run spends about 20 s on setup and about 30 s on its operating point, and

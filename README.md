@@ -62,30 +62,30 @@ build/signoff/darter_bank/spec/table.md.
 | Row | Figure at tt | Over the corners | Limit | Source |
 |---|---|---|---|---|
 | function errors (wrong bits, missed samples, stray wordline pulses) | 0 | 0 at every corner | 0 | extracted array |
-| same-row clock-to-Q, 10 fF | 2.29 ns | 3.68 ns at ss_cold | at most 5 ns | extracted array |
-| split at sense enable, different row | 303 mV | lowest 272 mV at ff_hot | at least 100 mV | extracted array |
-| split at sense enable, same row | 290 mV | lowest 255 mV at ff_hot | at least 100 mV | extracted array |
-| splits on 30 mismatch samples | lowest 276 / 267 mV | | at least 100 mV | extracted array |
-| precharge saving against the forced same-row path, function pattern | 10.6 % | | at least 8 % | extracted array |
-| precharge saving, timing pattern (the project's row) | 10.3 % | | at least 8 % | extracted array |
-| main-bitline precharge charge of a different-row read (the project's row) | 103 fC | | at most 60 fC | extracted array |
-| supply power, both ports reading random rows | 383 uW | | at most 400 uW | extracted array |
-| standby current, clocks stopped | 159 nA | | at most 200 nA | extracted array |
-| read noise margin, both wordlines on | 180 mV | lowest 116 mV at fs_hot | at least 100 mV | schematic |
+| same-row clock-to-Q, 10 fF | 2.39 ns | 3.86 ns at ss_cold | at most 5 ns | extracted array |
+| split at sense enable, different row | 309 mV | lowest 285 mV at ff_hot | at least 100 mV | extracted array |
+| split at sense enable, same row | 296 mV | lowest 266 mV at ff_hot | at least 100 mV | extracted array |
+| splits on 30 mismatch samples | lowest 276 / 272 mV | | at least 100 mV | extracted array |
+| precharge saving against the forced same-row path, function pattern | 10.9 % | | at least 8 % | extracted array |
+| precharge saving, timing pattern (the project's row) | 11.0 % | | at least 8 % | extracted array |
+| main-bitline precharge charge of a different-row read (the project's row) | 98.8 fC | | at most 60 fC | extracted array |
+| supply power, both ports reading random rows | 385 uW | | at most 400 uW | extracted array |
+| standby current, clocks stopped | 154 nA | | at most 200 nA | extracted array |
+| read noise margin, both wordlines on | 178 mV | lowest 115 mV at fs_hot | at least 100 mV | schematic |
 | traffic bit errors, 9 reads, 1 same-row overlap | 0 | 0 at every corner | 0 | extracted array |
-| traffic CPU time | 563 s | 558 to 602 s | at most 600 s | extracted array |
-| different-row wordline pulse shorter than same-row (stretch) | 10.3 % | | at least 15 % | extracted array |
-| standby current at ff_hot (stretch) | | 4,476 nA | at most 2,000 nA | extracted array |
+| traffic CPU time | 556 s | 514 to 571 s | at most 600 s | extracted array |
+| different-row wordline pulse shorter than same-row (stretch) | 8.7 % | | at least 15 % | extracted array |
+| standby current at ff_hot (stretch) | | 4,534 nA | at most 2,000 nA | extracted array |
 | tracking wordlines after a long idle (the project's row) | 0.004 mV | at most 0.011 mV | at most 100 mV | extracted array |
 
-Other figures of the same runs at tt: a different-row read draws 103 fC of main-bitline and 25.6 fC of
+Other figures of the same runs at tt: a different-row read draws 98.8 fC of main-bitline and 25.7 fC of
 tracking precharge charge from port A's sources, and a same-row read with both wordlines rising together
-97.5 fC and 24.0 fC (column bench). The bitcell is 4.78 x 3.46 um (16.5 um2), and the array with both
+94.7 fC and 24.3 fC (column bench). The bitcell is 4.78 x 3.46 um (16.5 um2), and the array with both
 replica columns and its tie columns is 59.44 x 57.76 um (3,433 um2 by its LVS figure).
 
-The figures come from a clean-clone run of .ci/run on commit 0a141b1 on 2026-12-21 (31 minutes on eight
-cores, 179 CPU minutes in all, both configurations ending SIGNOFF PASS for darter_array and SIGNOFF OPEN
-for darter_bank). The commits after it change only documents and the wording of signoff/pending.
+The figures come from a clean-clone run of .ci/run on commit df22261 on 2026-12-21 (27 minutes on eight
+cores, 158.5 CPU minutes in all, darter_array ending SIGNOFF PASS and darter_bank SIGNOFF OPEN). The
+commits after it change only documents.
 
 Rows that are not met at a corner, and every part not built yet, stand in signoff/pending with their
 figures.
@@ -146,17 +146,17 @@ CPU seconds of each run (the ngspice process's own user and system time, read by
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| function | 303 | 319 | 311 | 328 | 308 |
-| traffic | 563 | 593 | 558 | 602 | 565 |
-| column | 125 | 122 | 153 | 138 | 126 |
-| column, 30 mismatch samples at tt | 116 to 167, 4,131 in all | | | | |
-| column in darter_array | 131 | 124 | 153 | | |
-| power | 280 | | | | |
-| standby | 51 | | 43 | | |
-| rnm | 0.8 | 0.8 | 0.7 | 0.7 | 0.7 |
-| timing | 176 | | | | |
-| function under the planted fault tracking_gate_twice | 269 | | | | |
+| function | 321 | 332 | 316 | 332 | 316 |
+| traffic | 556 | 571 | 566 | 519 | 514 |
+| column | 126 | 124 | 130 | 112 | 110 |
+| column, 30 mismatch samples at tt | 96 to 126, 3,183 in all | | | | |
+| column in darter_array | 108 | 103 | 110 | | |
+| power | 269 | | | | |
+| standby | 54 | 55 | 49 | 52 | 49 |
+| rnm | 1.3 | 0.8 | 1.4 | 0.7 | 0.9 |
+| timing | 167 | | | | |
+| function under the planted fault tracking_gate_twice | 250 | | | | |
 
-All from the same run of commit 0a141b1. The traffic run sits at the specification's ten CPU minutes and went over it at sf_cold
-(signoff/pending gives its attempts). CPU time grows with the machine's load, and an earlier run with more
-load on the machine gave 600 to 646 s for traffic.
+All from the same run of commit df22261. The CPU time grows with the load on the machine: on the same
+design, the traffic runs took 529 to 582 s in the clean run of `signoff run --only faults` with two more
+traffic runs on the machine.
