@@ -176,8 +176,9 @@ ISO_N, SE_N and ISO_D, ISO_N delayed by two slow inverters. ISO_D rises well aft
 precharge pulse can come while the latch resolves. SE_N starts the precharge as SE falls, and ISO_N stops
 it the moment the isolation opens, so no path from VDD into a bitline is left either. The output latch is a
 set-reset latch whose inputs go idle when both amplifier nodes are high, so an early precharge cannot upset
-the captured word. The column bench then read every word at ss, 85 C, 1.08 V (lowest split 293 mV), tt and
-ff_hot, and the sense bench resolved every case at all five corners.
+the captured word. On the design as built the column bench reads every word at ss, 85 C, 1.08 V (splits of
+291 and 278 mV) and at the five locked corners, and the sense bench resolves every case at the five corners
+and the five crossings.
 
 Simulation time step
 --------------------
