@@ -22,7 +22,7 @@ budget of the Darter-Bank architecture (section Budgets) had assumed about 25 uA
 Fix: the pass gates were lengthened to 0.15/0.50 and the pull-downs set to 0.25/0.25 (r = 3.3), which
 halves the read current and keeps the same-row loss near a fifth. A longer pull-up was tried first and
 failed the read margin (18 mV at ff_hot with PU 0.15/0.50, 84 mV with PU 0.15/0.20), so the pull-up stays at
-the minimum length. The figures of the cell as built:
+the minimum length at that point. The figures of that cell:
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ the minimum length. The figures of the cell as built:
      - 194 ps at sf_cold
      - cell_write
 
-The read margin at fs_hot is 16 mV above the specification's 100 mV, which is the narrowest margin of the
-cell.
+The read margin at fs_hot was 16 mV above the specification's 100 mV. The section on cell write margin
+gives the cell as built, whose pull-ups and pull-downs changed again.
 
 Cell write margin
 -----------------
