@@ -295,27 +295,36 @@ the first cut's figures come from the same bench with the first cut's cells):
    * - Block
      - First cut
      - Second cut
+     - Third cut, extracted array
    * - Controller
      - 500 fC
      - 611 fC
+     - 654 fC
    * - Controller while SE is high
      - 191 fC
      - 227 fC
+     - 242 fC
    * - Sense amplifiers
      - 283 fC
      - 287 fC
+     - 275 fC
    * - Output latches
      - 115 fC
+     - 163 fC
      - 163 fC
    * - Wordline drivers
      - 43 fC
      - 23 fC
+     - 30 fC
    * - Tracking end and gating
      - 28 fC
      - 49 fC
+     - 55 fC
 
-The controller's charge while SE is high was not cut. The drivers that still conduct through the trip edge
-are the WLEN and SE drivers.
+The controller's charge while SE is high was not cut, and the wider WLEN stop of the third cut raised it to
+242 fC (read_path bench at tt, design as built). The drivers that still conduct through the trip edge are
+the WLEN and SE drivers. The front end draws 643 fC in a read and 13 fC in an idle cycle (frontend bench,
+tt, unchanged by the third cut).
 
 Read path, third cut
 --------------------
