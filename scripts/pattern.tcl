@@ -117,7 +117,7 @@ proc pattern_standby {} {
 # beside a write is the harder different-row case, so no read runs beside an idle port. The array starts in
 # checkerboard.
 proc pattern_column {} {
-    set initial [lmap row [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0 end] { checker $row }]
+    set initial [checker_rows]
     set a {{R 4} {W 11 0x55} {R 6} {R 7} {R 8}}
     set b {{W 8 0xAA} {R 5} {R 6} {R 7} {R 8}}
     set shift {0.05 -0.05 0 0.09 -0.09}
