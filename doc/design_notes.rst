@@ -536,10 +536,11 @@ On a 14 ns slice, vntol = 1e-4 cut the transient iterations by 5 %, and itl4 = 3
 every rejected time point is a truncation-error rejection (100 of 418 at tt). An access keeps the step near
 25 ps from the clock edge to the end of the precharge, about 3 ns, whatever the pattern around it.
 
-On the design as built, with trtol = 2, the traffic run came in under the limit at every corner: 514 to
-571 s in the clean-clone CI run of commit df22261, and 529 to 582 s in a whole darter_bank run with two more
-traffic runs on the machine. The margin is thin, and a busier machine can push a corner past 600 s, as the
-earlier CI run that gave 600 to 646 s shows.
+On the design as built, with trtol = 2, the traffic run came in under the limit at every corner in the
+clean-clone CI run of commit df22261 (514 to 571 s) and in a whole darter_bank run with two more traffic runs
+on the machine (529 to 582 s). The next clean-clone CI run, of commit 457f843 with the same circuits and
+stimuli, gave 592 to 714 s, four corners over. The figure moves with the machine's load by about a quarter,
+so traffic_cpu stays in signoff/pending.
 
 The column bench lost its first cycle, in which both ports read different rows beside each other. On the
 six-cycle bench at tt a read beside the other port's write gave the lower split (port A 303 against 306 mV,

@@ -73,7 +73,7 @@ build/signoff/darter_bank/spec/table.md.
 | standby current, clocks stopped | 154 nA | | at most 200 nA | extracted array |
 | read noise margin, both wordlines on | 178 mV | lowest 115 mV at fs_hot | at least 100 mV | schematic |
 | traffic bit errors, 9 reads, 1 same-row overlap | 0 | 0 at every corner | 0 | extracted array |
-| traffic CPU time | 556 s | 514 to 571 s | at most 600 s | extracted array |
+| traffic CPU time | 556 s | 514 to 571 s (592 to 714 s in the CI run of 457f843) | at most 600 s | extracted array |
 | different-row wordline pulse shorter than same-row (stretch) | 8.7 % | | at least 15 % | extracted array |
 | standby current at ff_hot (stretch) | | 4,534 nA | at most 2,000 nA | extracted array |
 | tracking wordlines after a long idle (the project's row) | 0.004 mV | at most 0.011 mV | at most 100 mV | extracted array |
@@ -160,4 +160,5 @@ CPU seconds of each run (the ngspice process's own user and system time, read by
 
 All from the same run of commit df22261. The CPU time grows with the load on the machine: on the same
 design, the traffic runs took 529 to 582 s in the clean run of `signoff run --only faults` with two more
-traffic runs on the machine.
+traffic runs on the machine, and 592 (tt), 643 (ss_cold), 619 (ff_hot), 714 (sf_cold) and 673 (fs_hot) s in
+the clean-clone CI run of commit 457f843. The traffic run therefore stays in signoff/pending.
