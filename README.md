@@ -85,7 +85,7 @@ replica columns and its tie columns is 59.44 x 57.76 um (3,433 um2 by its LVS fi
 
 The figures come from a clean-clone run of .ci/run on commit df22261 on 2026-12-21 (27 minutes on eight
 cores, 158.5 CPU minutes in all, darter_array ending SIGNOFF PASS and darter_bank SIGNOFF OPEN). The
-commits after it change documents and one line of the column pattern's generator, whose output is byte for
+commits after it change documents, signoff/pending and one line of the column pattern's generator, whose output is byte for
 byte the same.
 
 Rows that are not met at a corner, and every part not built yet, stand in signoff/pending with their
