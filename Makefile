@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LEAVES   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/darter_frontend.spice
-PATTERNS := function traffic power standby column timing
+PATTERNS := function traffic power standby column timing reference
 STIMULI  := $(PATTERNS:%=build/patterns/%.stim.sp)
 CONFIGS  := $(wildcard signoff/*.toml)
 

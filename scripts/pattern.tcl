@@ -131,6 +131,16 @@ proc pattern_column {} {
         }
 }
 
+# The timed model's reference: one different-row read of port A with port B idle. Port A's outputs start
+# from the inverse of the word, as after a read of the next row, so every output changes.
+proc pattern_reference {} {
+    dict create \
+        A [dict create period 4.0 first 1.0 ops {{R 2}}] \
+        B [dict create period 4.0 first 1.0 ops {{N}}] \
+        track {} initial [checker_rows] held {A 0xAA} launch 0.5 high 2.0 \
+        marks {{clk2q diff A 0} {pulse diff A 0} {charge diff A 0}}
+}
+
 # edge time of a port's cycle, in ns
 proc edge {port n} {
     set t [expr {[dict get $port first] + $n * [dict get $port period]}]
@@ -155,14 +165,16 @@ proc cell_node {row column node} {
 }
 
 # Starting levels of the periphery's latches at idle, relative to the macro: node and level, 1 for the
-# supply. Output latches hold 0 and every register holds 0 except the write-enable register, whose 1 means
-# a read. One node of each loop is enough, and every .ic node slows each iteration of the operating point.
-proc periphery_state {} {
+# supply. Output latches hold 0, or the word that held gives for the port, and every register holds 0
+# except the write-enable register, whose 1 means a read. One node of each loop is enough, and every .ic
+# node slows each iteration of the operating point.
+proc periphery_state {{held {}}} {
     set state {}
     foreach port {a b} {
         set prefix xdut.xport$port
+        set word [expr {[dict exists $held [string toupper $port]] ? [dict get $held [string toupper $port]] : 0}]
         for {set column 0} {$column < 8} {incr column} {
-            lappend state $prefix.xcol$column.xlatch.qi 0
+            lappend state $prefix.xcol$column.xlatch.qi [expr {($word >> $column) & 1}]
         }
         foreach register {a_reg0 a_reg1 a_reg2 a_reg3 d_reg0 d_reg1 d_reg2 d_reg3 d_reg4 d_reg5 d_reg6 d_reg7 busy_reg} {
             lappend state $prefix.xfront.x$register.net5 0
@@ -187,7 +199,8 @@ proc initial_state {pattern} {
     }
     if {![dict exists $pattern slice]} {
         set nodes {}
-        foreach {node level} [periphery_state] {
+        set held [expr {[dict exists $pattern held] ? [dict get $pattern held] : {}}]
+        foreach {node level} [periphery_state $held] {
             lappend nodes "v($node)=[expr {$level ? {{vdd}} : 0}]"
             if {[llength $nodes] == 8} {
                 lappend lines ".ic [join $nodes { }]"
