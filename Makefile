@@ -12,7 +12,7 @@ ARRAYS   := spice/darter_array.sp
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := build/layout/darter_array.mag
 
-.PHONY: all netlists arrays patterns layout test-scripts check crossed clean
+.PHONY: all netlists arrays patterns layout test-scripts check crossed flow clean
 
 all: arrays netlists patterns layout
 
@@ -60,6 +60,11 @@ test-scripts:
 	tclsh tests/test_score.tcl
 	tclsh tests/test_sv2spice.tcl
 	tclsh tests/test_cpu_time.tcl
+	tclsh tests/test_flow.tcl
+
+# the port front end through OpenROAD-flow-scripts, alone
+flow:
+	tclsh scripts/flow.tcl
 
 # every configuration, whole; SIGNOFF OPEN or PASS exits 0
 check: all test-scripts

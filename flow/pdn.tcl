@@ -1,0 +1,14 @@
+# Block power grid
+
+# supply nets
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+
+# Run the rails up to TopMetal1 stripes, which are the block's supply pins. The stock ring and TopMetal2
+# straps need a core several times wider than this block.
+define_pdn_grid -name grid -voltage_domains CORE -pins TopMetal1
+add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
+add_pdn_stripe -grid grid -layer TopMetal1 -width 2.2 -pitch 20.0 -offset 5.0
+add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
