@@ -123,6 +123,12 @@ foreach folder {results logs reports objects} {
 }
 file mkdir $work
 
+# Keep the final images' runtime folder in the work folder too, instead of /tmp.
+set runtime [file join $work runtime]
+file mkdir $runtime
+file attributes $runtime -permissions 0700
+set env(XDG_RUNTIME_DIR) $runtime
+
 # Run the flow from the work folder, so that stray files land there too
 set log [file join $work flow.log]
 puts "flow.tcl: running OpenROAD-flow-scripts, log in $log"
