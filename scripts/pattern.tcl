@@ -111,7 +111,8 @@ proc pattern_standby {} {
         }
 }
 
-# Column 0's split at sense enable in every case: a different-row read of each port while the other port
+# Column 0's split at sense enable in every case, with each port's tracking time in the first case of
+# each mode. The cases are a different-row read of each port while the other port
 # writes opposite data into another row of column 0 just after the reader's wordline rises, both wordlines
 # of one row together, and the other port's wordline half-way through the reader's tracking time. A read
 # beside a write is the harder different-row case, so no read runs beside an idle port. The array starts in
@@ -128,6 +129,7 @@ proc pattern_column {} {
         marks {
             {split diff A 0} {split diff B 1}
             {split same A 2} {split same B 2} {split same A 3} {split same B 4}
+            {track diff_a A 0} {track diff_b B 1} {track same_a A 2} {track same_b B 2}
         }
 }
 
@@ -402,6 +404,12 @@ proc write_expect {name pattern file stop} {
                 set row [lindex [dict get $p ops] $n 1]
                 if {![info exists read_bit($port,$n)]} { error "$name: split mark on port $port cycle $n, which is no read" }
                 puts $out [format "split %s %s %.4f %.4f %d" $label $port [edge $p $n] [edge $p [expr {$n + 1}]] $read_bit($port,$n)]
+            }
+            track {
+                set row [lindex [dict get $p ops] $n 1]
+                if {![info exists read_bit($port,$n)]} { error "$name: track mark on port $port cycle $n, which is no read" }
+                puts $out [format "track %s %s %.4f %.4f %d %d" $label $port [edge $p $n] [edge $p [expr {$n + 1}]] \
+                    $row $read_bit($port,$n)]
             }
             power {
                 puts $out [format "power %s %.4f %.4f" $label [edge $p $n] [edge $p $extra]]

@@ -122,7 +122,7 @@ proc read_expect {path} {
         incr number
         set words [regexp -all -inline {\S+} $line]
         if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} continue
-        set shapes {stop 1 access 6 sample 4 clk2q 5 pulse 5 charge 3 power 3 current 3 peak 4 split 5}
+        set shapes {stop 1 access 6 sample 4 clk2q 5 pulse 5 charge 3 power 3 current 3 peak 4 split 5 track 6}
         set kind [lindex $words 0]
         if {![dict exists $shapes $kind] || [llength $words] - 1 < [dict get $shapes $kind]} {
             fail "$path line $number is not understood: $line"
@@ -325,6 +325,42 @@ proc main {argv} {
         if {![dict exists $figures split_${label}_mv] || $split < [dict get $figures split_${label}_mv]} {
             dict set figures split_${label}_mv $split
         }
+    }
+
+    # tracking time from the wordline's rise to sense enable's, and the bitline's slope as the wordline closes
+    # The slope is taken over the 50 ps before the wordline falls through 90 % of VDD, because sense enable
+    # follows the wordline's fall and the line has stopped by then. A longer tracking time keeps the
+    # wordline open longer at this rate.
+    foreach mark [lsearch -all -inline -index 0 $expect track] {
+        lassign $mark - label port start end row bit
+        set p [string tolower $port]
+        set line [wordline $port $row]
+        set rises [lmap c [crossings $line $half] {
+            if {[lindex $c 1] < 0 || [lindex $c 0] < $start * 1e-9 || [lindex $c 0] >= $end * 1e-9} continue
+            lindex $c 0
+        }]
+        set enable [lmap c [crossings "v(xdut.xport$p.se)" $half] {
+            if {[lindex $c 1] < 0 || [lindex $c 0] < $start * 1e-9 || [lindex $c 0] >= $end * 1e-9} continue
+            lindex $c 0
+        }]
+        if {![llength $rises]} { fail "$line never rises between $start and $end ns" }
+        if {![llength $enable]} { fail "sense enable of port $port never rises between $start and $end ns" }
+        set rise [lindex $rises 0]
+        set when [lindex $enable 0]
+        if {$when <= $rise} { fail "sense enable of port $port rises before $line between $start and $end ns" }
+        dict set figures track_${label}_ps [expr {($when - $rise) * 1e12}]
+
+        set closing [lmap c [crossings $line [expr {0.9 * $vdd}]] {
+            if {[lindex $c 1] > 0 || [lindex $c 0] <= $rise || [lindex $c 0] >= $end * 1e-9} continue
+            lindex $c 0
+        }]
+        if {![llength $closing]} { fail "$line never falls between $start and $end ns" }
+        set shut [lindex $closing 0]
+        set falling [expr {$bit ? "v(xdut.bl${p}b0)" : "v(xdut.bl${p}0)"}]
+        set before [value_at $falling [expr {$shut - 50e-12}]]
+        set after [value_at $falling $shut]
+        if {$before eq "" || $after eq ""} { fail "$falling is not in the run 50 ps before [expr {$shut * 1e9}] ns" }
+        dict set figures slope_${label}_mv_ps [expr {($before - $after) * 1e3 / 50.0}]
     }
 
     dict for {name value} $figures {

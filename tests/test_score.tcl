@@ -29,9 +29,13 @@ foreach {name expected} {
     wl_early_pct 33.3333 charge_diff_fc 46 charge_forced_fc 55 precharge_saving_pct 16.3636
     supply_uw 12.06 current_na 10050 twl_mv 1200
     split_diff_mv 120 split_same_mv 120 split_swapped_mv -120
+    track_diff_ps 150 track_same_ps 150 slope_diff_mv_ps 0.6 slope_same_mv_ps 1.0
 } {
     check "base $name = $expected" [near $found $name $expected]
 }
+
+# the slope of the line that stays high, as a swapped data bit would take it
+check "base slope_swapped_mv_ps = 0" [expr {[dict exists $found slope_swapped_mv_ps] && abs([dict get $found slope_swapped_mv_ps]) < 1e-6}]
 
 # the slowest output is bit 7 in one read and bit 1 in the other, so both orders are covered above;
 # here a wrong bit, a stray pulse, a missing pulse, and the charge labels swapped to flip the sign
@@ -48,6 +52,9 @@ foreach {label arguments} [list \
     "ragged row" [list $cases/base.expect $cases/ragged.tbl] \
     "unknown expectation" [list $cases/unknown.expect $cases/base.tbl] \
     "wordline column missing" [list $cases/nocolumn.expect $cases/base.tbl] \
+    "sense enable before the wordline" [list $cases/track_early.expect $cases/base.tbl] \
+    "tracked wordline missing" [list $cases/track_missing.expect $cases/base.tbl] \
+    "tracking mark without its bit" [list $cases/track_short.expect $cases/base.tbl] \
     "table missing" [list $cases/base.expect $cases/absent.tbl] \
     "a third argument" [list $cases/base.expect $cases/base.tbl $cases/run.log] \
     "no arguments" {} \
