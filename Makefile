@@ -12,7 +12,7 @@ ARRAYS   := spice/darter_array.sp
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := build/layout/darter_array.mag
 
-.PHONY: all netlists arrays patterns layout test-scripts check crossed clean
+.PHONY: all netlists arrays patterns layout test-scripts check crossed budget-schematic budget plots clean
 
 all: arrays netlists patterns layout
 
@@ -60,6 +60,7 @@ test-scripts:
 	tclsh tests/test_score.tcl
 	tclsh tests/test_sv2spice.tcl
 	tclsh tests/test_cpu_time.tcl
+	tclsh tests/test_error_budget.tcl
 
 # every configuration, whole; SIGNOFF OPEN or PASS exits 0
 check: all test-scripts
@@ -89,6 +90,17 @@ crossed: all
 	        grep -E "^(row|$$bench )" build/crossed/$$tag.log || echo "$$bench at $$crossing: no figures"; \
 	    done; \
 	done
+
+# The error budget reads a finished `signoff run signoff/darter_bank.toml` and a schematic column run for
+# its extraction term.
+BUDGET_RUN := build/signoff/darter_bank/spec
+
+budget-schematic: all
+	@mkdir -p build/budget
+	signoff sim signoff/darter_bank.toml column --corner tt --schematic --samples 0 -j 1 --out build/budget/schematic
+
+budget:
+	tclsh scripts/error_budget.tcl $(BUDGET_RUN) build/budget/schematic/spec build/budget/error_budget.rst
 
 clean:
 	rm -rf build
