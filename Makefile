@@ -95,12 +95,31 @@ crossed: all
 # its extraction term.
 BUDGET_RUN := build/signoff/darter_bank/spec
 
+# The schematic array keeps each bitcell as a subcircuit, so its run takes a column stimulus whose initial
+# state names hierarchical cell nodes. The flat stimulus is written back afterwards.
 budget-schematic: all
 	@mkdir -p build/budget
-	signoff sim signoff/darter_bank.toml column --corner tt --schematic --samples 0 -j 1 --out build/budget/schematic
+	tclsh scripts/pattern.tcl column build/patterns hierarchical
+	signoff sim signoff/darter_bank.toml column --corner tt --schematic --samples 0 -j 1 --out build/budget/schematic; \
+	    status=$$?; tclsh scripts/pattern.tcl column build/patterns; exit $$status
 
 budget:
 	tclsh scripts/error_budget.tcl $(BUDGET_RUN) build/budget/schematic/spec build/budget/error_budget.rst
+
+# Datasheet pictures: the drawn array, the split over the corners from a whole run, and the energy curve
+# from the model's CSV (ENERGY_CSV).
+ENERGY_CSV ?= build/model/energy_same_row.csv
+LYP        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+plots: layout
+	@mkdir -p build/plots doc/plots
+	rm -f build/plots/darter_array.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/write_gds.tcl > build/plots/gds.log 2>&1 || { tail build/plots/gds.log; exit 1; }
+	@test -s build/plots/darter_array.gds || { tail build/plots/gds.log; exit 1; }
+	$(PYTHON_EXE) scripts/render_layout.py build/plots/darter_array.gds $(LYP) build/plots/darter_array.png
+	convert build/plots/darter_array.png -strip PNG8:doc/plots/darter_array.png
+	tclsh scripts/plots.tcl split $(BUDGET_RUN)/values.csv doc/plots/split_corners.png
+	tclsh scripts/plots.tcl energy $(ENERGY_CSV) doc/plots/energy_same_row.png
 
 clean:
 	rm -rf build
