@@ -421,11 +421,12 @@ proc write_expect {name pattern file stop} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "pattern.tcl"} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/pattern.tcl NAME OUTDIR"
+    if {[llength $argv] ni {2 3} || [lindex $argv 2] ni {"" flat hierarchical}} {
+        puts stderr "usage: tclsh scripts/pattern.tcl NAME OUTDIR ?flat|hierarchical?"
         exit 2
     }
-    lassign $argv name folder
+    lassign $argv name folder naming
+    if {$naming ne ""} { set array_naming $naming }
     if {[info procs pattern_$name] eq ""} {
         puts stderr "pattern.tcl: no pattern '$name'"
         exit 2
