@@ -22,7 +22,7 @@ vblb blb_src 0 pwl(0 {vdda} {c0} {vdda} {c0+e} {vdda-max(split,0)})
 xrbl bl_src bl 0 rppd w=0.5e-6 l=4e-6
 xrblb blb_src blb 0 rppd w=0.5e-6 l=4e-6
 
-* run one read as the column does
+* run one read as the column does, each source inverted ahead of its driver
 vpre pre_src 0 pwl(0 {vdd} {c0} {vdd} {c0+e} 0)
 viso iso_src 0 pwl(0 0 {c0+0.1n} 0 {c0+0.1n+e} {vdd} {c0+se+0.03n} {vdd} {c0+se+0.03n+e} 0)
 vse se_src 0 pwl(0 {vdd} {c0+se} {vdd} {c0+se+e} 0)
