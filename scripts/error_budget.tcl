@@ -103,6 +103,9 @@ proc netlist_of {folder} {
 
 proc format_mv {value} { format %.1f $value }
 
+# one name where both modes agree
+proc pair_of {first second} { expr {$first eq $second ? $first : "$first and $second"} }
+
 # simple RST table from a header and rows of equal length
 proc rst_table {header body} {
     set widths [lmap cell $header { string length $cell }]
@@ -207,12 +210,12 @@ proc main {argv} {
         [list "Nominal split (mV)" [format_mv $nominal(diff)] [format_mv $nominal(same)] "$column, nominal, $nominal_netlist"] \
         [list "Read cell mismatch, sigma (mV)" [format_mv $cell(diff)] [format_mv $cell(same)] "$column, $samples, $nominal_netlist"] \
         [list "Read cell mismatch, 3 sigma (mV)" [format_mv [expr {3 * $cell(diff)}]] [format_mv [expr {3 * $cell(same)}]] "$column, $samples, $nominal_netlist"] \
-        [list "Tracking time, sigma (ps)" [format %.2f $track(diff)] [format %.2f $track(same)] "$column, $samples, port $worst_port(diff) and $worst_port(same), $nominal_netlist"] \
+        [list "Tracking time, sigma (ps)" [format %.2f $track(diff)] [format %.2f $track(same)] "$column, $samples, [pair_of "port $worst_port(diff)" "port $worst_port(same)"], $nominal_netlist"] \
         [list "Bitline slope as the wordline closes (mV/ps)" [format %.3f $rate(diff)] [format %.3f $rate(same)] "$column, nominal, $nominal_netlist"] \
         [list "Replica mismatch, 3 sigma (mV)" [format_mv [expr {3 * $replica(diff)}]] [format_mv [expr {3 * $replica(same)}]] "tracking sigma times slope"] \
         [list "Mismatch, root sum of squares (mV)" [format_mv $rss(diff)] [format_mv $rss(same)] "both 3-sigma terms"] \
         [list "Extraction, schematic minus extracted (mV)" [format_mv $extraction(diff)] [format_mv $extraction(same)] "$column, nominal, schematic and $nominal_netlist"] \
-        [list "Corner spread, tt minus lowest corner (mV)" [format_mv $spread(diff)] [format_mv $spread(same)] "column, $corner(diff) and $corner(same), nominal, $nominal_netlist"] \
+        [list "Corner spread, tt minus lowest corner (mV)" [format_mv $spread(diff)] [format_mv $spread(same)] "column, [pair_of $corner(diff) $corner(same)], nominal, $nominal_netlist"] \
         [list "Margin above the 100 mV floor (mV)" [format_mv $margin(diff)] [format_mv $margin(same)] "nominal less mismatch and corner spread"] \
     ]
     set amplifier [list \
@@ -224,8 +227,14 @@ proc main {argv} {
 
     set text "Split error budget\n==================\n\n"
     append text "The bitline split at sense enable is set against the specification's 100 mV floor. The mismatch\n"
-    append text "terms are added as a root sum of squares, and the corner spread is subtracted in full. The extraction\n"
-    append text "term is already inside the extracted nominal split, so it is shown and not subtracted again.\n\n"
+    append text "terms are added as a root sum of squares, and the corner spread is subtracted in full.\n"
+    if {$nominal_netlist eq "extracted"} {
+        append text "The extraction term is already inside the extracted nominal split, so it is shown and not\n"
+        append text "subtracted again.\n"
+    } else {
+        append text "The nominal split comes from the schematic array, so the extraction term is not inside it.\n"
+    }
+    append text \n
     append text [rst_table {Term "Different row" "Same row" Source} $body]
     append text "\n\nThe sense amplifier is budgeted separately. Its 4-sigma offset must leave at least 50 mV of the\n"
     append text "lowest split at any corner or sample.\n\n"

@@ -69,7 +69,7 @@ foreach {label expected} {
 } {
     check "$label = $expected" [expr {[lrange [cells $text $label] 0 [llength $expected]-1] eq $expected}]
 }
-check "replica ports named" [string match "*port A and B*" $text]
+check "replica ports named" [string match "*port A and port B*" $text]
 check "corners named" [string match "*ff_hot and ss_cold*" $text]
 check "array named as extracted" [string match "*column, tt, nominal, extracted*" $text]
 check "offset verdict met" [string match "*at least 50 mV, met*" $text]
@@ -95,7 +95,7 @@ set text [read $in]
 close $in
 check "swapped runs" [expr {$code == 0}]
 check "swapped replica 3 sigma = 24.0" [expr {[lindex [cells $text "Replica mismatch, 3 sigma (mV)"] 0] eq "24.0"}]
-check "swapped port B named" [string match "*port B and B*" $text]
+check "swapped port B named once" [string match "*30 samples, port B, extracted*" $text]
 check "swapped corner fs_hot named" [string match "*fs_hot and ss_cold*" $text]
 check "swapped spread = 15.0" [expr {[lindex [cells $text "Corner spread, tt minus lowest corner (mV)"] 0] eq "15.0"}]
 
