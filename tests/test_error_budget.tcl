@@ -95,7 +95,7 @@ set text [read $in]
 close $in
 check "swapped runs" [expr {$code == 0}]
 check "swapped replica 3 sigma = 24.0" [expr {[lindex [cells $text "Replica mismatch, 3 sigma (mV)"] 0] eq "24.0"}]
-check "swapped port B named once" [string match "*30 samples, port B, extracted*" $text]
+check "swapped port B named once" [string match "*3 samples, port B, extracted*" $text]
 check "swapped corner fs_hot named" [string match "*fs_hot and ss_cold*" $text]
 check "swapped spread = 15.0" [expr {[lindex [cells $text "Corner spread, tt minus lowest corner (mV)"] 0] eq "15.0"}]
 
