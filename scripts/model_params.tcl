@@ -1,0 +1,193 @@
+# Darter-Bank model parameters from block runs
+
+proc fail {message} {
+    puts stderr "model_bench.tcl: $message"
+    exit 1
+}
+
+proc need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
+    return $::env($name)
+}
+
+# Refuse to write anywhere but under the project's build folder
+proc output_folder {folder root} {
+    set folder [file normalize $folder]
+    set build [file normalize [file join $root build]]
+    if {[string first "$build/" "$folder/"] != 0} { fail "output folder $folder is not under $build" }
+    file mkdir $folder
+    return $folder
+}
+
+# "name = value" lines of a log, as a dict
+proc figures_of {text} {
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line - name value]} {
+            if {![string is double -strict $value]} { continue }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc pick {figures names where} {
+    set values {}
+    foreach name $names {
+        if {![dict exists $figures $name]} { fail "$where printed no $name" }
+        set value [dict get $figures $name]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            fail "$where printed $name = $value"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# Write a deck from the corner's header and netlist, then run it from the project's root
+proc run_deck {name body lines} {
+    global folder header netlist stdcells root cpu
+    set deck [file join $folder $name.sp]
+    set out [open $deck w]
+    puts $out "Darter-Bank model bench: $name"
+    puts $out ".include $header"
+    puts $out ".include $netlist"
+    puts $out ".include $stdcells"
+    foreach line $lines { puts $out $line }
+    puts $out ".control"
+    puts $out "set outdir=$folder"
+    puts $out ".endc"
+    puts $out ".include [file join $root $body]"
+    puts $out ".end"
+    close $out
+    puts "model: running $name"
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} { fail "ngspice failed on $name: $message (see $log)" }
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {[regexp -line {^.*(Error|error:|Timestep too small).*$} $text line]} { fail "$name: $line" }
+    set figures [figures_of $text]
+    lassign [pick $figures cpu_s $name] seconds
+    dict set cpu $name $seconds
+    return $figures
+}
+
+# initial words of the array: checkerboard
+proc checkerboard {instance} {
+    set lines {}
+    for {set row 0} {$row < 16} {incr row} {
+        set nodes {}
+        for {set column 0} {$column < 8} {incr column} {
+            set stored [expr {($row + $column) % 2 == 0}]
+            lappend nodes "v($instance.xcell_r${row}_c${column}_q)=[expr {$stored ? {{vdda}} : 0}]"
+        }
+        lappend lines ".ic [join $nodes { }]"
+    }
+    return $lines
+}
+
+set root [file normalize [file dirname [file dirname [info script]]]]
+cd $root
+set env(ROOT) $root
+set folder [output_folder [need_env SIGNOFF_DIR] $root]
+set header [need_env SIGNOFF_HEADER]
+set netlist [need_env SIGNOFF_NETLIST]
+set corner [need_env SIGNOFF_CORNER]
+set stdcells [file join [need_env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+set cpu {}
+
+# array loads and the read current of one cell against its bitline's level
+set levels {0.05 0.3 0.55 0.8 1.0}
+set names {c_bl_ff c_tbl_ff c_wl_ff}
+for {set n 0} {$n < [llength $levels]} {incr n} { lappend names i_diff_${n}_ua i_same_${n}_ua }
+set array [run_deck array benches/model_array.sp [checkerboard xarray]]
+foreach name $names value [pick $array $names array] { set a($name) $value }
+set vdda [need_env SIGNOFF_VDDA]
+foreach mode {diff same} {
+    set table($mode) {}
+    for {set n [expr {[llength $levels] - 1}]} {$n >= 0} {incr n -1} {
+        lappend table($mode) [expr {$vdda - [lindex $levels $n]}] $a(i_${mode}_${n}_ua)
+    }
+}
+
+# current at one bitline level, linear between the table's points and flat beyond them
+proc current_at {points level} {
+    set count [expr {[llength $points] / 2}]
+    if {$level <= [lindex $points 0]} { return [lindex $points 1] }
+    for {set n 1} {$n < $count} {incr n} {
+        lassign [lrange $points [expr {2 * $n - 2}] [expr {2 * $n + 1}]] v0 i0 v1 i1
+        if {$level <= $v1} { return [expr {$i0 + ($i1 - $i0) * ($level - $v0) / ($v1 - $v0)}] }
+    }
+    return [lindex $points end]
+}
+
+# mean current that discharges a line from top to bottom in the same time: (top - bottom) / integral dV / I
+proc swing_current {points top bottom} {
+    set steps 200
+    set sum 0.0
+    set dv [expr {($top - $bottom) / $steps}]
+    for {set n 0} {$n < $steps} {incr n} {
+        set current [current_at $points [expr {$bottom + ($n + 0.5) * $dv}]]
+        if {$current <= 0} { fail "no read current at [expr {$bottom + ($n + 0.5) * $dv}] V" }
+        set sum [expr {$sum + $dv / $current}]
+    }
+    expr {($top - $bottom) / $sum}
+}
+# the replica's design constant, as the model holds it
+set model_file [file join $root model darter_bank.sv]
+if {[catch {open $model_file} in]} { fail "cannot read $model_file" }
+set model_text [read $in]
+close $in
+if {![regexp -line {^\s*localparam integer K_TRACK = (\d+);} $model_text - k_track]} { fail "$model_file holds no K_TRACK" }
+
+# Periphery: segment delays and energies. The tracking bitline and the bitlines fall at the slopes that
+# the cell current gives, from 2.5 ns after each edge; 6 ns cycles leave every corner time to restore.
+set c_bl $a(c_bl_ff)
+set c_tbl $a(c_tbl_ff)
+set c_wl $a(c_wl_ff)
+set i_bl_diff [current_at $table(diff) [expr {$vdda - 0.15}]]
+set i_bl_same [current_at $table(same) [expr {$vdda - 0.15}]]
+set s_tbl [expr {$k_track * [current_at $table(diff) [expr {$vdda / 2}]] * 1e-6 / ($c_tbl * 1e-15)}]
+set s_bl [expr {$i_bl_diff * 1e-6 / ($c_bl * 1e-15)}]
+set periphery [run_deck periphery benches/model_periphery.sp [list \
+    ".param t1=1n t2=7n t3=13n ts=2.5n" \
+    [format ".param c_wl=%.4gf s_tbl=%.5g s_bl=%.5g qi_a=0 qi_b={vdd}" $c_wl $s_tbl $s_bl] \
+    ".csparam vddv={vdd} t1v={t1} t2v={t2} t3v={t3} tstop=19n"]]
+set names {t_clk_ready_ns t_ready_wl_ns v_trip_v t_trip_se_ns t_trip_wl_ns t_se_q_ns t_restore_ns t_trip_wl_write_ns
+    e_front_pj e_control_read_pj e_control_write_pj e_idle_pj q_high_a q_high_b}
+set values [pick $periphery $names periphery]
+foreach name $names value $values {
+    set p($name) $value
+    puts [format "%s = %.4g" $name $value]
+}
+
+# the replica's mean current over its swing down to the trip level
+set i_track_diff [swing_current $table(diff) $vdda $p(v_trip_v)]
+set i_track_same [swing_current $table(same) $vdda $p(v_trip_v)]
+foreach name {c_bl c_tbl c_wl i_bl_diff i_bl_same i_track_diff i_track_same} {
+    puts [format "%s = %.4g" $name [set $name]]
+}
+
+
+# write the model's parameters
+set t_track_diff [expr {$c_tbl * ($vdda - $p(v_trip_v)) / ($k_track * $i_track_diff)}]
+set params [dict create \
+    VDD_V [need_env SIGNOFF_VDD] VDDA_V $vdda \
+    T_CLK_READY_NS $p(t_clk_ready_ns) T_READY_WL_NS $p(t_ready_wl_ns) \
+    I_CELL_DIFF_UA $i_bl_diff I_CELL_SAME_UA $i_bl_same I_TRACK_DIFF_UA $i_track_diff I_TRACK_SAME_UA $i_track_same \
+    C_BL_FF $c_bl C_TBL_FF $c_tbl V_TRIP_V $p(v_trip_v) \
+    T_TRIP_SE_NS $p(t_trip_se_ns) T_TRIP_WL_NS $p(t_trip_wl_ns) T_SE_Q_NS $p(t_se_q_ns) \
+    T_WRITE_PULSE_NS [expr {$t_track_diff + $p(t_trip_wl_write_ns)}] T_RESTORE_NS $p(t_restore_ns) \
+    E_FRONT_PJ $p(e_front_pj) E_CONTROL_READ_PJ $p(e_control_read_pj) E_CONTROL_WRITE_PJ $p(e_control_write_pj) \
+    E_IDLE_PJ $p(e_idle_pj)]
+set params_folder [file join $folder params]
+file mkdir $params_folder
+set out [open [file join $params_folder darter_bank_params.svh] w]
+puts $out "// Written by scripts/model_params.tcl from block runs at $corner; do not edit"
+puts $out "`define DARTER_CORNER \"$corner\""
+dict for {name value} $params {
+    puts $out [format "localparam real %s = %.6g;" $name $value]
+}
+close $out
+puts "model: parameters in [file join $params_folder darter_bank_params.svh]"
