@@ -72,7 +72,7 @@ Cwe we 0 2f
 
 .control
 set num_threads=1
-save i(vvfront) v(vdd) v(clk) v(busy) v(ready) v(rs5) v(rs10)
+save i(vvfront) v(vdd) v(clk) v(busy) v(ready) v(rs5) v(rs10) v(xfront.a_q1)
 tran 10p 72n 0 100p
 meas tran read_q integ i(vvfront) from=22n to=32n
 meas tran idle_q integ i(vvfront) from=42n to=52n
@@ -82,11 +82,16 @@ meas tran busy_idle max v(busy) from=34n to=62n
 let half = v(vdd)[0] / 2
 meas tran ready_rise when v(ready)=$&half rise=2
 meas tran rs10_rise when v(rs10)=$&half rise=1
+meas tran busy_rise when v(busy)=$&half rise=1 from=22n
+meas tran address_rise when v(xfront.a_q1)=$&half rise=1 from=22n
 let read_fc = -1e15 * read_q
 let idle_fc = -1e15 * idle_q
 let ready_ps = 1e12 * (ready_rise - 22n)
 let rs10_ps = 1e12 * (rs10_rise - 22n)
-print read_fc idle_fc ready_ps rs10_ps busy_powerup busy_cleared busy_idle
+let busy_ps = 1e12 * (busy_rise - 22n)
+let address_ps = 1e12 * (address_rise - 22n)
+let ready_margin_ps = ready_ps - rs10_ps
+print read_fc idle_fc ready_ps rs10_ps busy_ps address_ps ready_margin_ps busy_powerup busy_cleared busy_idle
 shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -14,25 +14,27 @@ module darter_frontend (
   output wire        READY
 );
 
-  wire       one, zero, cen_n, clk_enable, clk_gated, clk_buf;
+  wire       one, zero, cen_n, clk_gated, clk_buf, busy_delayed, busy_clk, busy_n;
   wire [3:0] a_q, a_qn;
   wire       wen_q;
-  wire       busy_n;
   wire [3:0] pre_low, pre_high;
   wire       dummy_pre, dummy_rs;
-  wire [4:0] load_y;
+  wire [3:0] load_y;
 
   // tie cells
   sg13g2_tiehi tie_one  (.L_HI(one));
   sg13g2_tielo tie_zero (.L_LO(zero));
 
-  // Gate the register clock with CEN, so an idle port's registers hold still. BUSY keeps the gate open as
-  // well, so the first edge clears a busy register that powered up set. Every register, the busy register
-  // included, sits on the one gated net, so READY's dummy path starts with the address registers' delay.
+  // Gate the register clock with CEN, so an idle port's registers hold still
   sg13g2_inv_1   cen_inv  (.A(CEN), .Y(cen_n));
-  sg13g2_nand2_1 clk_en   (.A(CEN), .B(busy_n), .Y(clk_enable));
-  sg13g2_lgcp_1  clk_gate (.CLK(CLK), .GATE(clk_enable), .GCLK(clk_gated));
+  sg13g2_lgcp_1  clk_gate (.CLK(CLK), .GATE(cen_n), .GCLK(clk_gated));
   sg13g2_buf_4   clk_drv  (.A(clk_gated), .X(clk_buf));
+
+  // Clock the busy register on every edge, so an idle edge clears a register that powered up set or
+  // unknown. Two small buffers give it about the gated clock's delay for less charge than an lgcp. The
+  // path must not be faster, because READY's dummy path starts at BUSY and has to follow the address.
+  sg13g2_buf_1   busy_delay (.A(CLK), .X(busy_delayed));
+  sg13g2_buf_1   busy_drv   (.A(busy_delayed), .X(busy_clk));
 
   // address registers
   sg13g2_dfrbp_1 a_reg0 (.CLK(clk_buf), .D(A[0]), .RESET_B(one), .Q(a_q[0]), .Q_N(a_qn[0]));
@@ -52,19 +54,19 @@ module darter_frontend (
   sg13g2_dfrbp_1  wen_reg (.CLK(clk_buf), .D(WEN), .RESET_B(one), .Q(wen_q), .Q_N(WE));
 
   // busy register, cleared by the controller
-  sg13g2_dfrbp_1 busy_reg (.CLK(clk_buf), .D(cen_n), .RESET_B(DONE_N), .Q(BUSY), .Q_N(busy_n));
+  sg13g2_dfrbp_1 busy_reg (.CLK(busy_clk), .D(cen_n), .RESET_B(DONE_N), .Q(BUSY), .Q_N(busy_n));
 
-  // predecode A[1:0], active low
-  sg13g2_nand2_1 pre_low0 (.A(a_qn[1]), .B(a_qn[0]), .Y(pre_low[0]));
-  sg13g2_nand2_1 pre_low1 (.A(a_qn[1]), .B(a_q[0]),  .Y(pre_low[1]));
-  sg13g2_nand2_1 pre_low2 (.A(a_q[1]),  .B(a_qn[0]), .Y(pre_low[2]));
-  sg13g2_nand2_1 pre_low3 (.A(a_q[1]),  .B(a_q[0]),  .Y(pre_low[3]));
+  // predecode A[1:0] while busy, active low
+  sg13g2_nand3_1 pre_low0 (.A(a_qn[1]), .B(a_qn[0]), .C(BUSY), .Y(pre_low[0]));
+  sg13g2_nand3_1 pre_low1 (.A(a_qn[1]), .B(a_q[0]), .C(BUSY), .Y(pre_low[1]));
+  sg13g2_nand3_1 pre_low2 (.A(a_q[1]), .B(a_qn[0]), .C(BUSY), .Y(pre_low[2]));
+  sg13g2_nand3_1 pre_low3 (.A(a_q[1]), .B(a_q[0]), .C(BUSY), .Y(pre_low[3]));
 
-  // predecode A[3:2], active low
-  sg13g2_nand2_1 pre_high0 (.A(a_qn[3]), .B(a_qn[2]), .Y(pre_high[0]));
-  sg13g2_nand2_1 pre_high1 (.A(a_qn[3]), .B(a_q[2]),  .Y(pre_high[1]));
-  sg13g2_nand2_1 pre_high2 (.A(a_q[3]),  .B(a_qn[2]), .Y(pre_high[2]));
-  sg13g2_nand2_1 pre_high3 (.A(a_q[3]),  .B(a_q[2]),  .Y(pre_high[3]));
+  // predecode A[3:2] while busy, active low
+  sg13g2_nand3_1 pre_high0 (.A(a_qn[3]), .B(a_qn[2]), .C(BUSY), .Y(pre_high[0]));
+  sg13g2_nand3_1 pre_high1 (.A(a_qn[3]), .B(a_q[2]), .C(BUSY), .Y(pre_high[1]));
+  sg13g2_nand3_1 pre_high2 (.A(a_q[3]), .B(a_qn[2]), .C(BUSY), .Y(pre_high[2]));
+  sg13g2_nand3_1 pre_high3 (.A(a_q[3]), .B(a_q[2]), .C(BUSY), .Y(pre_high[3]));
 
   // row selects
   sg13g2_nor2_1 row0  (.A(pre_high[0]), .B(pre_low[0]), .Y(RS[0]));
@@ -84,16 +86,15 @@ module darter_frontend (
   sg13g2_nor2_1 row14 (.A(pre_high[3]), .B(pre_low[2]), .Y(RS[14]));
   sg13g2_nor2_1 row15 (.A(pre_high[3]), .B(pre_low[3]), .Y(RS[15]));
 
-  // Time READY with a copy of the decode path plus one gate. Each dummy
-  // stage carries the fanout of its real counterpart, so every row select
-  // has settled before READY rises.
-  sg13g2_nand2_1 dummy_nand (.A(BUSY), .B(one), .Y(dummy_pre));
-  sg13g2_nand2_1 load_q     (.A(BUSY), .B(zero), .Y(load_y[0]));
+  // Time READY with a copy of the decode path plus one gate. Each dummy stage carries the fanout of its
+  // real counterpart, and BUSY enters the dummy NAND3 on the same input as in the predecoders, so every
+  // row select has settled before READY rises.
+  sg13g2_nand3_1 dummy_nand (.A(one), .B(one), .C(BUSY), .Y(dummy_pre));
   sg13g2_nor2_1  dummy_nor  (.A(dummy_pre), .B(zero), .Y(dummy_rs));
-  sg13g2_nor2_1  load_pre1  (.A(dummy_pre), .B(one), .Y(load_y[1]));
-  sg13g2_nor2_1  load_pre2  (.A(dummy_pre), .B(one), .Y(load_y[2]));
-  sg13g2_nor2_1  load_pre3  (.A(dummy_pre), .B(one), .Y(load_y[3]));
-  sg13g2_nand2_1 load_rs    (.A(dummy_rs), .B(zero), .Y(load_y[4]));
+  sg13g2_nor2_1  load_pre1  (.A(dummy_pre), .B(one), .Y(load_y[0]));
+  sg13g2_nor2_1  load_pre2  (.A(dummy_pre), .B(one), .Y(load_y[1]));
+  sg13g2_nor2_1  load_pre3  (.A(dummy_pre), .B(one), .Y(load_y[2]));
+  sg13g2_nand2_1 load_rs    (.A(dummy_rs), .B(zero), .Y(load_y[3]));
   sg13g2_buf_2   ready_buf  (.A(dummy_rs), .X(READY));
 
 endmodule
