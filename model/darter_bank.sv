@@ -1,0 +1,336 @@
+// Darter-Bank timed model
+
+`timescale 1ns/1fs
+
+module darter_bank (
+  input  wire       CLKA,
+  input  wire       CENA,
+  input  wire       WENA,
+  input  wire [3:0] AA,
+  input  wire [7:0] DA,
+  output wire [7:0] QA,
+  input  wire       CLKB,
+  input  wire       CENB,
+  input  wire       WENB,
+  input  wire [3:0] AB,
+  input  wire [7:0] DB,
+  output wire [7:0] QB,
+  input  wire       TRACK_SAME
+);
+
+  // Measured parameters come from block runs at one corner. The file has no default on purpose, so a
+  // model built without it does not compile.
+  `include "darter_bank_params.svh"
+
+  // design constants
+  localparam integer K_TRACK = 2;
+  localparam integer ROWS = 16;
+  localparam integer COLUMNS = 8;
+  localparam real STEP_NS = 0.001;
+  localparam real DONE_PULSE_NS = 0.05;
+
+  // front ends, port A = 0 and port B = 1
+  wire [15:0] rs_a, rs_b;
+  wire [7:0]  dq_a, dq_b;
+  wire        we_a, we_b, busy_a, busy_b, ready_a, ready_b;
+  reg  [1:0]  done_n = 2'b11;
+
+  darter_frontend front_a (
+    .CLK(CLKA), .CEN(CENA), .WEN(WENA), .A(AA), .D(DA), .DONE_N(done_n[0]),
+    .RS(rs_a), .DQ(dq_a), .WE(we_a), .BUSY(busy_a), .READY(ready_a)
+  );
+
+  darter_frontend front_b (
+    .CLK(CLKB), .CEN(CENB), .WEN(WENB), .A(AB), .D(DB), .DONE_N(done_n[1]),
+    .RS(rs_b), .DQ(dq_b), .WE(we_b), .BUSY(busy_b), .READY(ready_b)
+  );
+
+  // array and output latches, unknown at power-up
+  reg [7:0] memory [0:ROWS-1];
+  reg [7:0] q_latch [0:1];
+
+  assign QA = q_latch[0];
+  assign QB = q_latch[1];
+
+  // clock cycle of each port, from the pins
+  real    edge_ns [0:1];
+  real    period_ns [0:1];
+  reg     cycle_access [0:1];
+  reg     cycle_write [0:1];
+  reg [3:0] cycle_address [0:1];
+
+  // state of the access in flight
+  reg     wordline_on [0:1];
+  integer wordline_row [0:1];
+  reg     read_collided [0:1];
+  reg     write_collided [0:1];
+  reg     q_updated [0:1];
+
+  // counters, readable hierarchically
+  integer reads_diff [0:1];
+  integer reads_same [0:1];
+  integer writes [0:1];
+  integer idles [0:1];
+  integer collisions [0:1];
+  real    energy_read_diff_pj [0:1];
+  real    energy_read_same_pj [0:1];
+  real    energy_write_pj [0:1];
+  real    energy_idle_pj [0:1];
+  real    bitline_read_diff_pj [0:1];
+  real    bitline_read_same_pj [0:1];
+
+  // figures of each port's last read
+  real    last_split_mv [0:1];
+  real    last_swing_mv [0:1];
+  real    last_wl_pulse_ns [0:1];
+  real    last_track_ns [0:1];
+  real    last_bitline_pj [0:1];
+  real    last_energy_pj [0:1];
+  reg     last_same [0:1];
+
+  integer port, row;
+
+  initial begin
+    for (port = 0; port < 2; port = port + 1) begin
+      q_latch[port] = 8'hxx;
+      edge_ns[port] = -1.0;
+      period_ns[port] = 0.0;
+      cycle_access[port] = 1'b0;
+      cycle_write[port] = 1'b0;
+      cycle_address[port] = 4'h0;
+      wordline_on[port] = 1'b0;
+      wordline_row[port] = -1;
+      read_collided[port] = 1'b0;
+      write_collided[port] = 1'b0;
+      q_updated[port] = 1'b0;
+      reads_diff[port] = 0;
+      reads_same[port] = 0;
+      writes[port] = 0;
+      idles[port] = 0;
+      collisions[port] = 0;
+      energy_read_diff_pj[port] = 0.0;
+      energy_read_same_pj[port] = 0.0;
+      energy_write_pj[port] = 0.0;
+      energy_idle_pj[port] = 0.0;
+      bitline_read_diff_pj[port] = 0.0;
+      bitline_read_same_pj[port] = 0.0;
+      last_split_mv[port] = 0.0;
+      last_swing_mv[port] = 0.0;
+      last_wl_pulse_ns[port] = 0.0;
+      last_track_ns[port] = 0.0;
+      last_bitline_pj[port] = 0.0;
+      last_energy_pj[port] = 0.0;
+      last_same[port] = 1'b0;
+    end
+    for (row = 0; row < ROWS; row = row + 1)
+      memory[row] = 8'hxx;
+  end
+
+  function automatic string port_name(input integer index);
+    port_name = index == 0 ? "A" : "B";
+  endfunction
+
+  function automatic string verb(input logic write);
+    verb = write ? "writes" : "reads";
+  endfunction
+
+  // Start a port's clock cycle and flag a write against the other port's cycle. A cycle lasts until the
+  // port's next edge, so the other port's cycle counts as open until its last edge plus its last period.
+  // A port with a single edge so far keeps its cycle open.
+  task automatic start_cycle(input integer own, input logic cen, input logic wen, input logic [3:0] address);
+    integer other;
+    real    now;
+    reg     write;
+    reg     other_open;
+    other = 1 - own;
+    now = $realtime;
+    if (edge_ns[own] >= 0.0)
+      period_ns[own] = now - edge_ns[own];
+    edge_ns[own] = now;
+    read_collided[own] = 1'b0;
+    write_collided[own] = 1'b0;
+
+    // count an idle edge
+    if (cen === 1'b1) begin
+      cycle_access[own] = 1'b0;
+      idles[own] = idles[own] + 1;
+      energy_idle_pj[own] = energy_idle_pj[own] + E_IDLE_PJ;
+      return;
+    end
+    write = wen === 1'b0;
+    cycle_access[own] = 1'b1;
+    cycle_write[own] = write;
+    cycle_address[own] = address;
+
+    // compare with the other port's open cycle
+    other_open = cycle_access[other] && (period_ns[other] == 0.0 || now < edge_ns[other] + period_ns[other]);
+    if (!other_open || cycle_address[other] !== address || !(write || cycle_write[other]))
+      return;
+    if (write) collisions[own] = collisions[own] + 1;
+    if (cycle_write[other]) collisions[other] = collisions[other] + 1;
+    $display("darter_bank: collision at %0.3f ns, port %s %s word %0d while port %s %s it",
+             now, port_name(own), verb(write), address, port_name(other), verb(cycle_write[other]));
+
+    // spoil the read, or the word when both write
+    if (write && cycle_write[other]) begin
+      memory[address] = 8'hxx;
+      write_collided[own] = 1'b1;
+      write_collided[other] = 1'b1;
+    end else if (write) begin
+      read_collided[other] = 1'b1;
+      if (q_updated[other]) q_latch[other] = 8'hxx;
+    end else begin
+      read_collided[own] = 1'b1;
+    end
+  endtask
+
+  always @(posedge CLKA) start_cycle(0, CENA, WENA, AA);
+  always @(posedge CLKB) start_cycle(1, CENB, WENB, AB);
+
+  // row of a one-hot select, -1 for none, several or unknown
+  function automatic integer selected_row(input logic [15:0] selects);
+    integer r;
+    selected_row = -1;
+    if (^selects !== 1'bx && $countones(selects) == 1)
+      for (r = 0; r < ROWS; r = r + 1)
+        if (selects[r]) selected_row = r;
+  endfunction
+
+  // Time over which the other port's wordline cannot change this port's cell current. While it is open
+  // on the same row it may close at any step. Otherwise it cannot open before its pending access reaches
+  // the wordline, nor before a new edge could get there.
+  function automatic real horizon(input integer own);
+    integer other;
+    real now, rise;
+    other = 1 - own;
+    now = $realtime;
+    horizon = T_CLK_READY_NS + T_READY_WL_NS;
+    rise = edge_ns[other] + T_CLK_READY_NS + T_READY_WL_NS;
+    if (cycle_access[other] && rise >= now && rise - now < horizon) horizon = rise - now;
+    if (wordline_on[other] && wordline_row[other] == wordline_row[own]) horizon = 0.0;
+  endfunction
+
+  // Latch Q after the sense and output delays, or unknown if the read collided meanwhile
+  task automatic update_q(input integer own, input logic [7:0] value);
+    #(T_SE_Q_NS);
+    q_latch[own] = read_collided[own] ? 8'hxx : value;
+    q_updated[own] = 1'b1;
+  endtask
+
+  // One access from READY to the busy register's clear
+  task automatic run_access(input integer own, input logic [15:0] selects, input logic write,
+                            input logic [7:0] data);
+    integer address_row, r, other;
+    real    elapsed, step, trip_ns, track_v, track_rate, track_current, current, drop_v, split_v;
+    real    bitline_pj, energy_pj;
+    reg     same, same_now, sensed;
+    reg [7:0] value;
+
+    // open the wordline
+    address_row = selected_row(selects);
+    wordline_row[own] = address_row;
+    wordline_on[own] = 1'b1;
+    q_updated[own] = 1'b0;
+
+    if (write) begin
+      #(T_WRITE_PULSE_NS);
+      wordline_on[own] = 1'b0;
+      for (r = 0; r < ROWS; r = r + 1)
+        if (selects[r] !== 1'b0)
+          memory[r] = (write_collided[own] || address_row < 0) ? 8'hxx : data;
+      writes[own] = writes[own] + 1;
+      energy_write_pj[own] = energy_write_pj[own] + 1.0e-3 * COLUMNS * C_BL_FF * VDDA_V * VDDA_V
+                             + E_FRONT_PJ + E_CONTROL_WRITE_PJ;
+    end else begin
+      // Step the tracking bitline to its trip and the main bitline to the wordline's fall. The other
+      // port's wordline sets the cell current of each step, so a partial overlap is timed piecewise.
+      other = 1 - own;
+      track_v = VDDA_V;
+      drop_v = 0.0;
+      split_v = 0.0;
+      elapsed = 0.0;
+      trip_ns = -1.0;
+      sensed = 1'b0;
+      same = TRACK_SAME === 1'b1;
+
+      forever begin
+        // let the other port's wordline open at this instant first
+        #0;
+        same_now = address_row >= 0 && wordline_on[other] && wordline_row[other] == address_row;
+        current = same_now ? I_CELL_SAME_UA : I_CELL_DIFF_UA;
+        if (trip_ns < 0.0) begin
+          track_current = (same_now || TRACK_SAME === 1'b1) ? I_CELL_SAME_UA : I_CELL_DIFF_UA;
+          if (track_current == I_CELL_SAME_UA) same = 1'b1;
+          track_rate = K_TRACK * track_current / C_TBL_FF;
+          step = (track_v - V_TRIP_V) / track_rate;
+        end else if (!wordline_on[own] || (!sensed && T_TRIP_SE_NS < T_TRIP_WL_NS)) begin
+          step = trip_ns + T_TRIP_SE_NS - elapsed;
+        end else begin
+          step = trip_ns + T_TRIP_WL_NS - elapsed;
+        end
+        if (step > STEP_NS && step > horizon(own)) step = horizon(own) > STEP_NS ? horizon(own) : STEP_NS;
+        if (step > 0.0) #(step);
+        else step = 0.0;
+        elapsed = elapsed + step;
+        if (wordline_on[own]) drop_v = drop_v + current * step / C_BL_FF;
+
+        // trip, sense enable and wordline fall
+        if (trip_ns < 0.0) begin
+          track_v = track_v - track_rate * step;
+          if (track_v <= V_TRIP_V + 1.0e-9) trip_ns = elapsed;
+        end
+        if (trip_ns >= 0.0 && wordline_on[own] && elapsed >= trip_ns + T_TRIP_WL_NS - 1.0e-9)
+          wordline_on[own] = 1'b0;
+        if (trip_ns >= 0.0 && !sensed && elapsed >= trip_ns + T_TRIP_SE_NS - 1.0e-9) begin
+          sensed = 1'b1;
+          split_v = drop_v;
+          value = address_row < 0 ? 8'hxx : memory[address_row];
+          fork
+            update_q(own, value);
+          join_none
+        end
+        if (sensed && !wordline_on[own]) break;
+      end
+
+      // precharge energy of the swing, then the read's count by tracking mode
+      bitline_pj = 1.0e-3 * VDDA_V * (COLUMNS * C_BL_FF * drop_v + C_TBL_FF * (VDDA_V - V_TRIP_V));
+      energy_pj = bitline_pj + E_FRONT_PJ + E_CONTROL_READ_PJ;
+      if (same) begin
+        reads_same[own] = reads_same[own] + 1;
+        energy_read_same_pj[own] = energy_read_same_pj[own] + energy_pj;
+        bitline_read_same_pj[own] = bitline_read_same_pj[own] + bitline_pj;
+      end else begin
+        reads_diff[own] = reads_diff[own] + 1;
+        energy_read_diff_pj[own] = energy_read_diff_pj[own] + energy_pj;
+        bitline_read_diff_pj[own] = bitline_read_diff_pj[own] + bitline_pj;
+      end
+      last_track_ns[own] = trip_ns;
+      last_split_mv[own] = 1.0e3 * split_v;
+      last_swing_mv[own] = 1.0e3 * drop_v;
+      last_wl_pulse_ns[own] = trip_ns + T_TRIP_WL_NS;
+      last_bitline_pj[own] = bitline_pj;
+      last_energy_pj[own] = energy_pj;
+      last_same[own] = same;
+    end
+
+    // restore the bitlines, then clear the busy register
+    #(T_RESTORE_NS);
+    done_n[own] = 1'b0;
+    #(DONE_PULSE_NS);
+    done_n[own] = 1'b1;
+  endtask
+
+  // Sample the front end's row selects, data and write enable when the wordline opens, at the measured
+  // time after the clock edge, because the gate-level front end makes READY at zero delay.
+  task automatic serve(input integer own);
+    #(edge_ns[own] + T_CLK_READY_NS + T_READY_WL_NS - $realtime);
+    if (own == 0)
+      run_access(0, rs_a, we_a, dq_a);
+    else
+      run_access(1, rs_b, we_b, dq_b);
+  endtask
+
+  always @(posedge ready_a) if (ready_a === 1'b1) serve(0);
+  always @(posedge ready_b) if (ready_b === 1'b1) serve(1);
+
+endmodule

@@ -1,0 +1,206 @@
+// Darter-Bank long traffic on the model
+
+`timescale 1ns/1fs
+
+module traffic_tb;
+
+  localparam real PERIOD_A_NS = 10.0;
+  localparam real PERIOD_B_NS = 1000.0 / 77.0;
+  localparam real SETUP_NS = 1.0;
+  localparam integer IDLE = 0, READ = 1, WRITE = 2;
+
+  reg        clk_a = 1'b0, cen_a = 1'b1, wen_a = 1'b1;
+  reg        clk_b = 1'b0, cen_b = 1'b1, wen_b = 1'b1;
+  reg  [3:0] address_a = 4'h0, address_b = 4'h0;
+  reg  [7:0] data_a = 8'h00, data_b = 8'h00;
+  reg        track_same = 1'b0;
+  wire [7:0] q_a, q_b;
+
+  darter_bank dut (
+    .CLKA(clk_a), .CENA(cen_a), .WENA(wen_a), .AA(address_a), .DA(data_a), .QA(q_a),
+    .CLKB(clk_b), .CENB(cen_b), .WENB(wen_b), .AB(address_b), .DB(data_b), .QB(q_b),
+    .TRACK_SAME(track_same)
+  );
+
+  integer cycles = 20000;
+  integer steps = 10;
+  integer seed = 77100;
+  integer same_row_percent = 0;
+  integer failures = 0;
+  integer reads_checked = 0;
+  integer csv;
+  string  csv_path;
+
+  reg [7:0] shadow [0:15];
+
+  // each port's running access (slot 0) and the one set up for its next edge (slot 1)
+  reg       slot_access [0:1][0:1];
+  reg       slot_write [0:1][0:1];
+  reg [3:0] slot_address [0:1][0:1];
+  reg [7:0] slot_data [0:1][0:1];
+  real      slot_start [0:1][0:1];
+  real      slot_end [0:1][0:1];
+  reg [7:0] q_expected [0:1];
+  reg       q_known [0:1];
+  integer   port;
+
+  initial begin
+    for (port = 0; port < 2; port = port + 1) begin
+      slot_access[port][0] = 1'b0;
+      slot_access[port][1] = 1'b0;
+      q_known[port] = 1'b0;
+    end
+  end
+
+  function automatic logic conflicts(input integer own, input real start, input real stop, input logic write,
+                                     input [3:0] address);
+    integer other, slot;
+    other = 1 - own;
+    conflicts = 1'b0;
+    for (slot = 0; slot < 2; slot = slot + 1)
+      if (slot_access[other][slot] && slot_address[other][slot] == address
+          && (write || slot_write[other][slot])
+          && slot_start[other][slot] < stop && start < slot_end[other][slot])
+        conflicts = 1'b1;
+  endfunction
+
+  // Run one port for a number of cycles. Reads take the other port's row with the set chance, and no
+  // access collides with the other port, so every read has a known answer.
+  task automatic run_port(input integer own, input real first_edge, input real period, input integer count,
+                          input logic initialise);
+    integer k, op, other, draw, attempt;
+    reg [3:0] address;
+    reg [7:0] data, q;
+    real edge_time;
+    other = 1 - own;
+    for (k = 0; k < count; k = k + 1) begin
+      edge_time = first_edge + k * period;
+      #(edge_time - SETUP_NS - $realtime);
+
+      // choose the access
+      draw = $unsigned($random(seed)) % 100;
+      op = draw < 10 ? IDLE : draw < 30 ? WRITE : READ;
+      address = $unsigned($random(seed));
+      data = $unsigned($random(seed));
+      if (op == READ && $unsigned($random(seed)) % 100 < same_row_percent) begin
+        if (slot_access[other][1] && !slot_write[other][1]) address = slot_address[other][1];
+        else if (slot_access[other][0] && !slot_write[other][0]) address = slot_address[other][0];
+      end
+      if (initialise) begin
+        op = own == 0 && k < 16 ? WRITE : IDLE;
+        address = k;
+      end
+      attempt = 0;
+      while (op != IDLE && conflicts(own, edge_time, edge_time + period, op == WRITE, address)) begin
+        address = address + 1;
+        attempt = attempt + 1;
+        if (attempt == 16) op = IDLE;
+      end
+      slot_access[own][1] = op != IDLE;
+      slot_write[own][1] = op == WRITE;
+      slot_address[own][1] = address;
+      slot_data[own][1] = data;
+      slot_start[own][1] = edge_time;
+      slot_end[own][1] = edge_time + period;
+      if (own == 0) begin
+        cen_a = op == IDLE; wen_a = op != WRITE; address_a = address; data_a = data;
+      end else begin
+        cen_b = op == IDLE; wen_b = op != WRITE; address_b = address; data_b = data;
+      end
+
+      // check the last read, then start the cycle
+      #(edge_time - $realtime);
+      q = own == 0 ? q_a : q_b;
+      if (q_known[own]) begin
+        reads_checked = reads_checked + 1;
+        if (q !== q_expected[own]) begin
+          failures = failures + 1;
+          if (failures <= 10)
+            $display("traffic: port %0d read %h at %0.3f ns, expected %h", own, q, $realtime, q_expected[own]);
+        end
+        q_known[own] = 1'b0;
+      end
+      slot_access[own][0] = slot_access[own][1];
+      slot_write[own][0] = slot_write[own][1];
+      slot_address[own][0] = slot_address[own][1];
+      slot_start[own][0] = slot_start[own][1];
+      slot_end[own][0] = slot_end[own][1];
+      slot_access[own][1] = 1'b0;
+      if (op == WRITE) shadow[address] = data;
+      if (op == READ) begin
+        q_expected[own] = shadow[address];
+        q_known[own] = 1'b1;
+      end
+      if (own == 0) clk_a = 1'b1; else clk_b = 1'b1;
+      #(period / 2);
+      if (own == 0) clk_a = 1'b0; else clk_b = 1'b0;
+    end
+  endtask
+
+  // read counts and energies of both ports together
+  function automatic real total_read_energy();
+    total_read_energy = dut.energy_read_diff_pj[0] + dut.energy_read_diff_pj[1]
+                        + dut.energy_read_same_pj[0] + dut.energy_read_same_pj[1];
+  endfunction
+
+  function automatic real total_bitline_energy();
+    total_bitline_energy = dut.bitline_read_diff_pj[0] + dut.bitline_read_diff_pj[1]
+                           + dut.bitline_read_same_pj[0] + dut.bitline_read_same_pj[1];
+  endfunction
+
+  integer step, diff_before, same_before, reads, diff_reads, same_reads, total_diff, total_same;
+  real    energy_before, bitline_before, start;
+
+  initial begin
+    if (!$value$plusargs("csv=%s", csv_path)) $fatal(1, "traffic: no +csv=PATH given");
+    if ($value$plusargs("cycles=%d", cycles)) $display("traffic: %0d cycles of port A a step", cycles);
+    csv = $fopen(csv_path, "w");
+    if (csv == 0) $fatal(1, "traffic: cannot write %s", csv_path);
+    $fdisplay(csv, "same_row_fraction,energy_pj_per_read,bitline_energy_pj_per_read,reads");
+
+    // fill the array through port A
+    start = $realtime + 2.0 * SETUP_NS;
+    fork
+      run_port(0, start, PERIOD_A_NS, 18, 1'b1);
+      run_port(1, start + 0.26, PERIOD_B_NS, 14, 1'b1);
+    join
+
+    total_diff = 0;
+    total_same = 0;
+    for (step = 0; step <= steps; step = step + 1) begin
+      same_row_percent = 100 * step / steps;
+      diff_before = dut.reads_diff[0] + dut.reads_diff[1];
+      same_before = dut.reads_same[0] + dut.reads_same[1];
+      energy_before = total_read_energy();
+      bitline_before = total_bitline_energy();
+
+      // run both clocks, port B's edges 0.26 ns after port A's at the start
+      start = $realtime + 2.0 * SETUP_NS;
+      fork
+        run_port(0, start, PERIOD_A_NS, cycles, 1'b0);
+        run_port(1, start + 0.26, PERIOD_B_NS, cycles * 77 / 100, 1'b0);
+      join
+      #(PERIOD_B_NS);
+
+      diff_reads = dut.reads_diff[0] + dut.reads_diff[1] - diff_before;
+      same_reads = dut.reads_same[0] + dut.reads_same[1] - same_before;
+      reads = diff_reads + same_reads;
+      total_diff = total_diff + diff_reads;
+      total_same = total_same + same_reads;
+      $display("traffic: same-row fraction %0d %%: %0d different-row and %0d same-row reads", same_row_percent,
+               diff_reads, same_reads);
+      $fdisplay(csv, "%0.2f,%0.5f,%0.5f,%0d", same_row_percent / 100.0,
+                (total_read_energy() - energy_before) / reads, (total_bitline_energy() - bitline_before) / reads,
+                reads);
+    end
+    $fclose(csv);
+
+    $display("reads_diff = %0d", total_diff);
+    $display("reads_same = %0d", total_same);
+    $display("long_traffic_reads_checked = %0d", reads_checked);
+    $display("long_traffic_collisions = %0d", dut.collisions[0] + dut.collisions[1]);
+    $display("long_traffic_failures = %0d", failures + dut.collisions[0] + dut.collisions[1]);
+    $finish;
+  end
+
+endmodule
