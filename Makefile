@@ -60,6 +60,8 @@ test-scripts:
 	tclsh tests/test_score.tcl
 	tclsh tests/test_sv2spice.tcl
 	tclsh tests/test_cpu_time.tcl
+	tclsh tests/test_model.tcl
+	tclsh tests/test_logic.tcl
 
 # every configuration, whole; SIGNOFF OPEN or PASS exits 0
 check: all test-scripts

@@ -1,0 +1,359 @@
+// Darter-Bank logic testbench
+
+`timescale 1ns/1fs
+
+module logic_bench;
+
+  localparam real SETUP_NS = 1.0;
+  localparam integer IDLE = 0, READ = 1, WRITE = 2;
+  localparam integer RANDOM = 0, DIRECTED = 1, SWEEP = 2;
+
+  reg        clk_a = 1'b0, cen_a = 1'b1, wen_a = 1'b1;
+  reg        clk_b = 1'b0, cen_b = 1'b1, wen_b = 1'b1;
+  reg  [3:0] address_a = 4'h0, address_b = 4'h0;
+  reg  [7:0] data_a = 8'h00, data_b = 8'h00;
+  reg        track_same = 1'b0;
+  wire [7:0] q_a, q_b;
+
+  darter_bank dut (
+    .CLKA(clk_a), .CENA(cen_a), .WENA(wen_a), .AA(address_a), .DA(data_a), .QA(q_a),
+    .CLKB(clk_b), .CENB(cen_b), .WENB(wen_b), .AB(address_b), .DB(data_b), .QB(q_b),
+    .TRACK_SAME(track_same)
+  );
+
+  integer failures = 0;
+  integer read_failures = 0;
+  integer row_failures = 0;
+  integer seed = 20261221;
+  integer mode = SWEEP;
+  integer same_row_percent = 30;
+
+  // expected array contents
+  reg [7:0] shadow [0:15];
+
+  // Each port's access in its running cycle (slot 0) and the one set up for its next edge (slot 1)
+  reg       slot_access [0:1][0:1];
+  reg       slot_write [0:1][0:1];
+  reg [3:0] slot_address [0:1][0:1];
+  real      slot_start [0:1][0:1];
+  real      slot_end [0:1][0:1];
+  reg [7:0] slot_data [0:1][0:1];
+  reg       slot_expect_x [0:1][0:1];
+  reg       slot_spoils [0:1][0:1];
+
+  // read check of each port, made at its next edge
+  reg [7:0] q_expected [0:1];
+  reg       q_known [0:1];
+
+  // address register of each port, kept from the pins
+  reg [3:0] registered_address [0:1];
+  integer   accesses [0:1];
+  integer   ready_count [0:1];
+  integer   port, row;
+
+  // directed sequence, one entry per edge
+  integer   directed_op [0:1][0:31];
+  reg [3:0] directed_address [0:1][0:31];
+  reg [7:0] directed_data [0:1][0:31];
+  reg       directed_expect_x [0:1][0:31];
+  reg       directed_spoils [0:1][0:31];
+
+  initial begin
+    for (port = 0; port < 2; port = port + 1) begin
+      slot_access[port][0] = 1'b0;
+      slot_access[port][1] = 1'b0;
+      slot_end[port][0] = 0.0;
+      slot_end[port][1] = 0.0;
+      q_known[port] = 1'b0;
+      q_expected[port] = 8'hxx;
+      registered_address[port] = 4'hx;
+      accesses[port] = 0;
+      ready_count[port] = 0;
+    end
+    for (row = 0; row < 16; row = row + 1)
+      shadow[row] = 8'hxx;
+  end
+
+  function [7:0] port_name(input integer index);
+    port_name = index == 0 ? "A" : "B";
+  endfunction
+
+  task automatic fail(input string message);
+    failures = failures + 1;
+    if (failures <= 20) $display("logic_bench: FAIL at %0.3f ns: %s", $realtime, message);
+  endtask
+
+  // drive one port's pins
+  task automatic set_pins(input integer own, input integer op, input [3:0] address, input [7:0] data);
+    if (own == 0) begin
+      cen_a = op == IDLE;
+      wen_a = op != WRITE;
+      address_a = address;
+      data_a = data;
+    end else begin
+      cen_b = op == IDLE;
+      wen_b = op != WRITE;
+      address_b = address;
+      data_b = data;
+    end
+  endtask
+
+  // True when an access of the other port that is known so far shares the word and overlaps the cycle
+  function automatic logic conflicts(input integer own, input real start, input real stop,
+                                     input logic write, input [3:0] address);
+    integer other, slot;
+    other = 1 - own;
+    conflicts = 1'b0;
+    for (slot = 0; slot < 2; slot = slot + 1)
+      if (slot_access[other][slot] && slot_address[other][slot] == address
+          && (write || slot_write[other][slot])
+          && slot_start[other][slot] < stop && start < slot_end[other][slot])
+        conflicts = 1'b1;
+  endfunction
+
+  // Choose the next access of a port in random traffic. A read takes the other port's row with the
+  // given chance, so that same-row reads occur, and no access may collide with the other port.
+  task automatic choose_random(input integer own, input real start, input real stop, output integer op,
+                               output [3:0] address, output [7:0] data);
+    integer draw, attempt, other;
+    other = 1 - own;
+    draw = $unsigned($random(seed)) % 100;
+    op = draw < 10 ? IDLE : draw < 40 ? WRITE : READ;
+    data = $unsigned($random(seed));
+    address = $unsigned($random(seed));
+    if (op == READ && ($unsigned($random(seed)) % 100) < same_row_percent) begin
+      if (slot_access[other][1] && !slot_write[other][1]) address = slot_address[other][1];
+      else if (slot_access[other][0] && !slot_write[other][0]) address = slot_address[other][0];
+    end
+    attempt = 0;
+    while (op != IDLE && conflicts(own, start, stop, op == WRITE, address)) begin
+      address = address + 1;
+      attempt = attempt + 1;
+      if (attempt == 16) op = IDLE;
+    end
+  endtask
+
+  // Run one port's clock for a number of cycles, setting up each access before its edge
+  task automatic run_port(input integer own, input real first_edge, input real period, input integer cycles);
+    integer k, op;
+    reg [3:0] address;
+    reg [7:0] data;
+    real edge_time;
+    for (k = 0; k < cycles; k = k + 1) begin
+      edge_time = first_edge + k * period;
+      #(edge_time - SETUP_NS - $realtime);
+
+      // set up the access
+      slot_expect_x[own][1] = 1'b0;
+      slot_spoils[own][1] = 1'b0;
+      if (mode == RANDOM) begin
+        choose_random(own, edge_time, edge_time + period, op, address, data);
+
+        // Keep the first two edges of a phase idle, because the model takes the length of a cycle from
+        // the port's previous period.
+        if (k < 2) op = IDLE;
+      end else if (mode == SWEEP) begin
+        op = IDLE;
+        address = 0;
+        if (own == 0 && k >= 2 && k < 18) begin op = WRITE; address = k - 2; end
+        if (own == 1 && k >= 3 && k < 19) begin op = READ; address = k - 3; end
+        if (own == 1 && k >= 20 && k < 36) begin op = WRITE; address = k - 20; end
+        if (own == 0 && k >= 22 && k < 38) begin op = READ; address = k - 22; end
+        data = $unsigned($random(seed));
+      end else begin
+        op = directed_op[own][k];
+        address = directed_address[own][k];
+        data = directed_data[own][k];
+        slot_expect_x[own][1] = directed_expect_x[own][k];
+        slot_spoils[own][1] = directed_spoils[own][k];
+      end
+      slot_access[own][1] = op != IDLE;
+      slot_write[own][1] = op == WRITE;
+      slot_address[own][1] = address;
+      slot_data[own][1] = data;
+      slot_start[own][1] = edge_time;
+      slot_end[own][1] = edge_time + period;
+      set_pins(own, op, address, data);
+
+      #(edge_time - $realtime);
+      clock_edge(own);
+      if (own == 0) clk_a = 1'b1; else clk_b = 1'b1;
+      #(period / 2);
+      if (own == 0) clk_a = 1'b0; else clk_b = 1'b0;
+      check_idle(own);
+    end
+  endtask
+
+  // Check the last read's Q, then start the new cycle in the scoreboard
+  task automatic clock_edge(input integer own);
+    reg [7:0] q;
+    q = own == 0 ? q_a : q_b;
+    if (q_known[own] && q !== q_expected[own]) begin
+      read_failures = read_failures + 1;
+      fail($sformatf("port %s Q is %h, expected %h", port_name(own), q, q_expected[own]));
+    end
+
+    slot_access[own][0] = slot_access[own][1];
+    slot_write[own][0] = slot_write[own][1];
+    slot_address[own][0] = slot_address[own][1];
+    slot_start[own][0] = slot_start[own][1];
+    slot_end[own][0] = slot_end[own][1];
+    slot_access[own][1] = 1'b0;
+    if (!slot_access[own][0]) return;
+
+    accesses[own] = accesses[own] + 1;
+    registered_address[own] = slot_address[own][0];
+    if (slot_write[own][0]) begin
+      shadow[slot_address[own][0]] = slot_spoils[own][1] ? 8'hxx : slot_data[own][1];
+    end else begin
+      q_expected[own] = slot_expect_x[own][1] ? 8'hxx : shadow[slot_address[own][0]];
+      q_known[own] = 1'b1;
+    end
+  endtask
+
+  // Between accesses no row may be selected
+  task automatic check_idle(input integer own);
+    reg busy;
+    reg [15:0] selects;
+    busy = own == 0 ? dut.busy_a : dut.busy_b;
+    selects = own == 0 ? dut.rs_a : dut.rs_b;
+    if (busy !== 1'b0 || selects !== 16'h0000)
+      fail($sformatf("port %s is busy (%b) or selects rows %h half a cycle after its edge",
+                     port_name(own), busy, selects));
+  endtask
+
+  // Check the row selects against a one-hot of the registered address when READY rises
+  task automatic check_rows(input integer own);
+    reg [15:0] selects;
+    #0.01;
+    selects = own == 0 ? dut.rs_a : dut.rs_b;
+    ready_count[own] = ready_count[own] + 1;
+    if (selects !== (16'h0001 << registered_address[own])) begin
+      row_failures = row_failures + 1;
+      fail($sformatf("port %s selects rows %h for address %0d", port_name(own), selects,
+                     registered_address[own]));
+    end
+  endtask
+
+  always @(posedge dut.ready_a) check_rows(0);
+  always @(posedge dut.ready_b) check_rows(1);
+
+  // Run both clocks for one phase
+  task automatic run_phase(input real period_a, input real period_b, input real offset_b,
+                           input integer cycles_a, input integer cycles_b);
+    real start;
+    start = $realtime + 2.0 * SETUP_NS;
+    fork
+      run_port(0, start, period_a, cycles_a);
+      run_port(1, start + offset_b, period_b, cycles_b);
+    join
+  endtask
+
+  integer collisions_before [0:1];
+  integer same_before, k_entry;
+
+  task automatic directed_entry(input integer own, input integer k, input integer op, input [3:0] address,
+                                input [7:0] data, input logic expect_x, input logic spoils);
+    directed_op[own][k] = op;
+    directed_address[own][k] = address;
+    directed_data[own][k] = data;
+    directed_expect_x[own][k] = expect_x;
+    directed_spoils[own][k] = spoils;
+  endtask
+
+  task automatic check_collisions(input string phase, input integer expected_a, input integer expected_b);
+    integer found_a, found_b;
+    found_a = dut.collisions[0] - collisions_before[0];
+    found_b = dut.collisions[1] - collisions_before[1];
+    $display("logic_bench: %s: collision flags %0d on port A and %0d on port B", phase, found_a, found_b);
+    if (found_a != expected_a || found_b != expected_b)
+      fail($sformatf("%s flagged %0d and %0d collisions, expected %0d and %0d", phase, found_a, found_b,
+                     expected_a, expected_b));
+    collisions_before[0] = dut.collisions[0];
+    collisions_before[1] = dut.collisions[1];
+  endtask
+
+  initial begin
+    if ($value$plusargs("seed=%d", seed)) $display("logic_bench: seed %0d", seed);
+    collisions_before[0] = 0;
+    collisions_before[1] = 0;
+
+    // write every word through one port and read it through the other, then the reverse
+    mode = SWEEP;
+    $display("logic_bench: address sweep on both ports");
+    run_phase(10.0, 10.0, 5.0, 40, 40);
+    check_collisions("address sweep", 0, 0);
+
+    // random traffic at several clock ratios
+    mode = RANDOM;
+    $display("logic_bench: random traffic at 100 and 77 MHz");
+    run_phase(10.0, 12.987, 0.26, 3000, 2310);
+    check_collisions("100 and 77 MHz", 0, 0);
+    $display("logic_bench: random traffic at 100 MHz on both ports, 3.1 ns apart");
+    run_phase(10.0, 10.0, 3.1, 1000, 1000);
+    check_collisions("100 MHz, 3.1 ns apart", 0, 0);
+    $display("logic_bench: random traffic at 100 MHz on both ports, 0.1 ns apart, mostly same-row reads");
+    same_row_percent = 80;
+    same_before = dut.reads_same[0] + dut.reads_same[1];
+    run_phase(10.0, 10.0, 0.1, 1000, 1000);
+    check_collisions("100 MHz, 0.1 ns apart", 0, 0);
+    $display("logic_bench: %0d same-row reads", dut.reads_same[0] + dut.reads_same[1] - same_before);
+    if (dut.reads_same[0] + dut.reads_same[1] == same_before) fail("no read was timed as same-row");
+    same_row_percent = 30;
+    $display("logic_bench: random traffic at 100 and 33 MHz");
+    run_phase(10.0, 30.3, 1.7, 3000, 990);
+    check_collisions("100 and 33 MHz", 0, 0);
+    $display("logic_bench: random traffic at 77 and 100 MHz");
+    run_phase(12.987, 10.0, 4.4, 1000, 1298);
+    check_collisions("77 and 100 MHz", 0, 0);
+
+    // Collide in both port orders with wordlines that never overlap. Port B's edges trail port A's by
+    // 4 ns, so each access falls inside the other port's running cycle.
+    for (k_entry = 0; k_entry < 32; k_entry = k_entry + 1) begin
+      directed_entry(0, k_entry, IDLE, 0, 0, 0, 0);
+      directed_entry(1, k_entry, IDLE, 0, 0, 0, 0);
+    end
+    directed_entry(0, 2, WRITE, 5, 8'h3C, 0, 0);
+    directed_entry(1, 2, READ, 5, 0, 1, 0);
+    directed_entry(0, 4, READ, 5, 0, 1, 0);
+    directed_entry(1, 4, WRITE, 5, 8'hD1, 0, 0);
+    directed_entry(1, 6, WRITE, 9, 8'h96, 0, 0);
+    directed_entry(0, 7, READ, 9, 0, 1, 0);
+    directed_entry(1, 9, READ, 9, 0, 1, 0);
+    directed_entry(0, 10, WRITE, 9, 8'h69, 0, 0);
+    directed_entry(0, 12, WRITE, 7, 8'h11, 0, 1);
+    directed_entry(1, 12, WRITE, 7, 8'h22, 0, 1);
+    directed_entry(0, 14, READ, 7, 0, 0, 0);
+
+    // the same word in cycles that do not overlap
+    directed_entry(0, 15, WRITE, 11, 8'h5A, 0, 0);
+    directed_entry(1, 16, READ, 11, 0, 0, 0);
+    directed_entry(1, 17, WRITE, 13, 8'hC3, 0, 0);
+    directed_entry(0, 19, READ, 13, 0, 0, 0);
+
+    // restore the spoilt words
+    directed_entry(0, 21, WRITE, 5, 8'hE7, 0, 0);
+    directed_entry(0, 22, WRITE, 7, 8'h18, 0, 0);
+    directed_entry(0, 23, WRITE, 9, 8'hF0, 0, 0);
+    directed_entry(1, 25, READ, 5, 0, 0, 0);
+    directed_entry(1, 26, READ, 7, 0, 0, 0);
+    directed_entry(1, 27, READ, 9, 0, 0, 0);
+    mode = DIRECTED;
+    $display("logic_bench: collisions in both port orders");
+    run_phase(10.0, 10.0, 4.0, 32, 32);
+    check_collisions("directed collisions", 3, 3);
+
+    // every access must have raised READY once
+    for (port = 0; port < 2; port = port + 1)
+      if (ready_count[port] != accesses[port])
+        fail($sformatf("port %s raised READY %0d times for %0d accesses", port_name(port), ready_count[port],
+                       accesses[port]));
+    $display("logic_bench: %0d and %0d accesses, %0d and %0d reads timed as same-row", accesses[0], accesses[1],
+             dut.reads_same[0], dut.reads_same[1]);
+    $display("logic_bench: %0d wrong reads, %0d wrong row selects, %0d other failures", read_failures,
+             row_failures, failures - read_failures - row_failures);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
