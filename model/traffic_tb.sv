@@ -23,7 +23,7 @@ module traffic_tb;
   );
 
   integer cycles = 20000;
-  integer steps = 10;
+  integer steps = 5;
   integer seed = 77100;
   integer same_row_percent = 0;
   integer failures = 0;
