@@ -31,8 +31,8 @@ module darter_frontend (
   sg13g2_buf_4   clk_drv  (.A(clk_gated), .X(clk_buf));
 
   // Clock the busy register on every edge, so an idle edge clears a register that powered up set or
-  // unknown. Two small buffers give it about the gated clock's delay for less charge than an lgcp. The
-  // path must not be faster, because READY's dummy path starts at BUSY and has to follow the address.
+  // unknown. Two small buffers bring BUSY within a few tens of picoseconds of the address outputs for less
+  // charge than a second lgcp. READY's dummy path starts at BUSY, so this path must track the gated one.
   sg13g2_buf_1   busy_delay (.A(CLK), .X(busy_delayed));
   sg13g2_buf_1   busy_drv   (.A(busy_delayed), .X(busy_clk));
 
@@ -56,17 +56,18 @@ module darter_frontend (
   // busy register, cleared by the controller
   sg13g2_dfrbp_1 busy_reg (.CLK(busy_clk), .D(cen_n), .RESET_B(DONE_N), .Q(BUSY), .Q_N(busy_n));
 
-  // predecode A[1:0] while busy, active low
+  // Predecode A[1:0] while busy, active low. Gating this group alone holds every row select low while
+  // BUSY is low, whatever the address registers hold, and keeps BUSY's load small.
   sg13g2_nand3_1 pre_low0 (.A(a_qn[1]), .B(a_qn[0]), .C(BUSY), .Y(pre_low[0]));
   sg13g2_nand3_1 pre_low1 (.A(a_qn[1]), .B(a_q[0]), .C(BUSY), .Y(pre_low[1]));
   sg13g2_nand3_1 pre_low2 (.A(a_q[1]), .B(a_qn[0]), .C(BUSY), .Y(pre_low[2]));
   sg13g2_nand3_1 pre_low3 (.A(a_q[1]), .B(a_q[0]), .C(BUSY), .Y(pre_low[3]));
 
-  // predecode A[3:2] while busy, active low
-  sg13g2_nand3_1 pre_high0 (.A(a_qn[3]), .B(a_qn[2]), .C(BUSY), .Y(pre_high[0]));
-  sg13g2_nand3_1 pre_high1 (.A(a_qn[3]), .B(a_q[2]), .C(BUSY), .Y(pre_high[1]));
-  sg13g2_nand3_1 pre_high2 (.A(a_q[3]), .B(a_qn[2]), .C(BUSY), .Y(pre_high[2]));
-  sg13g2_nand3_1 pre_high3 (.A(a_q[3]), .B(a_q[2]), .C(BUSY), .Y(pre_high[3]));
+  // predecode A[3:2], active low
+  sg13g2_nand2_1 pre_high0 (.A(a_qn[3]), .B(a_qn[2]), .Y(pre_high[0]));
+  sg13g2_nand2_1 pre_high1 (.A(a_qn[3]), .B(a_q[2]), .Y(pre_high[1]));
+  sg13g2_nand2_1 pre_high2 (.A(a_q[3]), .B(a_qn[2]), .Y(pre_high[2]));
+  sg13g2_nand2_1 pre_high3 (.A(a_q[3]), .B(a_q[2]), .Y(pre_high[3]));
 
   // row selects
   sg13g2_nor2_1 row0  (.A(pre_high[0]), .B(pre_low[0]), .Y(RS[0]));
