@@ -62,6 +62,8 @@ test-scripts:
 	tclsh tests/test_cpu_time.tcl
 	tclsh tests/test_flow.tcl
 	tclsh tests/test_error_budget.tcl
+	tclsh tests/test_model.tcl
+	tclsh tests/test_logic.tcl
 
 # the port front end through OpenROAD-flow-scripts, alone
 flow:
