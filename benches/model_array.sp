@@ -22,7 +22,8 @@ xtrackpreb VSS TBLB RB_BLBB VDDA darter_precharge
 
 * Step column 0's BLAB down by 0.2 V, then the tracking bitline, and ramp wordline 5 up, one at a time, so
 * the charge of each source over its step is its load. Then every bitline steps down through five levels
-* while row 2 opens on port A alone, and again with port B's wordline of the row open too.
+* while row 2 opens on port A alone, and again with port B's wordline of the row open too. Row 2 opens
+* through its own driver and tracking gate, which raise the tracking wordline as in a read.
 .param step=0.2
 .param l0={vdda-0.05} l1={vdda-0.3} l2={vdda-0.55} l3={vdda-0.8} l4={vdda-1.0}
 Vblab0 BLAB0 0 PWL(0 {vdda} 0.5n {vdda} 0.6n {vdda-step} 0.8n {vdda-step} 0.9n {vdda} 1.3n {vdda} 1.35n {l0}
@@ -30,7 +31,12 @@ Vblab0 BLAB0 0 PWL(0 {vdda} 0.5n {vdda} 0.6n {vdda-step} 0.8n {vdda-step} 0.9n {
 + 3.3n {l0} 3.35n {l1} 3.55n {l1} 3.6n {l2} 3.8n {l2} 3.85n {l3} 4.05n {l3} 4.1n {l4} 4.3n {l4})
 Vtbla TBLA 0 PWL(0 {vdda} 0.9n {vdda} 1.0n {vdda-step} 1.2n {vdda-step} 1.3n {vdda})
 Vwla5 WLA5 0 PWL(0 0 0.2n 0 0.25n {vdd} 0.45n {vdd} 0.5n 0)
-Vwla2 WLA2 0 PWL(0 0 1.4n 0 1.45n {vdd})
+
+* row 2's wordline driver and tracking gate, with the replica column's tracking wordline as their load
+Vwlen WLEN 0 PWL(0 0 1.4n 0 1.45n {vdd})
+Vrs2 RS2 0 {vdd}
+xwl2 RS2 WLEN WL_N2 WLA2 VDD VSS darter_wl_driver
+xtrack2 WL_N2 VDD TWLA_A VSS VSS VSS VDD darter_track_gate
 Vwlb2 WLB2 0 PWL(0 0 2.9n 0 2.95n {vdd})
 
 * the other bitlines follow one source, each through its own ammeter
@@ -65,11 +71,11 @@ xpreb7 VSS BLB7 BLBB7 VDDA darter_precharge
 
 xarray VSS VSS WLA2 VSS VSS WLA5 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS WLB2 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + BLA0 BLAB0 BLB0 BLBB0 BLA1 BLAB1 BLB1 BLBB1 BLA2 BLAB2 BLB2 BLBB2 BLA3 BLAB3 BLB3 BLBB3 BLA4 BLAB4 BLB4 BLBB4 BLA5 BLAB5 BLB5 BLBB5 BLA6 BLAB6 BLB6 BLBB6 BLA7 BLAB7 BLB7 BLBB7
-+ VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VSS VSS TBLB RB_BLA RB_BLAB RB_BLBB VDDA VSS darter_array
++ TWLA_A VSS TBLA RA_BLAB RA_BLB RA_BLBB VSS VSS TBLB RB_BLA RB_BLAB RB_BLBB VDDA VSS darter_array
 
 .control
 set num_threads=1
-save v(VDD) i(Vblab0) i(Vtbla) i(Vwla5) i(Vbla0) i(Vbla1) i(Vblab1) i(Vbla2) i(Vblab2) i(Vbla3) i(Vblab3) i(Vbla4) i(Vblab4) i(Vbla5) i(Vblab5) i(Vbla6) i(Vblab6) i(Vbla7) i(Vblab7)
+save v(VDD) v(WLA2) v(TWLA_A) i(Vblab0) i(Vtbla) i(Vwla5) i(Vbla0) i(Vbla1) i(Vblab1) i(Vbla2) i(Vblab2) i(Vbla3) i(Vblab3) i(Vbla4) i(Vblab4) i(Vbla5) i(Vblab5) i(Vbla6) i(Vblab6) i(Vbla7) i(Vblab7)
 tran 2p 4.3n 0 20p
 
 * loads from the charge of each step
@@ -115,5 +121,12 @@ let i_same_4_ua = (sink_s4 - sink_idle) / 8 * 1e6
 print i_diff_0_ua i_diff_1_ua i_diff_2_ua i_diff_3_ua i_diff_4_ua
 print i_same_0_ua i_same_1_ua i_same_2_ua i_same_3_ua i_same_4_ua
 print c_bl_ff c_tbl_ff c_wl_ff
+
+* the tracking wordline after the row's wordline
+let half = v(VDD)[0] / 2
+meas tran wl_up when v(WLA2)=half rise=1
+meas tran twl_up when v(TWLA_A)=half rise=1
+let t_wl_twl_ns = (twl_up - wl_up) * 1e9
+print t_wl_twl_ns
 shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc

@@ -258,9 +258,13 @@ module darter_bank (
         #0;
         same_now = address_row >= 0 && wordline_on[other] && wordline_row[other] == address_row;
         current = same_now ? I_CELL_SAME_UA : I_CELL_DIFF_UA;
-        if (trip_ns < 0.0) begin
-          track_current = (same_now || TRACK_SAME === 1'b1) ? I_CELL_SAME_UA : I_CELL_DIFF_UA;
-          if (track_current == I_CELL_SAME_UA) same = 1'b1;
+        if (trip_ns < 0.0 && elapsed < T_WL_TWL_NS - 1.0e-9) begin
+          // the tracking wordline is still rising
+          track_rate = 0.0;
+          step = T_WL_TWL_NS - elapsed;
+        end else if (trip_ns < 0.0) begin
+          track_current = (same_now || TRACK_SAME === 1'b1) ? I_TRACK_SAME_UA : I_TRACK_DIFF_UA;
+          if (same_now || TRACK_SAME === 1'b1) same = 1'b1;
           track_rate = K_TRACK * track_current / C_TBL_FF;
           step = (track_v - V_TRIP_V) / track_rate;
         end else if (!wordline_on[own] || (!sensed && T_TRIP_SE_NS < T_TRIP_WL_NS)) begin
@@ -277,7 +281,7 @@ module darter_bank (
         // trip, sense enable and wordline fall
         if (trip_ns < 0.0) begin
           track_v = track_v - track_rate * step;
-          if (track_v <= V_TRIP_V + 1.0e-9) trip_ns = elapsed;
+          if (track_rate > 0.0 && track_v <= V_TRIP_V + 1.0e-9) trip_ns = elapsed;
         end
         if (trip_ns >= 0.0 && wordline_on[own] && elapsed >= trip_ns + T_TRIP_WL_NS - 1.0e-9)
           wordline_on[own] = 1'b0;

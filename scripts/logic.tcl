@@ -4,13 +4,17 @@
 set icarus_script logic.tcl
 source [file join [file dirname [info script]] icarus.tcl]
 
-# take the parameters from the argument or from DARTER_PARAMS
+# Take the parameters from the argument, or under signoff from the block runs of its corner
 if {[llength $argv] == 1} {
     set params_path [lindex $argv 0]
-} elseif {[llength $argv] == 0 && [info exists env(DARTER_PARAMS)]} {
-    set params_path $env(DARTER_PARAMS)
+} elseif {[llength $argv] == 0 && [info exists env(SIGNOFF_NETLIST)] && [info exists env(SIGNOFF_DIR)]} {
+    puts "deriving the model's parameters from block runs at $env(SIGNOFF_CORNER)"
+    if {[catch {exec tclsh [file join $icarus_root scripts model_params.tcl] 2>@1} text]} {
+        fail "model_params.tcl: $text"
+    }
+    set params_path [file join $env(SIGNOFF_DIR) params]
 } else {
-    fail "usage: logic.tcl PARAMS_FOLDER, or set DARTER_PARAMS"
+    fail "usage: logic.tcl PARAMS_FOLDER, or run it under signoff"
 }
 set params [params_folder $params_path]
 if {[info exists env(SIGNOFF_DIR)]} {

@@ -99,7 +99,7 @@ set cpu {}
 
 # array loads and the read current of one cell against its bitline's level
 set levels {0.05 0.3 0.55 0.8 1.0}
-set names {c_bl_ff c_tbl_ff c_wl_ff}
+set names {c_bl_ff c_tbl_ff c_wl_ff t_wl_twl_ns}
 for {set n 0} {$n < [llength $levels]} {incr n} { lappend names i_diff_${n}_ua i_same_${n}_ua }
 set array [run_deck array benches/model_array.sp [checkerboard xarray]]
 foreach name $names value [pick $array $names array] { set a($name) $value }
@@ -165,16 +165,17 @@ foreach name $names value $values {
 # the replica's mean current over its swing down to the trip level
 set i_track_diff [swing_current $table(diff) $vdda $p(v_trip_v)]
 set i_track_same [swing_current $table(same) $vdda $p(v_trip_v)]
-foreach name {c_bl c_tbl c_wl i_bl_diff i_bl_same i_track_diff i_track_same} {
+set t_wl_twl $a(t_wl_twl_ns)
+foreach name {c_bl c_tbl c_wl t_wl_twl i_bl_diff i_bl_same i_track_diff i_track_same} {
     puts [format "%s = %.4g" $name [set $name]]
 }
 
 
 # write the model's parameters
-set t_track_diff [expr {$c_tbl * ($vdda - $p(v_trip_v)) / ($k_track * $i_track_diff)}]
+set t_track_diff [expr {$a(t_wl_twl_ns) + $c_tbl * ($vdda - $p(v_trip_v)) / ($k_track * $i_track_diff)}]
 set params [dict create \
     VDD_V [need_env SIGNOFF_VDD] VDDA_V $vdda \
-    T_CLK_READY_NS $p(t_clk_ready_ns) T_READY_WL_NS $p(t_ready_wl_ns) \
+    T_CLK_READY_NS $p(t_clk_ready_ns) T_READY_WL_NS $p(t_ready_wl_ns) T_WL_TWL_NS $a(t_wl_twl_ns) \
     I_CELL_DIFF_UA $i_bl_diff I_CELL_SAME_UA $i_bl_same I_TRACK_DIFF_UA $i_track_diff I_TRACK_SAME_UA $i_track_same \
     C_BL_FF $c_bl C_TBL_FF $c_tbl V_TRIP_V $p(v_trip_v) \
     T_TRIP_SE_NS $p(t_trip_se_ns) T_TRIP_WL_NS $p(t_trip_wl_ns) T_SE_Q_NS $p(t_se_q_ns) \

@@ -18,7 +18,7 @@ puts "missing parameters and a wrong output folder"
 lassign [run [file join $cases empty]] code text
 check "missing params file fails" [expr {$code != 0}]
 unset env(SIGNOFF_DIR)
-if {[info exists env(DARTER_PARAMS)]} { unset env(DARTER_PARAMS) }
+if {[info exists env(SIGNOFF_NETLIST)]} { unset env(SIGNOFF_NETLIST) }
 lassign [run] code text
 check "no params folder fails" [expr {$code != 0}]
 set env(SIGNOFF_DIR) [file join $root tests cases model out]
