@@ -1,6 +1,7 @@
 * Darter-Bank model blocks: front end, controller, wordline drivers, tracking and columns
 * Included by scripts/model_bench.tcl after the corner's header and netlist, with outdir, the step times and
-* the loads and slopes of the array run set as parameters (c_wl, s_tbl, s_bl).
+* the wordline load and bitline slope of the array run set as parameters (c_wl, s_bl), and the tracking
+* bitline's source Vtbl, which follows the replica's current, written by the script.
 
 .include spice/darter_column.sp
 .include build/netlist/darter_frontend.spice
@@ -16,7 +17,6 @@ Vvss VSS 0 0
 * Edges at t1 (read row 2), t2 (write 0xAA to row 4) and t3 (no operation). The tracking bitline and the
 * column bitlines fall at the array run's slopes from ts after each access's edge, late enough that the
 * wordline is open at every corner.
-.param ramp_tbl={0.9 * vdda / s_tbl}
 .param ramp_bl=0.6n
 .param hold=1.5n
 Vclk s_clk 0 PWL(0 0 {t1} 0 {t1+50p} {vdd} {t1+2n} {vdd} {t1+2.05n} 0 {t2} 0 {t2+50p} {vdd} {t2+2n} {vdd} {t2+2.05n} 0
@@ -43,9 +43,6 @@ xdrv_d6 D6 VSS vdrive 0 sg13g2_buf_1
 xdrv_d7 D7 s_d1 vdrive 0 sg13g2_buf_1
 
 * stand-ins for the replica column and the bitlines, through a source impedance
-Vtbl s_tbl 0 PWL(0 {vdda} {t1+ts} {vdda} {t1+ts+ramp_tbl} {vdda - s_tbl*ramp_tbl} {t1+ts+hold} {vdda - s_tbl*ramp_tbl}
-+ {t1+ts+hold+0.1n} {vdda} {t2+ts} {vdda} {t2+ts+ramp_tbl} {vdda - s_tbl*ramp_tbl} {t2+ts+hold} {vdda - s_tbl*ramp_tbl}
-+ {t2+ts+hold+0.1n} {vdda})
 Rtbl s_tbl TBL 500
 Vbl_fall s_fall 0 PWL(0 {vdda} {t1+ts} {vdda} {t1+ts+ramp_bl} {vdda - s_bl*ramp_bl} {t1+ts+hold} {vdda - s_bl*ramp_bl}
 + {t1+ts+hold+0.1n} {vdda})
@@ -153,8 +150,13 @@ Cq7 Q7 0 10f
 .control
 set num_threads=1
 save v(CLK) v(READY) v(BUSY) v(WL2) v(WL4) v(TBL) v(xcontrol.trip) v(SE) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7)
-save i(Vfe) i(Vctl) i(Vcol)
+save v(WLEN) v(WLEN_N) i(Vfe) i(Vctl) i(Vcol)
 tran 5p $&tstop 0 100p
+
+* WLEN and WLEN_N for the array's onset run
+set wr_singlescale
+set wr_vecnames
+wrdata $outdir/wlen.txt v(WLEN) v(WLEN_N)
 let half = $&vddv / 2
 let qfe = integ(-i(Vfe))
 let qper = integ(-i(Vctl) - i(Vcol))

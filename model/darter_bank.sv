@@ -258,10 +258,10 @@ module darter_bank (
         #0;
         same_now = address_row >= 0 && wordline_on[other] && wordline_row[other] == address_row;
         current = same_now ? I_CELL_SAME_UA : I_CELL_DIFF_UA;
-        if (trip_ns < 0.0 && elapsed < T_WL_TWL_NS - 1.0e-9) begin
-          // the tracking wordline is still rising
+        if (trip_ns < 0.0 && elapsed < T_TRACK_ONSET_NS - 1.0e-9) begin
+          // the replica current has not set in
           track_rate = 0.0;
-          step = T_WL_TWL_NS - elapsed;
+          step = T_TRACK_ONSET_NS - elapsed;
         end else if (trip_ns < 0.0) begin
           track_current = (same_now || TRACK_SAME === 1'b1) ? I_TRACK_SAME_UA : I_TRACK_DIFF_UA;
           if (same_now || TRACK_SAME === 1'b1) same = 1'b1;
@@ -276,7 +276,8 @@ module darter_bank (
         if (step > 0.0) #(step);
         else step = 0.0;
         elapsed = elapsed + step;
-        if (wordline_on[own]) drop_v = drop_v + current * step / C_BL_FF;
+        if (wordline_on[own] && elapsed > T_BL_ONSET_NS)
+          drop_v = drop_v + current * (elapsed - (elapsed - step > T_BL_ONSET_NS ? elapsed - step : T_BL_ONSET_NS)) / C_BL_FF;
 
         // trip, sense enable and wordline fall
         if (trip_ns < 0.0) begin

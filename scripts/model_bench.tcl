@@ -5,7 +5,9 @@ source [file join [file dirname [info script]] model_params.tcl]
 
 # One different-row read of the whole macro, at typical only: the reference of the model's access time
 if {$corner eq "tt"} {
-    run_deck reference benches/model_reference.sp {}
+    set steps [run_deck reference benches/model_reference.sp {}]
+    set names {step_clk_ready_ns step_ready_wl_ns step_wl_twl_ns step_twl_trip_ns step_trip_se_ns step_trip_wl_ns step_v_trip_v}
+    foreach name $names value [pick $steps $names reference] { puts [format "ref_%s = %.4g" $name $value] }
     set expect [file join $root build patterns reference.expect]
     if {![file exists $expect]} { fail "no $expect: run make patterns" }
     if {[catch {exec tclsh [file join $root scripts score.tcl] $expect [file join $folder waves.txt]} text]} {
@@ -17,8 +19,8 @@ if {$corner eq "tt"} {
     foreach name {ref_clk_to_q ref_pulse ref_charge} { puts [format "%s = %.4g" $name [set $name]] }
 }
 
-# the model in Icarus: single reads, then long traffic
-if {[catch {exec tclsh [file join $root scripts run_model.tcl] $params_folder [file join $folder model] 2>@1} text]} {
+# the model in Icarus: single reads, then 5,000 cycles of long traffic a same-row step
+if {[catch {exec tclsh [file join $root scripts run_model.tcl] $params_folder [file join $folder model] 5000 2>@1} text]} {
     fail "run_model.tcl: $text"
 }
 puts $text

@@ -99,7 +99,7 @@ set cpu {}
 
 # array loads and the read current of one cell against its bitline's level
 set levels {0.05 0.3 0.55 0.8 1.0}
-set names {c_bl_ff c_tbl_ff c_wl_ff t_wl_twl_ns}
+set names {c_bl_ff c_tbl_ff c_wl_ff}
 for {set n 0} {$n < [llength $levels]} {incr n} { lappend names i_diff_${n}_ua i_same_${n}_ua }
 set array [run_deck array benches/model_array.sp [checkerboard xarray]]
 foreach name $names value [pick $array $names array] { set a($name) $value }
@@ -141,19 +141,46 @@ set model_text [read $in]
 close $in
 if {![regexp -line {^\s*localparam integer K_TRACK = (\d+);} $model_text - k_track]} { fail "$model_file holds no K_TRACK" }
 
-# Periphery: segment delays and energies. The tracking bitline and the bitlines fall at the slopes that
-# the cell current gives, from 2.5 ns after each edge; 6 ns cycles leave every corner time to restore.
 set c_bl $a(c_bl_ff)
 set c_tbl $a(c_tbl_ff)
 set c_wl $a(c_wl_ff)
-set i_bl_diff [current_at $table(diff) [expr {$vdda - 0.15}]]
-set i_bl_same [current_at $table(same) [expr {$vdda - 0.15}]]
-set s_tbl [expr {$k_track * [current_at $table(diff) [expr {$vdda / 2}]] * 1e-6 / ($c_tbl * 1e-15)}]
-set s_bl [expr {$i_bl_diff * 1e-6 / ($c_bl * 1e-15)}]
-set periphery [run_deck periphery benches/model_periphery.sp [list \
+
+# the bitlines' stand-in falls at the static current of the middle of its swing
+set s_bl [expr {[current_at $table(diff) [expr {$vdda - 0.15}]] * 1e-6 / ($c_bl * 1e-15)}]
+
+# The tracking bitline's stand-in source: from VDDA down to a fifth of it at the rate that k cells give,
+# in 10 ps steps, held, then back to VDDA, after each of the two accesses.
+proc tracking_source {table k c vdda} {
+    set fall {}
+    set v $vdda
+    set t 0.0
+    while {$v > 0.2 * $vdda} {
+        set t [expr {$t + 10e-12}]
+        set v [expr {$v - $k * [current_at $table $v] * 1e-6 * 10e-12 / ($c * 1e-15)}]
+        lappend fall $t $v
+    }
+    set points [list 0 {{vdda}}]
+    foreach edge {t1 t2} {
+        lappend points "{$edge+ts}" {{vdda}}
+        foreach {dt level} $fall { lappend points [format "{%s+ts+%.4gp}" $edge [expr {$dt * 1e12}]] [format %.4f $level] }
+        lappend points "{$edge+ts+hold}" [format %.4f $v] "{$edge+ts+hold+0.1n}" {{vdda}}
+    }
+    set lines {}
+    set line "Vtbl s_tbl 0 PWL("
+    foreach {time level} $points {
+        if {[string length $line] > 90} { lappend lines $line; set line "+" }
+        append line " $time $level"
+    }
+    lappend lines "$line)"
+    return $lines
+}
+
+# Periphery: segment delays and energies. The tracking bitline and the bitlines fall at the rates that
+# the cell current gives, from 2.5 ns after each edge; 6 ns cycles leave every corner time to restore.
+set periphery [run_deck periphery benches/model_periphery.sp [concat [list \
     ".param t1=1n t2=7n t3=13n ts=2.5n" \
-    [format ".param c_wl=%.4gf s_tbl=%.5g s_bl=%.5g qi_a=0 qi_b={vdd}" $c_wl $s_tbl $s_bl] \
-    ".csparam vddv={vdd} t1v={t1} t2v={t2} t3v={t3} tstop=19n"]]
+    [format ".param c_wl=%.4gf s_bl=%.5g qi_a=0 qi_b={vdd}" $c_wl $s_bl] \
+    ".csparam vddv={vdd} t1v={t1} t2v={t2} t3v={t3} tstop=19n"] [tracking_source $table(diff) $k_track $c_tbl $vdda]]]
 set names {t_clk_ready_ns t_ready_wl_ns v_trip_v t_trip_se_ns t_trip_wl_ns t_se_q_ns t_restore_ns t_trip_wl_write_ns
     e_front_pj e_control_read_pj e_control_write_pj e_idle_pj q_high_a q_high_b}
 set values [pick $periphery $names periphery]
@@ -162,20 +189,81 @@ foreach name $names value $values {
     puts [format "%s = %.4g" $name $value]
 }
 
+# The onset run: row 2 opens under the controller's WLEN of the periphery run, from 0.2 ns before READY
+# rose to 0.9 ns after the wordline rose, resampled every 10 ps
+proc wlen_sources {path from to} {
+    if {[catch {open $path} in]} { fail "cannot read $path" }
+    gets $in header
+    if {[llength $header] != 3} { fail "$path: unexpected header '$header'" }
+    set rows {}
+    while {[gets $in line] >= 0} {
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 0]]} { fail "$path: garbled line '$line'" }
+        lappend rows $line
+    }
+    close $in
+    set lines {}
+    foreach name {Vwlen Vwlen_n} node {WLEN WLEN_N} column {1 2} {
+        set points [list 0 [format %.4f [lindex $rows 0 $column]]]
+        set index 0
+        for {set t $from} {$t <= $to} {set t [expr {$t + 10e-12}]} {
+            while {$index < [llength $rows] - 2 && [lindex $rows [expr {$index + 1}] 0] < $t} { incr index }
+            lassign [lindex $rows $index] t0
+            set v0 [lindex $rows $index $column]
+            lassign [lindex $rows [expr {$index + 1}]] t1
+            set v1 [lindex $rows [expr {$index + 1}] $column]
+            set v [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v0}]
+            lappend points [format %.4gp [expr {($t - $from) * 1e12 + 300}]] [format %.4f $v]
+        }
+        set line "$name $node 0 PWL("
+        foreach {time level} $points {
+            if {[string length $line] > 90} { lappend lines $line; set line "+" }
+            append line " $time $level"
+        }
+        lappend lines "$line)"
+    }
+    return $lines
+}
+set ready_at [expr {1e-9 + $p(t_clk_ready_ns) * 1e-9}]
+set wl_at [expr {$ready_at + $p(t_ready_wl_ns) * 1e-9}]
+set from [expr {$ready_at - 0.2e-9}]
+set to [expr {$wl_at + 0.9e-9}]
+set onset [run_deck onset benches/model_onset.sp [concat [checkerboard xarray] \
+    [wlen_sources [file join $folder wlen.txt] $from $to] \
+    [list [format ".csparam tstop=%.4gp" [expr {($to - $from) * 1e12 + 300}]]]]]
+foreach name {i_read_ua t_bl_onset_ns replica_factor t_track_onset_ns} value [pick $onset {i_read_ua t_bl_onset_ns replica_factor t_track_onset_ns} onset] {
+    set a($name) $value
+}
+
+# The bitline's current during a read: the cell's mean under the rising wordline, at the top of the swing,
+# carried to the middle of a 300 mV swing along the static curve, and in the same-row mode by the
+# static ratio of the two modes there.
+set top [expr {$vdda - [lindex $levels 0]}]
+set middle [expr {$vdda - 0.15}]
+set i_bl_diff [expr {$a(i_read_ua) * [current_at $table(diff) $middle] / [current_at $table(diff) $top]}]
+set i_bl_same [expr {$i_bl_diff * [current_at $table(same) $middle] / [current_at $table(diff) $middle]}]
+
+# The replica cells' current curve: the static one of a cell, scaled by the replica's mean under its
+# rising tracking wordline against its settled current
+foreach mode {diff same} {
+    set replica($mode) {}
+    foreach {level current} $table($mode) { lappend replica($mode) $level [expr {$current * $a(replica_factor)}] }
+}
+
 # the replica's mean current over its swing down to the trip level
-set i_track_diff [swing_current $table(diff) $vdda $p(v_trip_v)]
-set i_track_same [swing_current $table(same) $vdda $p(v_trip_v)]
-set t_wl_twl $a(t_wl_twl_ns)
-foreach name {c_bl c_tbl c_wl t_wl_twl i_bl_diff i_bl_same i_track_diff i_track_same} {
+set i_track_diff [swing_current $replica(diff) $vdda $p(v_trip_v)]
+set i_track_same [swing_current $replica(same) $vdda $p(v_trip_v)]
+set t_track_onset $a(t_track_onset_ns)
+set t_bl_onset $a(t_bl_onset_ns)
+foreach name {c_bl c_tbl c_wl t_track_onset t_bl_onset i_bl_diff i_bl_same i_track_diff i_track_same} {
     puts [format "%s = %.4g" $name [set $name]]
 }
 
 
 # write the model's parameters
-set t_track_diff [expr {$a(t_wl_twl_ns) + $c_tbl * ($vdda - $p(v_trip_v)) / ($k_track * $i_track_diff)}]
+set t_track_diff [expr {$a(t_track_onset_ns) + $c_tbl * ($vdda - $p(v_trip_v)) / ($k_track * $i_track_diff)}]
 set params [dict create \
     VDD_V [need_env SIGNOFF_VDD] VDDA_V $vdda \
-    T_CLK_READY_NS $p(t_clk_ready_ns) T_READY_WL_NS $p(t_ready_wl_ns) T_WL_TWL_NS $a(t_wl_twl_ns) \
+    T_CLK_READY_NS $p(t_clk_ready_ns) T_READY_WL_NS $p(t_ready_wl_ns) T_TRACK_ONSET_NS $a(t_track_onset_ns) T_BL_ONSET_NS $a(t_bl_onset_ns) \
     I_CELL_DIFF_UA $i_bl_diff I_CELL_SAME_UA $i_bl_same I_TRACK_DIFF_UA $i_track_diff I_TRACK_SAME_UA $i_track_same \
     C_BL_FF $c_bl C_TBL_FF $c_tbl V_TRIP_V $p(v_trip_v) \
     T_TRIP_SE_NS $p(t_trip_se_ns) T_TRIP_WL_NS $p(t_trip_wl_ns) T_SE_Q_NS $p(t_se_q_ns) \

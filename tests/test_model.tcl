@@ -17,13 +17,14 @@ proc near {found name expected tolerance} {
     expr {[dict exists $found $name] && abs([dict get $found $name] - $expected) <= $tolerance}
 }
 
-# Known answers of the stand-in, worked by hand: the tracking wordline rises 0.04 ns after the wordline,
+# Known answers of the stand-in, worked by hand: the replica current sets in 0.04 ns after the wordline,
 # then the tracking bitline falls to its trip in 20 fF x 0.4 V / (2 x 20 uA) = 0.2 ns different-row and
 # 20 x 0.4 / (2 x 16) = 0.25 ns same-row, so clock-to-Q is 0.61 + 0.23 + 0.04 + 0.2 + 0.05 + 0.3 =
-# 1.43 ns and 1.48 ns. The split at SE is 25 uA x 0.29 ns / 21 fF = 345.2 mV. The main bitlines swing
-# 25 x 0.36 / 21 = 428.57 mV, so a read draws 1.1 x (8 x 21 x 0.42857 + 20 x 0.4) fJ = 88.0 fJ of
-# precharge and 1.488 pJ in all; forced onto the same-row path the wordline stays 0.41 ns and the
-# bitlines swing 488.1 mV (99.0 fJ), a saving of 11.11 %.
+# 1.43 ns and 1.48 ns. The bitline's current sets in 0.03 ns after the wordline, so the split at SE is
+# 25 uA x 0.26 ns / 21 fF = 309.5 mV. The main bitlines swing 25 x 0.33 / 21 = 392.86 mV, so a read draws
+# 1.1 x (8 x 21 x 0.39286 + 20 x 0.4) fJ = 81.4 fJ of precharge and 1.4814 pJ in all; forced onto the
+# same-row path the wordline stays 0.41 ns and the bitlines swing 452.38 mV (92.4 fJ), a saving of
+# 11.905 %.
 puts "stand-in parameters"
 lassign [run [file join $cases standin] $output 200] code text
 check "stand-in runs" [expr {$code == 0}]
@@ -32,10 +33,10 @@ check "clk_to_q_diff_ns is 1.43 within 1 ps" [near $found clk_to_q_diff_ns 1.43 
 check "clk_to_q_same_ns is 1.48 within 1 ps" [near $found clk_to_q_same_ns 1.48 0.001]
 check "same-row read is slower" [expr {[dict exists $found clk_to_q_same_ns] && [dict exists $found clk_to_q_diff_ns]
                                        && [dict get $found clk_to_q_same_ns] > [dict get $found clk_to_q_diff_ns]}]
-check "split_diff_mv is 345.2" [near $found split_diff_mv 345.24 0.5]
+check "split_diff_mv is 309.5" [near $found split_diff_mv 309.52 0.5]
 check "wl_pulse_diff_ns is 0.36" [near $found wl_pulse_diff_ns 0.36 0.001]
-check "energy_read_diff_pj is 1.488" [near $found energy_read_diff_pj 1.488 0.0005]
-check "precharge_saving_pct is 11.11" [near $found precharge_saving_pct 11.111 0.01]
+check "energy_read_diff_pj is 1.4814" [near $found energy_read_diff_pj 1.4814 0.0005]
+check "precharge_saving_pct is 11.905" [near $found precharge_saving_pct 11.905 0.01]
 check "long traffic has no failure" [near $found long_traffic_failures 0 0]
 check "long traffic checked reads" [expr {[dict exists $found long_traffic_reads_checked]
                                           && [dict get $found long_traffic_reads_checked] > 1000}]
