@@ -683,3 +683,112 @@ gate removed the stall.
 
 The design has no kit resistors or capacitors. The extracted wiring capacitors are plain capacitors that
 no res or cap corner scales, so the crossing of passives against transistors does not apply.
+
+Front end from an unknown start
+-------------------------------
+
+Failure: the reset test in Icarus, which starts with every register unknown, found 1,656 unknown outputs
+after the start-up sequence. The clock gate's enable was NAND(CEN, busy_n), so with BUSY unknown the gated
+clock stayed unknown and nothing ever cleared, and the row selects followed address registers that an idle
+edge never loads.
+
+Fix: the busy register is clocked on every edge through two sg13g2_buf_1, which give about the gated
+clock's delay, so an idle edge clears it from any start-up state, and the clock gate's enable is CEN alone.
+The A[1:0] predecoders became NAND3 with BUSY, so every row select is low while the port is idle, and READY's
+dummy NAND became a NAND3 with BUSY on the same input. Gating one predecoder group is enough and keeps BUSY's
+load small. A first busy clock path through a copy of the clock gate added 58.7 fC a read and raised read
+power to 398.8 uW at tt, and a single buffer put BUSY 63 ps ahead of the address registers, so neither was
+kept. Figures from the frontend bench (schematic front end):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Charge a read
+     - Charge an idle cycle
+     - READY after the row select
+   * - tt, before
+     - 642.9 fC
+     - 13.1 fC
+     - 175 ps
+   * - tt
+     - 668.8 fC
+     - 55.0 fC
+     - 132 ps
+   * - ss_cold
+     - 572.2 fC
+     - 49.4 fC
+     - 223 ps
+   * - ff_hot
+     - 789.1 fC
+     - 68.4 fC
+     - 88 ps
+
+The function bench at tt keeps 0 errors, with same-row clock-to-Q 2.397 ns (2.392 ns before). At tt BUSY now
+comes 36 ps before the address registers' outputs, so the old row's select can pulse briefly, but no
+wordline opens because WLEN is still low then. The crossed corners of the section above were run before this
+change and were not run again.
+
+Timed model
+-----------
+
+The model (model/darter_bank.sv) holds the two structural front ends on the kit's cell models and a timed,
+real-number core for each port. Its parameters come from four transistor runs at the corner that the model
+bench is run at, all on the extracted array and the periphery's schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Parameters
+   * - benches/model_array.sp
+     - the array, column 0's periphery with the isolation open, the tracking bitline's precharge and the
+       controller's trip input
+     - C_BL, C_TBL, the wordline's load, and a cell's static read current at five bitline levels in both
+       modes
+   * - benches/model_periphery.sp
+     - front end, controller, tracking end and gating, sixteen wordline drivers on the wordline load, eight
+       columns; the tracking bitline and the bitlines are sources through 500 ohm that fall at the cell
+       current's rate
+     - clock to READY, READY to wordline, the trip level, trip to SE and to the wordline's fall, SE to Q,
+       restore time, trip to the wordline's fall in a write, the energy of each block a read, a write and an
+       idle edge
+   * - benches/model_onset.sp
+     - the array with row 2's wordline driver, every tracking gate and the tracking end, driven by the
+       controller's WLEN of the periphery run
+     - the cell's mean read current under the rising wordline, and the onsets of the bitline and replica
+       currents
+   * - benches/model_reference.sp, tt only
+     - the whole macro, one different-row read of port A with port B idle
+     - the reference clock-to-Q that model_agreement compares with
+
+The tracking time is C_TBL (VDDA - V_trip) / (k I_track) after the replica current's onset, with k = 2
+written in the model and I_track the replica's mean current over its swing. The per-cell current comes from
+a cell of the array, never from the replica column, so the replica-dummy fault moves the transistors and not
+the model. At tt the model reads in 2.318 ns against 2.357 ns for the whole macro (1.66 % short), with a
+split of 329 mV against 314 mV at column 0 of the reference read.
+
+Failures met on the way to that agreement, each at tt:
+
+- The first model took the cell current at the bitline's mid-swing for the tracking as well. The real
+  tracking bitline runs down to the trip at 0.49 V, where the cell's current is lower, so the model's
+  tracking time was about 20 % short. The tracking current is now the mean over the swing, from the static
+  curve at five bitline levels.
+- The first sweep of that curve took both lines of each column down together, so the line of the stored 1
+  wrote the cell at the two lowest levels and the summed current went negative. Only the lines of the stored
+  0s are swept now, and the others stay at VDDA.
+- With the bitlines' load taken with the sense amplifier's isolation closed (26.1 fF), the model's split was
+  600 mV against the reference's 314 mV. During a read the isolation is open and the amplifier's inner nodes
+  hang on the bitline, which makes it 37.1 fF.
+- The wordline rises from WLEN over some 280 ps (half supply to 90 %), so a cell's current builds up slowly
+  and stays below its static value through the read. The onset run drives the wordline from the controller's
+  own WLEN waveform, and the model takes each current's onset (86 ps for the bitline, 77 ps for the replica)
+  and the mean current after it. The controller itself in that run made the operating point fail with BUSY
+  tied to READY, and cost 60 s with BUSY low, so the run takes WLEN as a source written from the periphery
+  run instead.
+- The reference read took 238 CPU s on a busy machine and 93 to 108 s on a quiet one, of which the operating
+  point of the whole macro is about 70 s. Removing noopiter made that 140 s and gminsteps = 0 made it 288 s,
+  so the header's options stay.
+- Measures placed after linearize found none of the nodes that were saved for them, because linearize
+  makes a new plot of its vectors alone.

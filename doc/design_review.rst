@@ -36,8 +36,8 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
      - WLEN opened the previous row, because the dummy decode started at CLK while the row select waits for
        the registers' clock-to-Q.
      - high
-     - The dummy path starts at the busy register, on the address registers' clock net, through a matched
-       NAND2 and NOR2 and one more gate (rtl/darter_frontend.sv).
+     - The dummy path starts at the busy register, whose clock passes two buffers that match the address
+       registers' gated clock, through a matched NAND3 and NOR2 and one more gate (rtl/darter_frontend.sv).
      - function and traffic benches: every wordline pulse outside an access of its own row is an error
    * - 4
      - The traffic run would exceed ten CPU minutes.
@@ -140,10 +140,10 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
      - One read cost 2.0 pJ against a 0.5 pJ plan, and the idle port clocked its fourteen registers every
        cycle (320 to 410 fC a cycle).
      - medium
-     - The registers' clock is gated by CEN through sg13g2_lgcp_1. The busy register shares the gated net
-       with the address registers, and the gate stays enabled while BUSY is high, so an idle edge still
-       clears a busy register that powered up set. The idle cycle fell to 13 fC. The controller's charge
-       while SE is high was not cut (227 fC against 191 fC).
+     - The registers' clock is gated by CEN through sg13g2_lgcp_1, and the idle cycle fell to 13 fC. The
+       busy register was later moved to its own two-buffer clock, so every edge reaches it and an idle edge
+       clears it from any start-up state (55 fC an idle cycle). The controller's charge while SE is high was
+       not cut (227 fC against 191 fC).
      - benches/frontend.sp and benches/read_path.sp (design benches); read_power
    * - R3.6
      - The traffic run took 2,167 s at tt against 600 CPU s, and the figure was ngspice's analysis time,

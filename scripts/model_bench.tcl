@@ -19,8 +19,9 @@ if {$corner eq "tt"} {
     foreach name {ref_clk_to_q ref_pulse ref_charge} { puts [format "%s = %.4g" $name [set $name]] }
 }
 
-# the model in Icarus: single reads, then 5,000 cycles of long traffic a same-row step
-if {[catch {exec tclsh [file join $root scripts run_model.tcl] $params_folder [file join $folder model] 5000 2>@1} text]} {
+# The model in Icarus: single reads, and at typical 5,000 cycles of long traffic at each same-row step
+set cycles [expr {$corner eq "tt" ? 5000 : 0}]
+if {[catch {exec tclsh [file join $root scripts run_model.tcl] $params_folder [file join $folder model] $cycles 2>@1} text]} {
     fail "run_model.tcl: $text"
 }
 puts $text

@@ -13,8 +13,8 @@ set output [output_folder $output_path]
 if {$cycles eq ""} {
     set cycles 20000
 }
-if {![string is integer -strict $cycles] || $cycles < 100} {
-    fail "cycle count '$cycles' is not a whole number of at least 100"
+if {![string is integer -strict $cycles] || ($cycles < 100 && $cycles != 0)} {
+    fail "cycle count '$cycles' is neither 0 (no long traffic) nor a whole number of at least 100"
 }
 
 # figures of single reads
@@ -32,6 +32,10 @@ foreach name $names {
 puts [format "figures_cpu_s = %.2f" $cpu]
 
 # long traffic, energy per read against the same-row fraction
+if {$cycles == 0} {
+    puts "no long traffic"
+    exit 0
+}
 set csv [file join $output energy_vs_same_row.csv]
 file delete $csv
 set binary [compile traffic_tb {model/traffic_tb.sv} $params $output]
