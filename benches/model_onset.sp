@@ -101,7 +101,8 @@ meas tran main2 find q_main at=w2
 meas tran rep0 find q_rep at=wl_up
 meas tran rep1 find q_rep at=w1
 meas tran rep2 find q_rep at=w2
-meas tran rep_late find rep at=$&tstop
+let late_at = $&tstop - 5e-12
+meas tran rep_late find rep at=late_at
 let i_read_ua = (main2 - main1) / 0.4e-9 / 8 * 1e6
 let t_bl_onset_ns = 0.6 - (main2 - main0) / 8 / (i_read_ua * 1e-6) * 1e9
 let i_replica = (rep2 - rep1) / 0.4e-9
