@@ -792,3 +792,35 @@ Failures met on the way to that agreement, each at tt:
   so the header's options stay.
 - Measures placed after linearize found none of the nodes that were saved for them, because linearize
   makes a new plot of its vectors alone.
+
+Front end through the stock flow
+--------------------------------
+
+scripts/flow.tcl runs OpenROAD-flow-scripts on rtl/darter_frontend.sv as written, with the kit's slow and
+fast libraries as its two corners, a 5 % derate in flow/darter_frontend.sdc and a hold repair margin of
+50 ps. Failures met on the first runs, each with its fix:
+
+- The stock power grid's TopMetal ring and straps do not fit a 53 um core (PDN-0185). flow/pdn.tcl draws
+  Metal1 rails and TopMetal1 stripes instead.
+- The floorplan step removed the dummy loads of READY's decode path, whose outputs drive nothing. Marking
+  them do-not-touch made global_connect skip their supply pins (ODB-0383), so flow/keep_netlist.tcl turns the
+  removal off instead.
+- Placement removed the clock driver and READY's buffer, and buffered every port. The same hook turns
+  buffer removal off, and DONT_BUFFER_PORTS is set.
+- OpenSTA's fanout violation count crashed OpenROAD. flow/final_report.tcl lists the violators with
+  report_check_types instead.
+
+The repair adds 14 hold buffers on the input paths, three clock buffers and 18 tie cells, so the routed block
+holds cells that the SPICE netlist of the front end does not. The hold slack depends on the 50 ps margin.
+
+Sense amplifier offset
+----------------------
+
+benches/sense_offset.sp finds the input offset of column 0's sense amplifier and output latch by a
+six-step bisection at sense enable (alterparam and reset in one run, so each mismatch sample keeps its draw).
+The bitline pair is driven through two 2.2 kohm kit poly resistors, and only the lower line falls, as in a
+read. The first version took 33 CPU s a sample. A shorter read window, one driver inverter for each control
+line, six trials instead of nine and no reset before the first trial cut it to 3.3 s, with at most 0.2 mV
+difference from a run with 2 ps steps and eleven trials on three samples. ngspice rejects a vector
+expression in a measure's find, so the differential is a let vector first. With no mismatch and no split the
+output latch had not resolved when it was read, so the decision is read from the amplifier's own outputs.

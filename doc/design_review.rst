@@ -3,9 +3,9 @@ Design review
 
 The Darter-Bank architecture was read against the specification by reviewers who had no part in it, and
 the faults they could show were fixed before design work began. A second reading added two cases, and a
-reading of the first cut, measured on its schematic, added the seven cases R3.1 to R3.7.
-This table keeps each finding, its severity, the fix, and the test or run that covers it. Where the covering
-test belongs to a part that is not built yet, the table says so, and signoff/pending lists that part.
+reading of the first cut, measured on its schematic, added the seven cases R3.1 to R3.7. A reading of the
+later work on the model and the logic added R4.1 and R4.2.
+This table keeps each finding, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,8 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
      - The error budget left out the read cell's own mismatch and took a single device's A_VT for a pair.
      - medium
      - The sense-amplifier pair is sized for an offset sigma of at most 12 mV with 5.5 mV um for a pair.
-     - split mismatch rows at tt; the error budget itself is not built yet
+     - split mismatch rows at tt; the project's row sense_offset_sigma (30 samples); the error budget in the
+       datasheet
    * - 7
      - QA followed write data, because the sense-amplifier isolation stayed open during writes.
      - medium
@@ -69,13 +70,13 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
      - medium
      - Each fault is aimed at a row that it moves (precharge saving, split and model agreement, LVS, the
        logic bench's one-hot check).
-     - the [[fault]] entries tracking_gate_twice (precharge_saving) and replica_tie (the array's LVS); the
-       replica-dummy and predecoder faults are not built yet and come with the model and the logic flow
+     - the [[fault]] entries tracking_gate_twice (precharge_saving), replica_tie (the array's LVS),
+       replica_dummies (model_agreement) and predecoder_swap (logic_bench)
    * - 9
      - The model's agreement had no transistor reference.
      - medium
      - The model bench runs one extracted different-row read of the whole read path itself.
-     - not built yet: model_agreement
+     - model_agreement (benches/model_reference.sp in the model bench at tt)
    * - 10
      - The traffic run never put port B's wordline inside port A's read.
      - medium
@@ -102,8 +103,8 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
      - medium
      - The model must flag a write when the two ports' clock cycles on that word overlap, whatever the
        wordline timing, and its bench must try both port orders with wordlines that do not overlap.
-     - not built yet: the model; the rule stands in its entry of signoff/pending. The pattern generator
-       already refuses such a pattern for every transistor bench.
+     - logic_bench (directed collisions in both port orders with wordlines that do not overlap). The pattern
+       generator refuses such a pattern for every transistor bench.
    * - R3.1
      - The read spent far more bitline charge than its budget. The trip node carried WLEN's wide gates and
        WLEN drove sixteen wordline NANDs, so the wordline fell about 200 ps after the trip, the tracking
@@ -161,3 +162,18 @@ test belongs to a part that is not built yet, the table says so, and signoff/pen
        .ci/run prints the CPU sum of the whole run. The README's bench table gives each bench's CPU time at
        each corner.
      - .ci/run's CPU line
+   * - R4.1
+     - A model bench held only by a row at tt would run at tt alone, so the model would take its parameters
+       from one corner of five.
+     - medium
+     - The model bench runs at every corner with the project's row model_clk_to_q_same there, and runs its
+       whole-macro reference read at tt only.
+     - model_clk_to_q_same and model_cpu at every corner; model_agreement at tt
+   * - R4.2
+     - The reset test could not pass, because Q holds until a port's next read, and with CEN gating the data
+       and write registers stay unknown while a port is idle.
+     - medium
+     - The test applies the start-up sequence of the datasheet (an idle edge, then a write and a read on
+       each port) and counts any unknown output after it. The row selects, BUSY and READY must be known
+       from the first edge, which the busy register's own clock and the BUSY-gated predecoders give.
+     - logic_reset

@@ -29,3 +29,11 @@ proc csv_fields {line where} {
     if {$quoted} { fail "$where: a quoted field is not closed" }
     lappend fields $field
 }
+
+# A value that must be a finite number; fail is the calling script's own
+proc number {value where} {
+    if {![string is double -strict $value] || [string tolower $value] in {nan -nan inf -inf}} {
+        fail "$where: '$value' is no number"
+    }
+    return $value
+}

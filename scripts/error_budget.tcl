@@ -9,13 +9,6 @@ proc fail {message} {
     exit 1
 }
 
-proc number {value where} {
-    if {![string is double -strict $value] || [string tolower $value] in {nan -nan inf -inf}} {
-        fail "$where: '$value' is no number"
-    }
-    return $value
-}
-
 # read values.csv into rows: name -> list of {where value netlist}
 proc read_values {path} {
     if {[catch {open $path r} in]} { fail "cannot read $path" }

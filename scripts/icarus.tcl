@@ -8,13 +8,21 @@ proc fail {message} {
     exit 1
 }
 
-# Refuse an output folder outside the project's build folder
+# Refuse an output folder outside the project's build folder, or outside the run folder that signoff gives
+# a planted fault's copy
 proc output_folder {path} {
     global icarus_root
-    set build [file join $icarus_root build]
+    set allowed [list [file join $icarus_root build]]
+    if {[info exists ::env(SIGNOFF_DIR)] && [string match */build/* [file normalize $::env(SIGNOFF_DIR)]]} {
+        lappend allowed [file normalize $::env(SIGNOFF_DIR)]
+    }
     set folder [file normalize $path]
-    if {[string first "$build/" "$folder/"] != 0 || $folder eq $build} {
-        fail "output folder $path is not inside $build"
+    set inside 0
+    foreach base $allowed {
+        if {[string first "$base/" "$folder/"] == 0 && $folder ne [lindex $allowed 0]} { set inside 1 }
+    }
+    if {!$inside} {
+        fail "output folder $path is not inside [join $allowed { or }]"
     }
     file mkdir $folder
     return $folder
@@ -43,7 +51,7 @@ proc compile {top sources params output} {
     puts "compiling $top"
 
     # The kit's specify blocks draw one 'sorry' line each from Icarus; they are dropped from the log.
-    set status [catch {exec iverilog -g2012 -s $top -I $params -o $binary {*}$files 2>@1} log]
+    set status [catch {exec iverilog -g2012 -s $top -I $params -I [file join $icarus_root model] -o $binary {*}$files 2>@1} log]
     set kept {}
     foreach line [split $log \n] {
         if {[string match "*sorry: ifnone with an edge-sensitive path*" $line]} { continue }

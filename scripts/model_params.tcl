@@ -10,13 +10,21 @@ proc need_env {name} {
     return $::env($name)
 }
 
-# Refuse to write anywhere but under the project's build folder
+# Refuse to write anywhere but under the project's build folder, or under the run folder that signoff
+# gives, which for a planted fault lies in the build folder of the checkout that the copy came from
 proc output_folder {folder root} {
     set folder [file normalize $folder]
-    set build [file normalize [file join $root build]]
-    if {[string first "$build/" "$folder/"] != 0} { fail "output folder $folder is not under $build" }
-    file mkdir $folder
-    return $folder
+    set allowed [list [file normalize [file join $root build]]]
+    if {[info exists ::env(SIGNOFF_DIR)] && [string match */build/* [file normalize $::env(SIGNOFF_DIR)]]} {
+        lappend allowed [file normalize $::env(SIGNOFF_DIR)]
+    }
+    foreach base $allowed {
+        if {$folder eq $base || [string first "$base/" "$folder/"] == 0} {
+            file mkdir $folder
+            return $folder
+        }
+    }
+    fail "output folder $folder is not under [join $allowed { or }]"
 }
 
 # "name = value" lines of a log, as a dict
@@ -148,8 +156,20 @@ set c_wl $a(c_wl_ff)
 # the bitlines' stand-in falls at the static current of the middle of its swing
 set s_bl [expr {[current_at $table(diff) [expr {$vdda - 0.15}]] * 1e-6 / ($c_bl * 1e-15)}]
 
+# PWL source lines from a list of time and level
+proc pwl_lines {name nodes points} {
+    set lines {}
+    set line "$name $nodes PWL("
+    foreach {time level} $points {
+        if {[string length $line] > 90} { lappend lines $line; set line "+" }
+        append line " $time $level"
+    }
+    lappend lines "$line)"
+    return $lines
+}
+
 # The tracking bitline's stand-in source: from VDDA down to a fifth of it at the rate that k cells give,
-# in 10 ps steps, held, then back to VDDA, after each of the two accesses.
+# in 10 ps steps of which every fifth is a point, held, then back to VDDA, after each of the two accesses.
 proc tracking_source {table k c vdda} {
     set fall {}
     set v $vdda
@@ -160,19 +180,15 @@ proc tracking_source {table k c vdda} {
         lappend fall $t $v
     }
     set points [list 0 {{vdda}}]
+    set step 0
     foreach edge {t1 t2} {
         lappend points "{$edge+ts}" {{vdda}}
-        foreach {dt level} $fall { lappend points [format "{%s+ts+%.4gp}" $edge [expr {$dt * 1e12}]] [format %.4f $level] }
+        foreach {dt level} $fall {
+            if {[incr step] % 5 == 0} { lappend points [format "{%s+ts+%.4gp}" $edge [expr {$dt * 1e12}]] [format %.4f $level] }
+        }
         lappend points "{$edge+ts+hold}" [format %.4f $v] "{$edge+ts+hold+0.1n}" {{vdda}}
     }
-    set lines {}
-    set line "Vtbl s_tbl 0 PWL("
-    foreach {time level} $points {
-        if {[string length $line] > 90} { lappend lines $line; set line "+" }
-        append line " $time $level"
-    }
-    lappend lines "$line)"
-    return $lines
+    pwl_lines Vtbl "s_tbl 0" $points
 }
 
 # Periphery: segment delays and energies. The tracking bitline and the bitlines fall at the rates that
@@ -191,7 +207,8 @@ foreach name $names value $values {
 }
 
 # The onset run: row 2 opens under the controller's WLEN of the periphery run, from 0.2 ns before READY
-# rose to 0.9 ns after the wordline rose, resampled every 10 ps
+# rose to 0.9 ns after the wordline rose, sampled every 10 ps and kept where it has moved by 20 mV. The
+# window's first sample is always kept: without that point the first time step failed.
 proc wlen_sources {path from to} {
     if {[catch {open $path} in]} { fail "cannot read $path" }
     gets $in header
@@ -213,14 +230,11 @@ proc wlen_sources {path from to} {
             lassign [lindex $rows [expr {$index + 1}]] t1
             set v1 [lindex $rows [expr {$index + 1}] $column]
             set v [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v0}]
-            lappend points [format %.4gp [expr {($t - $from) * 1e12 + 300}]] [format %.4f $v]
+            if {[llength $points] == 2 || abs($v - [lindex $points end]) >= 0.02 || $t + 10e-12 > $to} {
+                lappend points [format %.4gp [expr {($t - $from) * 1e12 + 300}]] [format %.4f $v]
+            }
         }
-        set line "$name $node 0 PWL("
-        foreach {time level} $points {
-            if {[string length $line] > 90} { lappend lines $line; set line "+" }
-            append line " $time $level"
-        }
-        lappend lines "$line)"
+        lappend lines {*}[pwl_lines $name "$node 0" $points]
     }
     return $lines
 }

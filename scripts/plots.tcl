@@ -18,13 +18,6 @@ proc fail {message} {
     exit 1
 }
 
-proc number {value where} {
-    if {![string is double -strict $value] || [string tolower $value] in {nan -nan inf -inf}} {
-        fail "$where: '$value' is no number"
-    }
-    return $value
-}
-
 # rows of a CSV file as dicts by header name
 proc read_csv {path wanted} {
     if {[catch {open $path r} in]} { fail "cannot read $path" }
