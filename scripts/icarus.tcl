@@ -9,11 +9,11 @@ proc fail {message} {
 }
 
 # Refuse an output folder outside the project's build folder, or outside the run folder that signoff gives
-# a planted fault's copy
+# a planted fault's copy, in a build/signoff folder
 proc output_folder {path} {
     global icarus_root
     set allowed [list [file join $icarus_root build]]
-    if {[info exists ::env(SIGNOFF_DIR)] && [string match */build/* [file normalize $::env(SIGNOFF_DIR)]]} {
+    if {[info exists ::env(SIGNOFF_DIR)] && [string match */build/signoff/* [file normalize $::env(SIGNOFF_DIR)]]} {
         lappend allowed [file normalize $::env(SIGNOFF_DIR)]
     }
     set folder [file normalize $path]

@@ -15,7 +15,7 @@ proc need_env {name} {
 proc output_folder {folder root} {
     set folder [file normalize $folder]
     set allowed [list [file normalize [file join $root build]]]
-    if {[info exists ::env(SIGNOFF_DIR)] && [string match */build/* [file normalize $::env(SIGNOFF_DIR)]]} {
+    if {[info exists ::env(SIGNOFF_DIR)] && [string match */build/signoff/* [file normalize $::env(SIGNOFF_DIR)]]} {
         lappend allowed [file normalize $::env(SIGNOFF_DIR)]
     }
     foreach base $allowed {
