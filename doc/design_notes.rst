@@ -824,3 +824,31 @@ line, six trials instead of nine and no reset before the first trial cut it to 3
 difference from a run with 2 ps steps and eleven trials on three samples. ngspice rejects a vector
 expression in a measure's find, so the differential is a let vector first. With no mismatch and no split the
 output latch had not resolved when it was read, so the decision is read from the amplifier's own outputs.
+
+Planted faults of the model and the logic
+-----------------------------------------
+
+With every replica cell on the tracking wordlines (tests/faults/replica_dummies.patch), the whole-macro read
+at tt takes 2.137 ns instead of 2.357 ns, while the model, which keeps k = 2 and takes its cell current from
+the array, reads in 2.471 ns: its tracking wordline's onset grows under the heavier load. The model's error
+goes from 1.8 % to 15.7 %, past the 10 % of model_agreement. Two predecoder address bits swapped
+(tests/faults/predecoder_swap.patch) permute the rows on both ports, so every word still reads back, and the
+logic bench's one-hot check counts 7,127 wrong row selects.
+
+Failure: in the first CI run with both faults, neither was caught, because neither bench ran to the end. The
+model and logic scripts refused to write into the run folder that signoff gives a fault's copy, which lies
+in the original checkout's build folder. Once that was allowed, the predecoder fault stopped the logic
+bench's periphery run, which waited for row 2's wordline while the swapped decoder opened another row. The
+periphery run now times whichever wordline opens.
+
+CI's CPU time
+-------------
+
+The clean-clone CI runs with the model bench, the logic bench, the flow and both new faults summed to 227.6
+and 232.5 CPU minutes on eight cores, with eight simulations at a time, against the project's aim of about
+170. The
+same runs take about a third less CPU time on a quiet machine (the reference read took 93 to 108 s alone and
+238 s beside seven other runs), so a two-core machine should sum to less, but the aim is not shown to be
+met. The largest items are the 30 column mismatch samples (4,352 s in the second run), the traffic runs
+(3,625 s) and the function runs (1,991 s); the model bench adds some 600 s over the five corners, and the
+logic bench and the two new faults some 800 s.

@@ -1,0 +1,320 @@
+Darter-Bank datasheet
+=====================
+
+Darter-Bank is a 16-word by 8-bit true dual-port SRAM macro on IHP SG13G2 (sg13_lv MOS) for the mailboxes
+between processor cores. Both ports read and write, each on its own clock, and the two clocks may differ in
+phase and frequency. Each row is one word, so every access opens all eight columns of one row.
+
+Each port times its reads from a replica column. The replica's tracking wordline is driven from the
+selected row's wordlines through one-stacked and two-stacked PMOS, so the replica slows down exactly when
+both ports open the same row, as the real cell does. A read of a row that the other port does not hold open
+therefore ends its wordline pulse early and draws less precharge charge than a read forced onto the
+same-row path.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLKA, CLKB
+     - input
+     - port clock; a rising edge starts an access
+   * - CENA, CENB
+     - input
+     - chip enable, active low; high is a no-operation
+   * - WENA, WENB
+     - input
+     - write enable, active low; high reads
+   * - AA[3:0], AB[3:0]
+     - input
+     - row address
+   * - DA[7:0], DB[7:0]
+     - input
+     - write data
+   * - QA[7:0], QB[7:0]
+     - output
+     - read data, held until the port's next read; rated for 10 fF
+   * - TRACK_SAME
+     - input
+     - test input; high forces both ports' tracking onto the same-row path
+   * - VDD
+     - supply
+     - periphery and replica holders, 1.2 V (1.08 to 1.32 V)
+   * - VDDA
+     - supply
+     - bitcells, replica cells and the precharge of the main and tracking bitlines, at VDD's level
+
+Operation
+---------
+
+A port samples CEN, WEN, A and D on the rising edge of its clock. With CEN low and WEN high it reads the
+addressed word onto Q, and with CEN and WEN low it writes D into it. With CEN high the edge is a
+no-operation and the port's registers do not clock. Q changes only on a read, so writes and no-operations
+leave it holding the last word read. Each access is self-timed: a busy flag set by the edge is cleared by the
+port's controller once the bitlines are precharged again, and the next edge may come after that.
+
+Both ports may read the same word in overlapping cycles. Such a same-row read is legal and slower, because
+the second pass gate on the cell's storage node lowers its read current, and the replica column follows it.
+A write to a word that the other port reads or writes in an overlapping clock cycle is outside the
+specification, whatever the wordline timing: the reading port's Q and, for two writes, the word itself are
+then undefined. The timed model flags each such write and makes the affected Q unknown.
+
+TRACK_SAME is a test input. Held high, it forces both ports' replica columns onto the same-row path, so that
+you can measure what the early end of a different-row read saves. Tie it low in use.
+
+Start-up
+--------
+
+The macro has no reset pin. After the supplies are up, give each port one clock edge with CEN high. That
+edge clears the port's busy flag from any power-up state, and from then on the port's row selects, busy
+flag and ready signal are defined. Q holds no defined word until the port's first read, so follow the idle
+edge with a write and a read on each port before you rely on Q. The model's reset test (logic_reset) applies
+exactly this sequence and finds no unknown output after it.
+
+Timed model
+-----------
+
+model/darter_bank.sv is a timed, real-number SystemVerilog model with the macro's pins. It holds the two
+port front ends as their structural netlists on the kit's cell models, and for each port a timed core that
+follows the macro's equations. After a clock edge the wordline rises when the front end's ready signal and
+the wordline driver's delay have passed. The replica's current sets in after its onset, and the tracking
+bitline falls from VDDA to the trip level at k I_track / C_TBL, with k = 2 and the same-row current for as
+long as the other port's wordline is open on the same row. The trip fires the sense amplifiers and ends the
+wordline, and Q follows after the sense and output delay. The main bitlines fall at I_cell / C_BL over the
+same wordline pulse, which gives the split at sense enable and the precharge energy of the read. The model
+counts energy by port and access mode, and flags collisions.
+
+The model reads its measured parameters from darter_bank_params.svh, which the model bench writes from
+block runs at each corner (build/signoff/darter_bank/spec/model/CORNER/params/ after `make check`). It has no
+defaults, so it does not compile without that file. Compile it with the front end and the kit's cell
+models, for example:
+
+    iverilog -g2012 -I build/signoff/darter_bank/spec/model/tt/params -I model -s your_top \
+        model/darter_bank.sv rtl/darter_frontend.sv your_top.sv \
+        $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v \
+        $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+
+The counters collisions, reads_diff, reads_same, writes and idles, and the energies energy_read_diff_pj,
+energy_read_same_pj, energy_write_pj and energy_idle_pj, are arrays indexed by port (0 for A, 1 for B) that a
+testbench reads hierarchically.
+
+Operating conditions
+--------------------
+
+The macro is characterised at five corners of the kit's sg13_lv devices. VDDA always takes VDD's value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD and VDDA
+     - Temperature
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -40 C
+   * - ff_hot
+     - fast
+     - 1.32 V
+     - 85 C
+   * - sf_cold
+     - slow NMOS, fast PMOS
+     - 1.08 V
+     - -40 C
+   * - fs_hot
+     - fast NMOS, slow PMOS
+     - 1.08 V
+     - 85 C
+
+Every figure below names its source: a transistor bench of the darter_bank configuration on the extracted
+array and the periphery's schematics, a schematic bench, the timed model, or the OpenROAD flow. The figures
+come from the clean-clone run of .ci/run on commit c008d29.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Same-row clock-to-Q, transistors
+     - Clock-to-Q, model, different row
+     - Clock-to-Q, model, same row
+     - Busy time, model
+   * - tt
+     - 2.40 ns
+     - 2.32 ns
+     - 2.43 ns
+     - 2.56 ns
+   * - ss_cold
+     - 3.89 ns
+     - 3.86 ns
+     - 4.07 ns
+     - 4.26 ns
+   * - ff_hot
+     - 1.67 ns
+     - 1.60 ns
+     - 1.68 ns
+     - 1.78 ns
+   * - sf_cold
+     - 3.00 ns
+     - 2.91 ns
+     - 3.06 ns
+     - 3.25 ns
+   * - fs_hot
+     - 3.10 ns
+     - 3.00 ns
+     - 3.17 ns
+     - 3.30 ns
+
+Clock-to-Q runs from the clock pin's half-supply crossing to the slowest output's, with 10 fF on each
+output (function bench, extracted array). The specification's limit is 5 ns at the worst corner. The busy
+time is the model's different-row read from the clock edge to the end of the bitlines' precharge, after
+which the port takes its next edge. Both clocks of the specification (100 and 77 MHz) leave more than twice
+that. The model takes its delays from block runs at each corner; at tt it reads 1.8 % faster than one
+whole-macro read of the extracted transistors (2.357 ns), against the specification's 10 %.
+
+Energy and power
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value at tt
+     - Source
+   * - Supply power, both ports reading random rows at 100 and 77 MHz
+     - 393 uW (limit 400 uW)
+     - power bench, extracted array
+   * - Standby current, clocks stopped
+     - 154 nA (limit 200 nA); 4.5 uA at ff_hot against the 2 uA stretch row
+     - standby bench, extracted array
+   * - Precharge saving of a different-row read against the forced same-row path
+     - 10.5 % on the function pattern and on the timing pattern (limit 8 %)
+     - function and timing benches, extracted array
+   * - Port A's main-bitline precharge charge of a different-row read
+     - 98.8 fC, 25.7 fC on the tracking bitline
+     - column bench, extracted array
+   * - Read energy from both supplies, different row and same row
+     - 2.43 pJ in both modes
+     - model
+   * - Bitline and tracking precharge energy of a read
+     - 143 fJ, against 129 fJ (107.6 fC) in the whole-macro reference read
+     - model; model bench's reference read
+   * - Energy of a write and of an idle edge
+     - 2.1 pJ and 0.07 pJ
+     - model
+
+The different-row read ends its wordline 8.3 % earlier than a same-row read at tt (function bench), against
+the 15 % stretch row.
+
+.. image:: plots/energy_same_row.png
+
+The curve comes from 5,000 cycles of random traffic on each port at 100 and 77 MHz for each same-row
+fraction, on the model at tt. The same-row fraction is the share of reads addressed to the row that the other
+port accesses in that cycle. The energy per read hardly moves with it, for two reasons. The two ports'
+wordlines overlap only when their clock edges fall within about 0.3 ns of each other, so even when every
+read addresses the other port's row, 338 of 6,217 reads are timed as same-row reads. And a real same-row
+read draws a lower cell current over its longer wordline pulse, so its bitline charge is close to that of a
+different-row read. The saving of the technique shows against the forced same-row path (the precharge
+saving row), where the longer pulse meets the full cell current.
+
+Bitline split and error budget
+------------------------------
+
+.. image:: plots/split_corners.png
+
+The split at sense enable is the lower of port A and port B in each mode (column bench, extracted array).
+On 30 fixed-seed mismatch samples at tt the lowest splits are 276 mV (different row) and 272 mV (same row).
+The budget below sets each loss against the specification's 100 mV floor. The mismatch terms are added as a
+root sum of squares, and the corner spread is subtracted in full. The extraction term is already inside the
+extracted nominal split, so it is shown and not subtracted again. The schematic array has carried no wire
+loads since the array was drawn, so that term mostly counts the extracted wiring's capacitance. The read
+cell's term is the sigma of the split itself, which holds the replica's mismatch as well, so the sum is on
+the safe side. The tables were written by scripts/error_budget.tcl (make budget) from the CI run above and a
+schematic column run at tt (make budget-schematic).
+
+============================================  =============  ========  ============================================
+Term                                          Different row  Same row  Source
+============================================  =============  ========  ============================================
+Nominal split (mV)                            308.8          295.9     column, tt, nominal, extracted
+Read cell mismatch, sigma (mV)                10.7           9.9       column, tt, 30 samples, extracted
+Read cell mismatch, 3 sigma (mV)              32.1           29.6      column, tt, 30 samples, extracted
+Tracking time, sigma (ps)                     11.23          16.22     column, tt, 30 samples, port B, extracted
+Bitline slope as the wordline closes (mV/ps)  0.732          0.607     column, tt, nominal, extracted
+Replica mismatch, 3 sigma (mV)                24.7           29.5      tracking sigma times slope
+Mismatch, root sum of squares (mV)            40.5           41.8      both 3-sigma terms
+Extraction, schematic minus extracted (mV)    78.5           28.1      column, tt, nominal, schematic and extracted
+Corner spread, tt minus lowest corner (mV)    24.2           30.0      column, ff_hot, nominal, extracted
+Margin above the 100 mV floor (mV)            144.1          124.1     nominal less mismatch and corner spread
+============================================  =============  ========  ============================================
+
+The sense amplifier is budgeted separately. Its 4-sigma offset must leave at least 50 mV of the
+lowest split at any corner or sample.
+
+=============================  =====  =======================================
+Term                           Value  Source
+=============================  =====  =======================================
+Offset, sigma (mV)             8.5    sense_offset, tt, 30 samples, schematic
+Offset, 4 sigma (mV)           34.2
+Lowest split (mV)              265.9  split_same, ff_hot, extracted
+Split left above 4 sigma (mV)  231.7  at least 50 mV, met
+=============================  =====  =======================================
+
+Read stability and sensing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Read noise margin with both wordlines of one row on
+     - 178 mV at tt, lowest 115 mV at fs_hot (limit 100 mV)
+     - rnm bench, bitcell schematic
+   * - Sense amplifier and output latch input offset
+     - sigma 8.5 mV over 30 samples at tt (sized for 12 mV)
+     - sense_offset bench, schematic
+   * - Tracking wordlines after a long idle, started at 0.5 V
+     - at most 0.012 mV over the corners (the project's limit is 100 mV)
+     - standby bench, extracted array
+
+Layout
+------
+
+.. image:: plots/darter_array.png
+
+The drawn array holds 16 rows of eight 8T cells and both replica columns with their tie columns, on a
+4.78 x 3.46 um cell (16.5 um2 a bit) and 59.44 x 57.76 um in all (3,433 um2). It is clean in the kit's DRC and
+matches its schematic in LVS (darter_array configuration). The periphery is not drawn.
+
+Front end and flow
+------------------
+
+The port front end (rtl/darter_frontend.sv) goes through the kit's OpenROAD flow at its slow and fast
+corners with a 5 % derate, against a 10 ns clock, inputs arriving 3 ns after the host's clock edge and
+outputs due 5 ns before the next. The routed block has 3.71 ns of setup slack, 0.06 ns of hold slack and no
+violation (flow bench, CI run above). The flow adds hold buffers on the input paths and clock buffers, which
+the SPICE netlist of the front end does not hold.
+
+Verification of the logic
+-------------------------
+
+The logic bench runs the model with both front ends through random dual-clock traffic at 100 and 77 MHz and
+at other clock ratios, checks every read against a scoreboard, tries collisions in both port orders with
+wordlines that do not overlap, and checks each port's row selects against a one-hot of the registered
+address at every access: 0 failures. The reset test finds 0 unknown outputs after the start-up sequence. Two
+planted faults must fail their rows: two predecoder address bits swapped fail the logic bench's one-hot
+check, and the replica column's dummy cells tied to the tracking wordline make the transistors read 9.3 %
+faster while the model, which keeps k = 2, moves the other way, so the model's error grows from 1.8 % to
+15.7 % (the fault's run in the same CI run).

@@ -57,48 +57,55 @@ specification. Both supplies take the same value.
 ## Results
 
 Figures at tt (1.2 V, 27 C) unless a corner is named. The array is its extracted layout (C only) in every
-row below; the periphery is simulated from its schematics. After `make check` the full table is in
-build/signoff/darter_bank/spec/table.md.
+transistor row below; the periphery is simulated from its schematics. After `make check` the full table is in
+build/signoff/darter_bank/spec/table.md, and doc/datasheet.rst gives the figures by corner with the error
+budget.
 
 | Row | Figure at tt | Over the corners | Limit | Source |
 |---|---|---|---|---|
 | function errors (wrong bits, missed samples, stray wordline pulses) | 0 | 0 at every corner | 0 | extracted array |
-| same-row clock-to-Q, 10 fF | 2.39 ns | 3.86 ns at ss_cold | at most 5 ns | extracted array |
+| same-row clock-to-Q, 10 fF | 2.40 ns | 3.89 ns at ss_cold | at most 5 ns | extracted array |
 | split at sense enable, different row | 309 mV | lowest 285 mV at ff_hot | at least 100 mV | extracted array |
 | split at sense enable, same row | 296 mV | lowest 266 mV at ff_hot | at least 100 mV | extracted array |
 | splits on 30 mismatch samples | lowest 276 / 272 mV | | at least 100 mV | extracted array |
-| precharge saving against the forced same-row path, function pattern | 10.9 % | | at least 8 % | extracted array |
-| precharge saving, timing pattern (the project's row) | 11.0 % | | at least 8 % | extracted array |
+| precharge saving against the forced same-row path, function pattern | 10.5 % | | at least 8 % | extracted array |
+| precharge saving, timing pattern (the project's row) | 10.5 % | | at least 8 % | extracted array |
 | main-bitline precharge charge of a different-row read (the project's row) | 98.8 fC | | at most 60 fC | extracted array |
-| supply power, both ports reading random rows | 385 uW | | at most 400 uW | extracted array |
+| supply power, both ports reading random rows | 393 uW | | at most 400 uW | extracted array |
 | standby current, clocks stopped | 154 nA | | at most 200 nA | extracted array |
 | read noise margin, both wordlines on | 178 mV | lowest 115 mV at fs_hot | at least 100 mV | schematic |
 | traffic bit errors, 9 reads, 1 same-row overlap | 0 | 0 at every corner | 0 | extracted array |
-| traffic CPU time | 556 s | 514 to 571 s (592 to 714 s in the CI run of 457f843) | at most 600 s | extracted array |
-| different-row wordline pulse shorter than same-row (stretch) | 8.7 % | | at least 15 % | extracted array |
-| standby current at ff_hot (stretch) | | 4,534 nA | at most 2,000 nA | extracted array |
-| tracking wordlines after a long idle (the project's row) | 0.004 mV | at most 0.011 mV | at most 100 mV | extracted array |
+| traffic CPU time | 720 s | 704 to 743 s | at most 600 s | extracted array |
+| model's read access time against the extracted transistors | 1.8 % (2.315 against 2.357 ns) | | at most 10 % | model and extracted array |
+| model's same-row clock-to-Q (the project's row) | 2.43 ns | 4.07 ns at ss_cold | at most 5 ns | model |
+| logic bench failures | 0 | | 0 | model in Icarus |
+| unknown outputs after the start-up sequence | 0 | | 0 | model in Icarus |
+| front end's setup and hold slack, slow and fast corners, 5 % derate | 3.71 / 0.06 ns | | at least 0 | OpenROAD flow |
+| front end's routing and DRC violations | 0 | | 0 | OpenROAD flow |
+| sense amplifier offset sigma, 30 samples (the project's row) | 8.5 mV | | at most 12 mV | schematic |
+| different-row wordline pulse shorter than same-row (stretch) | 8.3 % | | at least 15 % | extracted array |
+| standby current at ff_hot (stretch) | | 4,513 nA | at most 2,000 nA | extracted array |
+| tracking wordlines after a long idle (the project's row) | 0.004 mV | at most 0.012 mV | at most 100 mV | extracted array |
 
 Other figures of the same runs at tt: a different-row read draws 98.8 fC of main-bitline and 25.7 fC of
-tracking precharge charge from port A's sources, and a same-row read with both wordlines rising together
-94.7 fC and 24.3 fC (column bench). The bitcell is 4.78 x 3.46 um (16.5 um2), and the array with both
-replica columns and its tie columns is 59.44 x 57.76 um (3,433 um2 by its LVS figure).
+tracking precharge charge from port A's sources (column bench). The bitcell is 4.78 x 3.46 um (16.5 um2),
+and the array with both replica columns and its tie columns is 59.44 x 57.76 um (3,433 um2 by its LVS
+figure).
 
-The figures come from a clean-clone run of .ci/run on commit df22261 on 2026-12-21 (27 minutes on eight
-cores, 158.5 CPU minutes in all, darter_array ending SIGNOFF PASS and darter_bank SIGNOFF OPEN). The
-commits after it change documents, signoff/pending and one line of the column pattern's generator, whose output is byte for
-byte the same.
+The figures come from the clean-clone run of .ci/run on commit c008d29 on 2026-12-21 (eight cores, about
+40 minutes, darter_array ending SIGNOFF PASS and darter_bank SIGNOFF OPEN, every planted fault caught). The
+commits after it change documents and the reason of the traffic CPU row in signoff/pending only.
 
-Rows that are not met at a corner, and every part not built yet, stand in signoff/pending with their
-figures.
+Rows that are not met stand in signoff/pending with their figures: the project's bitline charge row, and
+the traffic run's CPU time.
 
 ## Set-up and tests
 
 The project needs the machine's ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD
 with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6, GNU make, the IHP SG13G2 kit under `$PDK_ROOT` and
-the `signoff` command. `make plots` also needs ImageMagick and the KLayout Python module in `$PYTHON_EXE`. `signoff` is the sign-off: its last line is SIGNOFF PASS only when
-every check passed, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in signoff/pending.
+the `signoff` command. `make plots` also needs ImageMagick and the KLayout Python module in `$PYTHON_EXE`.
+`signoff` is the sign-off: its last line is SIGNOFF PASS only when every check passed, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the function bench at tt:
 
@@ -116,6 +123,10 @@ Run each block's shortest bench at the crossed corners that the locked corners l
 temperature and supply). It is not part of CI, and its logs land in build/crossed/:
 
     make crossed
+
+Run the front end through the OpenROAD flow alone (outputs in build/flow/):
+
+    make flow
 
 ## Layout of the sources
 
@@ -139,31 +150,45 @@ temperature and supply). It is not part of CI, and its logs land in build/crosse
 |---|---|---|
 | function | whole macro, 6 cycles of 10 ns on each port, three same-row reads with clock gaps of +130, 0 and -130 ps | errors, clock-to-Q, wordline pulses, precharge saving, CPU time |
 | traffic | whole macro, asynchronous 100 and 77 MHz, 105 ns | bit errors, reads checked, same-row overlaps, CPU time |
-| column | array, every column's precharge, column 0's periphery, both ports' controllers and replicas, 5 cycles of 5 ns | lowest split of each mode, port A's precharge charges, CPU time |
+| column | array, every column's precharge, column 0's periphery, both ports' controllers and replicas, 5 cycles of 5 ns | lowest split of each mode, tracking times and bitline slopes, port A's precharge charges, CPU time |
 | power | whole macro, both ports reading random rows, 40 ns window | supply power, CPU time |
 | standby | whole macro from a supply ramp, clocks stopped | current, tracking wordline level, CPU time |
 | rnm | one bitcell, DC | read noise margin, CPU time |
+| sense_offset | column 0's sense amplifier and output latch, trim search at sense enable | input offset, CPU time |
 | timing | whole macro, a short read-path run | as function |
+| model | command: block runs of the array, the periphery and a wordline's opening at each corner, one whole-macro read at tt, then the model in Icarus | the derived parameters, the model's access times, splits and energies, its agreement with the whole-macro read, CPU time |
+| logic | command: the block runs at tt, then the logic testbench and the reset test in Icarus | failures, unknown outputs |
+| flow | command: the front end through OpenROAD-flow-scripts | setup and hold slack, violations, CPU time |
 
 The design benches cell_current, cell_write, holder, sense, read_path and frontend are run with
-`signoff sim` and hold no row.
+`signoff sim` and hold no row. `make budget-schematic` and `make budget` write the error budget of the
+datasheet from a finished `make check`, and `make plots` its pictures.
 
-CPU seconds of each run (the ngspice process's own user and system time, read by scripts/cpu_time.tcl):
+CPU seconds of each run (the ngspice process's own user and system time, read by scripts/cpu_time.tcl; for
+the model bench, its longest transistor run):
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| function | 321 | 332 | 316 | 332 | 316 |
-| traffic | 556 | 571 | 566 | 519 | 514 |
-| column | 126 | 124 | 130 | 112 | 110 |
-| column, 30 mismatch samples at tt | 96 to 126, 3,183 in all | | | | |
-| column in darter_array | 108 | 103 | 110 | | |
-| power | 269 | | | | |
-| standby | 54 | 55 | 49 | 52 | 49 |
-| rnm | 1.3 | 0.8 | 1.4 | 0.7 | 0.9 |
-| timing | 167 | | | | |
-| function under the planted fault tracking_gate_twice | 250 | | | | |
+| function | 400 | 401 | 388 | 412 | 390 |
+| traffic | 720 | 743 | 732 | 726 | 704 |
+| column | 146 | 144 | 153 | 152 | 146 |
+| column, 30 mismatch samples at tt | 130 to 155, 4,352 in all | | | | |
+| column in darter_array | 156 | 152 | 163 | | |
+| power | 352 |  |  |  |  |
+| standby | 66 |  | 62 |  |  |
+| rnm | 1 | 2 | 1 | 1 | 1 |
+| sense_offset | 3 | 4 | 4 | 3 | 3 |
+| sense_offset, 30 mismatch samples at tt | 95 in all | | | | |
+| model, longest transistor run | 88 | 47 | 51 | 46 | 42 |
+| model, all its transistor runs | 201 | 101 | 102 | 104 | 91 |
+| timing | 211 | | | | |
+| logic, its block runs | 105 | | | | |
+| flow, OpenROAD | 125 | | | | |
 
-All from the same run of commit df22261. The CPU time grows with the load on the machine: on the same
-design, the traffic runs took 529 to 582 s in the clean run of `signoff run --only faults` with two more
-traffic runs on the machine, and 592 (tt), 643 (ss_cold), 619 (ff_hot), 714 (sf_cold) and 673 (fs_hot) s in
-the clean-clone CI run of commit 457f843. The traffic run therefore stays in signoff/pending.
+All from the clean-clone CI run of commit c008d29, with eight simulations at a time on eight cores. The CPU
+time grows with the load on the machine: the model bench's reference read took 93 to 108 s alone and 238 s
+beside seven other runs, and the traffic runs took 514 to 571 s in the CI run of commit df22261 before this
+release's changes. The traffic run therefore stays in signoff/pending.
+
+The whole run took about 40 minutes and summed to 232.5 CPU minutes, above the project's aim of about 170.
+The column mismatch samples, the traffic and the function runs are most of it.
