@@ -206,6 +206,12 @@ foreach name $names value $values {
     puts [format "%s = %.4g" $name $value]
 }
 
+# Each output latch starts opposite to what the read gives, so an output that did not move means that the
+# sense and output delay was not measured
+if {$p(q_high_a) < 0.9 || $p(q_high_b) > 0.1} {
+    fail "the periphery run's outputs did not follow the read (columns 0 to 3 at [format %.2f $p(q_high_a)], 4 to 7 at [format %.2f $p(q_high_b)] of VDD)"
+}
+
 # The onset run: row 2 opens under the controller's WLEN of the periphery run, from 0.2 ns before READY
 # rose to 0.9 ns after the wordline rose, sampled every 10 ps and kept where it has moved by 20 mV. The
 # window's first sample is always kept: without that point the first time step failed.

@@ -62,5 +62,8 @@ lassign [run [file join $cases standin]] code text
 check "one argument is refused" [expr {$code != 0}]
 lassign [run [file join $cases standin] $output 20] code text
 check "too few cycles are refused" [expr {$code != 0}]
+lassign [run [file join $cases standin] $output 0] code text
+check "no cycles give the single reads alone" [expr {$code == 0 && [regexp -line {^clk_to_q_diff_ns = } $text]
+                                                   && ![regexp -line {^long_traffic_failures = } $text]}]
 
 finish test_model

@@ -94,7 +94,9 @@ figure).
 
 The figures come from the clean-clone run of .ci/run on commit c008d29 on 2026-12-21 (eight cores, about
 40 minutes, darter_array ending SIGNOFF PASS and darter_bank SIGNOFF OPEN, every planted fault caught). The
-commits after it change documents and the reason of the traffic CPU row in signoff/pending only.
+commits after it change documents, the reason of the traffic CPU row in signoff/pending, a check in the
+model bench that the periphery run's outputs moved (run on its own at ff_hot, not in a whole CI run) and one
+more test of the model runner.
 
 Rows that are not met stand in signoff/pending with their figures: the project's bitline charge row, and
 the traffic run's CPU time.
