@@ -62,23 +62,15 @@ proc pattern_timing {} {
         }
 }
 
-# Asynchronous 100 and 77 MHz. Port A writes checkerboard into rows 0 to 3 and port B its inverse into rows
-# 4 to 7, over words that start inverted, so every bit flips. Each port then reads the other's four rows.
-# Port B starts 1.09 ns after time zero, so its eighth edge comes with port A's tenth, where both read row 3.
+# Asynchronous 100 and 77 MHz over an array in checkerboard. Each port writes the inverse of the checkerboard
+# into two rows (0x55 into one, 0xAA into the other), so every written bit flips, and reads the other port's
+# two rows. Port B starts 3.039 ns after time zero, so its fourth edge comes with port A's fifth, where both
+# read row 12, which port A wrote.
 proc pattern_traffic {} {
-    set initial [checker_rows]
-    foreach row {0 1 2 3} { lset initial $row [inverse [checker $row]] }
-    set a {}
-    foreach row {0 1 2 3} { lappend a [list W $row [checker $row]] }
-    foreach row {4 5 6 7} { lappend a [list R $row] }
-    lappend a {N} {R 3}
-    set b {}
-    foreach row {4 5 6 7} { lappend b [list W $row [inverse [checker $row]]] }
-    foreach row {0 1 2 3} { lappend b [list R $row] }
     dict create \
-        A [dict create period 10.0 first 2.0 ops $a] \
-        B [dict create period [expr {1000.0 / 77.0}] first 1.091 ops $b] \
-        track {} initial $initial launch 0.5 high 2.0 marks {}
+        A [dict create period 10.0 first 2.0 ops {{W 3 0x55} {W 12 0xAA} {R 5} {R 10} {R 12}}] \
+        B [dict create period [expr {1000.0 / 77.0}] first 3.039 ops {{W 5 0x55} {W 10 0xAA} {R 3} {R 12}}] \
+        track {} initial [checker_rows] launch 0.5 high 2.0 marks {}
 }
 
 # Both ports read addresses from a fixed-seed generator at 100 and 77 MHz. The window holds four reads of

@@ -72,28 +72,33 @@ set array_naming flat
 set short [dict replace $pattern initial {0 1 2}]
 check "an initial state of three words is refused" [catch {write_stim short $short $folder/short.stim.sp}]
 
-# the traffic pattern: both ports write four rows each over inverted words and read the other's, and
-# both read row 3 with their edges together
+# the traffic pattern: each port writes the inverse of the checkerboard into two rows and reads the
+# other's two, and both read row 12 with their edges together
 set pattern [pattern_traffic]
 set stop [write_stim traffic $pattern $folder/traffic.stim.sp]
 write_expect traffic $pattern $folder/traffic.expect $stop
 set expect [lines_of $folder/traffic.expect]
 set accesses [lsearch -all -inline -index 0 [lmap line $expect {if {$line eq ""} continue; split $line}] access]
-check "traffic stops by 106 ns" [expr {$stop < 106.0}]
-set one [lsearch -inline -index 2 [lsearch -all -inline -index 1 $accesses A] 9]
-set two [lsearch -inline -index 2 [lsearch -all -inline -index 1 $accesses B] 7]
-check "A cycle 9 and B cycle 7 read row 3 within 10 ps" \
-    [expr {[lindex $one 5] == 3 && [lindex $two 5] == 3 && [lindex $one 6] eq "R" && [lindex $two 6] eq "R" && abs([lindex $two 3] - [lindex $one 3]) < 0.01}]
-foreach port {A B} rows {{0 1 2 3} {4 5 6 7}} other {B A} {
+check "traffic stops by 56 ns" [expr {$stop < 56.0}]
+set one [lsearch -inline -index 2 [lsearch -all -inline -index 1 $accesses A] 4]
+set two [lsearch -inline -index 2 [lsearch -all -inline -index 1 $accesses B] 3]
+check "A cycle 4 and B cycle 3 read row 12 within 10 ps" \
+    [expr {[lindex $one 5] == 12 && [lindex $two 5] == 12 && [lindex $one 6] eq "R" && [lindex $two 6] eq "R" && abs([lindex $two 3] - [lindex $one 3]) < 0.01}]
+check "port B's clock is 77 MHz" [expr {abs([dict get $pattern B period] - 1000.0 / 77.0) < 1e-9}]
+foreach port {A B} rows {{3 12} {5 10}} other {B A} {
     set written [lmap a [lsearch -all -inline -index 1 $accesses $port] { if {[lindex $a 6] ne "W"} continue; lindex $a 5 }]
     set read [lmap a [lsearch -all -inline -index 1 $accesses $other] { if {[lindex $a 6] ne "R"} continue; lindex $a 5 }]
     check "port $port writes rows $rows" [expr {$written eq $rows}]
-    check "port $other reads rows $rows" [expr {[llength [lmap row $rows { if {$row ni $read} continue; set row }]] == 4}]
+    check "port $other reads rows $rows" [expr {[llength [lmap row $rows { if {$row ni $read} continue; set row }]] == 2}]
 }
-foreach {row value} {0 0x55 1 0xAA 4 0xAA 7 0x55} {
-    check "row $row is read back as $value" [expr {[llength [lsearch -all -regexp $expect "^sample . \\d+ \\S+ $value 8$"]] > 0}]
+foreach {row value} {3 0x55 12 0xAA 5 0x55 10 0xAA} {
+    set reads [lmap a $accesses { if {[lindex $a 5] != $row || [lindex $a 6] ne "R"} continue; set a }]
+    set samples [lmap a $reads { lsearch -inline -regexp $expect "^sample [lindex $a 1] [lindex $a 2] \\S+ $value 8$" }]
+    check "row $row is read back as $value" [expr {[llength $samples] > 0 && "" ni $samples}]
 }
-check "row 0 starts inverted" [string match "*v(xdut.xarray.xcell_r0_c0_q)=0 *" [join [lines_of $folder/traffic.stim.sp] \n]]
+set stim [join [lines_of $folder/traffic.stim.sp] \n]
+check "row 3 starts as the checkerboard, inverse of its write" [string match "*v(xdut.xarray.xcell_r3_c0_q)=0 *" $stim]
+check "row 12 starts as the checkerboard, inverse of its write" [string match "*v(xdut.xarray.xcell_r12_c0_q)={vdda} *" $stim]
 
 # the power window holds four reads of port A and three of port B
 set pattern [pattern_power]
