@@ -552,6 +552,57 @@ Latch registers were no faster on the function bench either (277.4 s against 264
 registers stay flip-flops. Each run spends about 20 s on setup and about 30 s on its operating point, and
 the rest follows the bursts of access activity, not the simulated time.
 
+Traffic run of nine accesses
+----------------------------
+
+The 105 ns traffic run of the section above came in at 549 to 597 s in a quiet clean-clone CI run and at
+704 to 743 s in a busy one, so the row passed or failed with the machine's load. A run spends about 60 CPU
+seconds on its netlist and operating point (the whole macro at tt: 21 s of subcircuit expansion and
+parsing, then 242 iterations of gmin stepping at about 0.2 s each), and the rest follows the accesses: an
+access holds the step near 25 ps for about 3 ns, and a rusage of the new run at tt gives 6,154 transient
+iterations over 1,409 time points (318 rejected) for nine accesses. The simulated time between accesses
+costs little.
+
+The run now holds the nine accesses that the binding row needs. The array starts in checkerboard, and each
+port writes the inverse of the checkerboard into two rows (0x55 into one, 0xAA into the other), so every
+written bit flips, and reads back the other port's two rows. Port A writes rows 3 and 12 and port B rows 5
+and 10. Port B's clock starts 3.039 ns after time zero, so its fourth edge comes with port A's fifth at
+42 ns, where both ports read row 12, which port A wrote, with overlapping wordlines. The run is 55 ns long.
+Bits, pulse widths and charges are those of the same accesses, so no setting moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - 55 ns, 9 accesses, signoff sim with five traffic runs and three other runs on eight cores
+     - 363 s
+     - 364 s
+     - 358 s
+     - 365 s
+     - 341 s
+
+The same deck took 257 s at tt with about five runs on the machine and 365 s with nine, so the figure
+moves by about 40 % with the load. Every corner read all five checked words and the same-row overlap with
+zero bit errors.
+
+The function bench's clocks went from 10 to 6 ns with the same operations and the same +130, 0 and -130 ps
+same-row offsets, because the simulated time between accesses still cost about 8 % of the run. At tt the
+clock-to-Q, the wordline pulses and both charges moved by at most 0.4 % (same-row clock-to-Q 2.390 against
+2.397 ns, different-row charge 107.8 against 108.2 fC), and the saving went from 10.5 to 10.9 %. At ss_cold
+the same-row clock-to-Q is 3.88 ns, well inside the 6 ns cycle.
+
+The column bench keeps five cycles: a different-row read of each port beside the other port's write, both
+wordlines of one row together, port B's wordline 0.3 ns late (about half the tracking time, so port A's
+replica changes mode half-way and port A's wordline closes during port B's tracking), and port B's
+wordline 0.6 ns late, which opens it as port A's closes. Port B's lowest split at tt on the release came with
+port A's read 600 ps ahead, outside the old +-90 ps cases. A column run costs about 11 CPU seconds an
+access on top of about 23 s of set-up and operating point, so a shorter cycle does not shorten it.
+
 Array layout
 ------------
 

@@ -37,8 +37,8 @@ proc pattern_function {} {
     lset initial 6 0x5A
     lset initial 10 0xC3
     dict create \
-        A [dict create period 10.0 first 2.0 ops {{W 5 0xA5} {R 6} {R 6} {R 5} {R 10} {R 6}}] \
-        B [dict create period 10.0 first 2.0 ops {{W 10 0x3C} {N} {N} {R 5} {R 10} {R 6}} \
+        A [dict create period 6.0 first 2.0 ops {{W 5 0xA5} {R 6} {R 6} {R 5} {R 10} {R 6}}] \
+        B [dict create period 6.0 first 2.0 ops {{W 10 0x3C} {N} {N} {R 5} {R 10} {R 6}} \
             shift {0 0 0 0 0.13 -0.13}] \
         track {{2 1} {3 0}} initial $initial launch 0.5 high 2.0 \
         marks {
@@ -104,23 +104,23 @@ proc pattern_standby {} {
 }
 
 # Column 0's split at sense enable in every case, with each port's tracking time in the first case of
-# each mode. The cases are a different-row read of each port while the other port
-# writes opposite data into another row of column 0 just after the reader's wordline rises, both wordlines
-# of one row together, and the other port's wordline half-way through the reader's tracking time. A read
-# beside a write is the harder different-row case, so no read runs beside an idle port. The array starts in
-# checkerboard.
+# each mode. The array starts in checkerboard. Each port reads a different row while the other port writes
+# opposite data into another row of column 0 just after the reader's wordline rises. Both ports then read
+# one row with their wordlines together, with port B's wordline half-way through port A's tracking time,
+# and with port B's wordline opening as port A's closes, so that port A's wordline closes during port B's
+# tracking.
 proc pattern_column {} {
     set initial [checker_rows]
     set a {{R 4} {W 11 0x55} {R 6} {R 7} {R 8}}
     set b {{W 8 0xAA} {R 5} {R 6} {R 7} {R 8}}
-    set shift {0.05 -0.05 0 0.09 -0.09}
+    set shift {0.05 -0.05 0 0.3 0.6}
     dict create \
         A [dict create period 5.0 first 2.0 ops $a] \
         B [dict create period 5.0 first 2.0 ops $b shift $shift] \
         track {} initial $initial slice 1 \
         marks {
             {split diff A 0} {split diff B 1}
-            {split same A 2} {split same B 2} {split same A 3} {split same B 4}
+            {split same A 2} {split same B 2} {split same A 3} {split same B 3} {split same A 4} {split same B 4}
             {track diff_a A 0} {track diff_b B 1} {track same_a A 2} {track same_b B 2}
         }
 }
