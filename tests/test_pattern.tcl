@@ -27,23 +27,23 @@ set pattern [pattern_function]
 set stop [write_stim function $pattern $folder/function.stim.sp]
 write_expect function $pattern $folder/function.expect $stop
 set expect [lines_of $folder/function.expect]
-check "function stops at 62 ns" [expr {abs($stop - 62.0) < 1e-9}]
+check "function stops at 38 ns" [expr {abs($stop - 38.0) < 1e-9}]
 foreach line {
-    "sample A 1 21.0000 0x5A 8"
-    "sample A 3 41.0000 0xA5 8"
-    "sample B 3 41.1300 0xA5 8"
-    "sample B 4 50.8700 0x3C 8"
-    "clk2q same A 32.0000 42.0000 5"
-    "pulse diff A 12.0000 22.0000 6"
-    "charge diff 12.0000 22.0000"
-    "charge forced 22.0000 32.0000"
+    "sample A 1 13.4000 0x5A 8"
+    "sample A 3 25.4000 0xA5 8"
+    "sample B 3 25.5300 0xA5 8"
+    "sample B 4 31.2700 0x3C 8"
+    "clk2q same A 20.0000 26.0000 5"
+    "pulse diff A 8.0000 14.0000 6"
+    "charge diff 8.0000 14.0000"
+    "charge forced 14.0000 20.0000"
 } {
     check "function holds '$line'" [expr {$line in $expect}]
 }
 set stim [join [lines_of $folder/function.stim.sp] \n]
 check "clock A rises at 2 ns and stays high for 2 ns" [regexp {Vclka_src s_clka 0 PWL\(0 0 2\.0000n 0 2\.0500n \{vdd\} 4\.0000n \{vdd\} 4\.0500n 0 } $stim]
-check "row address of A's cycle 3 is launched 0.5 ns after edge 2" [regexp {Va0a_src s_a0a 0 PWL\(0 \{vdd\} 2\.5000n \{vdd\} 2\.5500n 0 22\.5000n 0 22\.5500n \{vdd\} 32\.5000n} $stim]
-check "test input rises half a cycle before A's cycle 2" [regexp {Vtrack_same_src s_track_same 0 PWL\(0 0 17\.0000n 0 17\.0500n \{vdd\} 27\.0000n \{vdd\} 27\.0500n 0\)} $stim]
+check "row address of A's cycle 3 is launched 0.5 ns after edge 2" [regexp {Va0a_src s_a0a 0 PWL\(0 \{vdd\} 2\.5000n \{vdd\} 2\.5500n 0 14\.5000n 0 14\.5500n \{vdd\} 20\.5000n} $stim]
+check "test input rises half a cycle before A's cycle 2" [regexp {Vtrack_same_src s_track_same 0 PWL\(0 0 11\.0000n 0 11\.0500n \{vdd\} 17\.0000n \{vdd\} 17\.0500n 0\)} $stim]
 
 # both ports read one row with B's edge together, 130 ps later and 130 ps earlier
 set accesses [lsearch -all -inline -index 0 [lmap line $expect {if {$line eq ""} continue; split $line}] access]
