@@ -14,18 +14,20 @@ Vvdda VDDA 0 {vdda}
 Vdrive vdrive 0 {vdd}
 Vvss VSS 0 0
 
-* Edges at t1 (read row 2), t2 (write 0xAA to row 4) and t3 (no operation). The tracking bitline and the
-* column bitlines fall at the array run's slopes from ts after each access's edge, late enough that the
-* wordline is open at every corner.
+* Edges at t1 (read row 2), t2 (read row 2 again), t3 (write 0xAA to row 4) and t4 (no operation). The
+* second read moves no output and follows no input change, while the write's inputs change after it, so
+* the two reads give the energy of an output that flips and of an input that toggles. The tracking bitline
+* and the column bitlines fall at the array run's slopes from ts after each access's edge, late enough that
+* the wordline is open at every corner.
 .param ramp_bl=0.6n
 .param hold=1.5n
 Vclk s_clk 0 PWL(0 0 {t1} 0 {t1+50p} {vdd} {t1+2n} {vdd} {t1+2.05n} 0 {t2} 0 {t2+50p} {vdd} {t2+2n} {vdd} {t2+2.05n} 0
-+ {t3} 0 {t3+50p} {vdd} {t3+2n} {vdd} {t3+2.05n} 0)
-Vcen s_cen 0 PWL(0 0 {t2+0.5n} 0 {t2+0.55n} {vdd})
-Vwen s_wen 0 PWL(0 {vdd} {t1+0.5n} {vdd} {t1+0.55n} 0 {t2+0.5n} 0 {t2+0.55n} {vdd})
-Va1 s_a1 0 PWL(0 {vdd} {t1+0.5n} {vdd} {t1+0.55n} 0)
-Va2 s_a2 0 PWL(0 0 {t1+0.5n} 0 {t1+0.55n} {vdd})
-Vd1 s_d1 0 PWL(0 0 {t1+0.5n} 0 {t1+0.55n} {vdd})
++ {t3} 0 {t3+50p} {vdd} {t3+2n} {vdd} {t3+2.05n} 0 {t4} 0 {t4+50p} {vdd} {t4+2n} {vdd} {t4+2.05n} 0)
+Vcen s_cen 0 PWL(0 0 {t3+0.5n} 0 {t3+0.55n} {vdd})
+Vwen s_wen 0 PWL(0 {vdd} {t2+0.5n} {vdd} {t2+0.55n} 0 {t3+0.5n} 0 {t3+0.55n} {vdd})
+Va1 s_a1 0 PWL(0 {vdd} {t2+0.5n} {vdd} {t2+0.55n} 0)
+Va2 s_a2 0 PWL(0 0 {t2+0.5n} 0 {t2+0.55n} {vdd})
+Vd1 s_d1 0 PWL(0 0 {t2+0.5n} 0 {t2+0.55n} {vdd})
 xdrv_clk CLK s_clk vdrive 0 sg13g2_buf_2
 xdrv_cen CEN s_cen vdrive 0 sg13g2_buf_1
 xdrv_wen WEN s_wen vdrive 0 sg13g2_buf_1
@@ -45,7 +47,8 @@ xdrv_d7 D7 s_d1 vdrive 0 sg13g2_buf_1
 * stand-ins for the replica column and the bitlines, through a source impedance
 Rtbl s_tbl TBL 500
 Vbl_fall s_fall 0 PWL(0 {vdda} {t1+ts} {vdda} {t1+ts+ramp_bl} {vdda - s_bl*ramp_bl} {t1+ts+hold} {vdda - s_bl*ramp_bl}
-+ {t1+ts+hold+0.1n} {vdda})
++ {t1+ts+hold+0.1n} {vdda} {t2+ts} {vdda} {t2+ts+ramp_bl} {vdda - s_bl*ramp_bl} {t2+ts+hold} {vdda - s_bl*ramp_bl}
++ {t2+ts+hold+0.1n} {vdda})
 Vbl_high s_high 0 {vdda}
 
 * port A's front end, controller and tracking end
@@ -159,7 +162,8 @@ set wr_vecnames
 wrdata $outdir/wlen.txt v(WLEN) v(WLEN_N)
 let half = $&vddv / 2
 let qfe = integ(-i(Vfe))
-let qper = integ(-i(Vctl) - i(Vcol))
+let qctl = integ(-i(Vctl))
+let qcol = integ(-i(Vcol))
 
 * The wordline that opens, whichever row the front end selects: only one is high at a time. The timing
 * does not depend on the decode, and a planted decoder fault must not stop this run.
@@ -185,22 +189,30 @@ meas tran q_cross7 when v(Q7)=half cross=1
 let q_last = max(max(max(q_cross0, q_cross1), max(q_cross2, q_cross3)), max(max(q_cross4, q_cross5), max(q_cross6, q_cross7)))
 
 * write: the wordline's fall after the trip
-meas tran trip2 when v(xcontrol.trip)=half rise=2
-meas tran wlw_fall when wl_open=half fall=2
+meas tran trip3 when v(xcontrol.trip)=half rise=3
+meas tran wlw_fall when wl_open=half fall=3
 
-* energy from VDD of each cycle
+* energy from VDD of each cycle, the columns apart
 let t1_from = $&t1v - 0.2e-9
 let t2_from = $&t2v - 0.2e-9
 let t3_from = $&t3v - 0.2e-9
-let t3_to = $&tstop - 0.1e-9
+let t4_from = $&t4v - 0.2e-9
+let t4_to = $&tstop - 0.1e-9
 meas tran fe1 find qfe at=$&t1_from
 meas tran fe2 find qfe at=$&t2_from
 meas tran fe3 find qfe at=$&t3_from
-meas tran fe4 find qfe at=$&t3_to
-meas tran per1 find qper at=$&t1_from
-meas tran per2 find qper at=$&t2_from
-meas tran per3 find qper at=$&t3_from
-meas tran per4 find qper at=$&t3_to
+meas tran fe4 find qfe at=$&t4_from
+meas tran fe5 find qfe at=$&t4_to
+meas tran ctl1 find qctl at=$&t1_from
+meas tran ctl2 find qctl at=$&t2_from
+meas tran ctl3 find qctl at=$&t3_from
+meas tran ctl4 find qctl at=$&t4_from
+meas tran ctl5 find qctl at=$&t4_to
+meas tran col1 find qcol at=$&t1_from
+meas tran col2 find qcol at=$&t2_from
+meas tran col3 find qcol at=$&t3_from
+meas tran col4 find qcol at=$&t4_from
+meas tran col5 find qcol at=$&t4_to
 
 let t_clk_ready_ns = (ready1 - clk1) * 1e9
 let t_ready_wl_ns = (wl_rise - ready1) * 1e9
@@ -209,19 +221,33 @@ let t_trip_se_ns = (se1 - trip1) * 1e9
 let t_trip_wl_ns = (wl_fall - trip1) * 1e9
 let t_se_q_ns = (q_last - se1) * 1e9
 let t_restore_ns = (busy_fall - wl_fall) * 1e9
-let t_trip_wl_write_ns = (wlw_fall - trip2) * 1e9
-let e_front_pj = (fe2 - fe1) * $&vddv * 1e12
-let e_control_read_pj = (per2 - per1) * $&vddv * 1e12
-let e_control_write_pj = (per3 - per2) * $&vddv * 1e12 + (fe3 - fe2 - (fe2 - fe1)) * $&vddv * 1e12
-let e_idle_pj = (fe4 - fe3 + per4 - per3) * $&vddv * 1e12
+let t_trip_wl_write_ns = (wlw_fall - trip3) * 1e9
 print t_clk_ready_ns t_ready_wl_ns v_trip_v t_trip_se_ns t_trip_wl_ns t_se_q_ns t_restore_ns t_trip_wl_write_ns
-print e_front_pj e_control_read_pj e_control_write_pj e_idle_pj
 
-* every output must have moved, and each way
+* Each cycle's energy by supply: the first read moves all eight outputs, the second none, and seven inputs
+* (WEN, A1, A2 and four data bits) change during the second. The write's cycle holds two changes (CEN, WEN).
+let e_front_read1_pj = (fe2 - fe1) * $&vddv * 1e12
+let e_front_read2_pj = (fe3 - fe2) * $&vddv * 1e12
+let e_front_write_pj = (fe4 - fe3) * $&vddv * 1e12
+let e_control_read1_pj = (ctl2 - ctl1) * $&vddv * 1e12
+let e_control_read2_pj = (ctl3 - ctl2) * $&vddv * 1e12
+let e_control_write_only_pj = (ctl4 - ctl3) * $&vddv * 1e12
+let e_column_read1_pj = (col2 - col1) * $&vddv * 1e12
+let e_column_read2_pj = (col3 - col2) * $&vddv * 1e12
+let e_column_write_pj = (col4 - col3) * $&vddv * 1e12
+let e_idle_pj = (fe5 - fe4 + ctl5 - ctl4 + col5 - col4) * $&vddv * 1e12
+print e_front_read1_pj e_front_read2_pj e_front_write_pj e_control_read1_pj e_control_read2_pj e_control_write_only_pj
+print e_column_read1_pj e_column_read2_pj e_column_write_pj e_idle_pj
+
+* every output must have moved, and each way, on the first read, and held on the second
 meas tran q_end_a find v(Q0) at=$&t2_from
 meas tran q_end_b find v(Q4) at=$&t2_from
+meas tran q_again_a find v(Q0) at=$&t3_from
+meas tran q_again_b find v(Q4) at=$&t3_from
 let q_high_a = q_end_a / $&vddv
 let q_high_b = q_end_b / $&vddv
-print q_high_a q_high_b
+let q_again_high_a = q_again_a / $&vddv
+let q_again_high_b = q_again_b / $&vddv
+print q_high_a q_high_b q_again_high_a q_again_high_b
 shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc

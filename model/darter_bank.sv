@@ -28,6 +28,20 @@ module darter_bank (
   localparam integer COLUMNS = 8;
   localparam real STEP_NS = 0.001;
   localparam real DONE_PULSE_NS = 0.05;
+  localparam real NEVER_NS = 1.0e30;
+
+  // A port's cycle ends at its next edge, or this long after its edge if the clock stops first. A write
+  // to a word that the other port accesses in an overlapping cycle is a collision.
+  localparam real CYCLE_MAX_NS = 100.0;
+
+  // Longest busy time at this corner, from the edge to the end of the busy register's clear: a read timed
+  // at the same-row current all along, or a write
+  localparam real TRACK_SAME_NS = T_TRACK_ONSET_NS + C_TBL_FF * (VDDA_V - V_TRIP_V) / (K_TRACK * I_TRACK_SAME_UA);
+  localparam real READ_TAIL_NS = T_TRIP_WL_NS > T_TRIP_SE_NS ? T_TRIP_WL_NS : T_TRIP_SE_NS;
+  localparam real BUSY_READ_NS = T_CLK_READY_NS + T_READY_WL_NS + TRACK_SAME_NS + READ_TAIL_NS + T_RESTORE_NS
+                                 + DONE_PULSE_NS;
+  localparam real BUSY_WRITE_NS = T_CLK_READY_NS + T_READY_WL_NS + T_WRITE_PULSE_NS + T_RESTORE_NS + DONE_PULSE_NS;
+  localparam real BUSY_MAX_NS = BUSY_READ_NS > BUSY_WRITE_NS ? BUSY_READ_NS : BUSY_WRITE_NS;
 
   // front ends, port A = 0 and port B = 1
   wire [15:0] rs_a, rs_b;
@@ -52,18 +66,21 @@ module darter_bank (
   assign QA = q_latch[0];
   assign QB = q_latch[1];
 
-  // clock cycle of each port, from the pins
-  real    edge_ns [0:1];
-  real    period_ns [0:1];
-  reg     cycle_access [0:1];
-  reg     cycle_write [0:1];
+  // clock cycle of each port, from the pins; an access is possible wherever CEN is not high
+  real      edge_ns [0:1];
+  real      busy_until_ns [0:1];
+  reg       cycle_open [0:1];
+  reg       cycle_may_write [0:1];
+  reg       cycle_may_read [0:1];
   reg [3:0] cycle_address [0:1];
+  reg       serve_next [0:1];
+  reg [13:0] pins_last [0:1];
 
   // state of the access in flight
   reg     wordline_on [0:1];
   integer wordline_row [0:1];
-  reg     read_collided [0:1];
-  reg     write_collided [0:1];
+  reg     spoil_q [0:1];
+  reg     spoil_write [0:1];
   reg     q_updated [0:1];
 
   // counters, readable hierarchically
@@ -72,20 +89,26 @@ module darter_bank (
   integer writes [0:1];
   integer idles [0:1];
   integer collisions [0:1];
+  integer busy_edges [0:1];
+  integer unknown_inputs [0:1];
+  integer q_flips [0:1];
+  integer input_toggles [0:1];
   real    energy_read_diff_pj [0:1];
   real    energy_read_same_pj [0:1];
   real    energy_write_pj [0:1];
   real    energy_idle_pj [0:1];
+  real    energy_input_pj [0:1];
   real    bitline_read_diff_pj [0:1];
   real    bitline_read_same_pj [0:1];
 
-  // figures of each port's last read
+  // figures of each port's last read and last access
   real    last_split_mv [0:1];
   real    last_swing_mv [0:1];
   real    last_wl_pulse_ns [0:1];
   real    last_track_ns [0:1];
   real    last_bitline_pj [0:1];
   real    last_energy_pj [0:1];
+  real    last_busy_ns [0:1];
   reg     last_same [0:1];
 
   integer port, row;
@@ -93,25 +116,33 @@ module darter_bank (
   initial begin
     for (port = 0; port < 2; port = port + 1) begin
       q_latch[port] = 8'hxx;
-      edge_ns[port] = -1.0;
-      period_ns[port] = 0.0;
-      cycle_access[port] = 1'b0;
-      cycle_write[port] = 1'b0;
+      edge_ns[port] = -NEVER_NS;
+      busy_until_ns[port] = -NEVER_NS;
+      cycle_open[port] = 1'b0;
+      cycle_may_write[port] = 1'b0;
+      cycle_may_read[port] = 1'b0;
       cycle_address[port] = 4'h0;
+      serve_next[port] = 1'b0;
+      pins_last[port] = 14'bx;
       wordline_on[port] = 1'b0;
       wordline_row[port] = -1;
-      read_collided[port] = 1'b0;
-      write_collided[port] = 1'b0;
+      spoil_q[port] = 1'b0;
+      spoil_write[port] = 1'b0;
       q_updated[port] = 1'b0;
       reads_diff[port] = 0;
       reads_same[port] = 0;
       writes[port] = 0;
       idles[port] = 0;
       collisions[port] = 0;
+      busy_edges[port] = 0;
+      unknown_inputs[port] = 0;
+      q_flips[port] = 0;
+      input_toggles[port] = 0;
       energy_read_diff_pj[port] = 0.0;
       energy_read_same_pj[port] = 0.0;
       energy_write_pj[port] = 0.0;
       energy_idle_pj[port] = 0.0;
+      energy_input_pj[port] = 0.0;
       bitline_read_diff_pj[port] = 0.0;
       bitline_read_same_pj[port] = 0.0;
       last_split_mv[port] = 0.0;
@@ -120,6 +151,7 @@ module darter_bank (
       last_track_ns[port] = 0.0;
       last_bitline_pj[port] = 0.0;
       last_energy_pj[port] = 0.0;
+      last_busy_ns[port] = 0.0;
       last_same[port] = 1'b0;
     end
     for (row = 0; row < ROWS; row = row + 1)
@@ -130,57 +162,137 @@ module darter_bank (
     port_name = index == 0 ? "A" : "B";
   endfunction
 
-  function automatic string verb(input logic write);
-    verb = write ? "writes" : "reads";
+  function automatic string verb(input logic may_write, input logic may_read);
+    verb = may_write && may_read ? "may write or read" : may_write ? "writes" : "reads";
   endfunction
 
-  // Start a port's clock cycle and flag a write against the other port's cycle. A cycle lasts until the
-  // port's next edge, so the other port's cycle counts as open until its last edge plus its last period.
-  // A port with a single edge so far keeps its cycle open.
+  // True unless a bit that both addresses know differs
+  function automatic logic same_word(input logic [3:0] first, input logic [3:0] second);
+    integer i;
+    same_word = 1'b1;
+    for (i = 0; i < 4; i = i + 1)
+      if ((first[i] === 1'b0 || first[i] === 1'b1) && (second[i] === 1'b0 || second[i] === 1'b1)
+          && first[i] !== second[i])
+        same_word = 1'b0;
+  endfunction
+
+  // Make every word that an address may name unknown
+  task automatic spoil_words(input logic [3:0] address);
+    integer r;
+    for (r = 0; r < ROWS; r = r + 1)
+      if (same_word(r[3:0], address)) memory[r] = 8'hxx;
+  endtask
+
+  // Count the input pins that changed between known levels
+  task automatic count_toggles(input integer own, input logic [13:0] pins);
+    integer i, changed;
+    changed = 0;
+    for (i = 0; i < 14; i = i + 1)
+      if ((pins_last[own][i] === 1'b0 || pins_last[own][i] === 1'b1) && pins[i] !== pins_last[own][i])
+        changed = changed + 1;
+    pins_last[own] = pins;
+    input_toggles[own] = input_toggles[own] + changed;
+    energy_input_pj[own] = energy_input_pj[own] + changed * E_PIN_TOGGLE_PJ;
+  endtask
+
+  always @(CENA, WENA, AA, DA) count_toggles(0, {CENA, WENA, AA, DA});
+  always @(CENB, WENB, AB, DB) count_toggles(1, {CENB, WENB, AB, DB});
+
+  // Start a port's clock cycle. An edge while the port is busy is dropped by the front end, but its
+  // registers reload, so the access in flight and the dropped one both end unknown. An unknown CEN, WEN or
+  // address makes unknown whatever the access may do. Then a write is judged against the other port's
+  // open cycle.
   task automatic start_cycle(input integer own, input logic cen, input logic wen, input logic [3:0] address);
     integer other;
     real    now;
-    reg     write;
-    reg     other_open;
+    reg     early, may_access, may_write, may_read, unknown;
     other = 1 - own;
     now = $realtime;
-    if (edge_ns[own] >= 0.0)
-      period_ns[own] = now - edge_ns[own];
-    edge_ns[own] = now;
-    read_collided[own] = 1'b0;
-    write_collided[own] = 1'b0;
+    early = now < busy_until_ns[own];
+    may_access = cen !== 1'b1;
+    may_write = may_access && wen !== 1'b1;
+    may_read = may_access && wen !== 1'b0;
+    unknown = (cen !== 1'b0 && cen !== 1'b1)
+              || (may_access && ((wen !== 1'b0 && wen !== 1'b1) || ^address === 1'bx));
 
-    // count an idle edge
-    if (cen === 1'b1) begin
-      cycle_access[own] = 1'b0;
-      idles[own] = idles[own] + 1;
-      energy_idle_pj[own] = energy_idle_pj[own] + E_IDLE_PJ;
-      return;
+    // an edge while busy
+    if (early) begin
+      busy_edges[own] = busy_edges[own] + 1;
+      $display("darter_bank: port %s clocked at %0.3f ns while busy since %0.3f ns, Q and any word it may write are unknown",
+               port_name(own), now, edge_ns[own]);
+      spoil_q[own] = 1'b1;
+      q_latch[own] = 8'hxx;
+      if (cycle_may_write[own]) begin
+        spoil_write[own] = 1'b1;
+        spoil_words(cycle_address[own]);
+      end
+
+      // the access in flight takes the reloaded registers
+      if (may_write) begin
+        spoil_write[own] = 1'b1;
+        spoil_words(address);
+      end
+      serve_next[own] = 1'b0;
+    end else begin
+      spoil_q[own] = 1'b0;
+      spoil_write[own] = 1'b0;
+      q_updated[own] = 1'b0;
+      serve_next[own] = cen === 1'b0;
+      if (cen === 1'b0) busy_until_ns[own] = NEVER_NS;
+      else if (cen !== 1'b1) busy_until_ns[own] = now + BUSY_MAX_NS;
     end
-    write = wen === 1'b0;
-    cycle_access[own] = 1'b1;
-    cycle_write[own] = write;
+
+    // unknown inputs
+    if (unknown) begin
+      unknown_inputs[own] = unknown_inputs[own] + 1;
+      $display("darter_bank: port %s clocked at %0.3f ns with CEN %b, WEN %b, address %b", port_name(own), now,
+               cen, wen, address);
+      if (may_read) begin
+        spoil_q[own] = 1'b1;
+        q_latch[own] = 8'hxx;
+      end
+      if (may_write) begin
+        spoil_write[own] = 1'b1;
+        spoil_words(address);
+      end
+    end
+
+    // count an edge that starts no access
+    if (cen === 1'b1) idles[own] = idles[own] + 1;
+    if (!serve_next[own]) energy_idle_pj[own] = energy_idle_pj[own] + E_IDLE_PJ;
+
+    // the new cycle
+    edge_ns[own] = now;
+    cycle_open[own] = may_access;
+    cycle_may_write[own] = may_write;
+    cycle_may_read[own] = may_read;
     cycle_address[own] = address;
 
-    // compare with the other port's open cycle
-    other_open = cycle_access[other] && (period_ns[other] == 0.0 || now < edge_ns[other] + period_ns[other]);
-    if (!other_open || cycle_address[other] !== address || !(write || cycle_write[other]))
-      return;
-    if (write) collisions[own] = collisions[own] + 1;
-    if (cycle_write[other]) collisions[other] = collisions[other] + 1;
-    $display("darter_bank: collision at %0.3f ns, port %s %s word %0d while port %s %s it",
-             now, port_name(own), verb(write), address, port_name(other), verb(cycle_write[other]));
+    // Compare with the other port's open cycle once both ports' edges of this instant are in, because an
+    // edge of the other port at the same instant ends its old cycle. Port A judges a pair of coincident
+    // edges alone, so it is counted once.
+    #0;
+    if (!may_access || !cycle_open[other] || now >= edge_ns[other] + CYCLE_MAX_NS) return;
+    if (own == 1 && edge_ns[other] == now) return;
+    if (!same_word(address, cycle_address[other]) || !(may_write || cycle_may_write[other])) return;
+    if (may_write) collisions[own] = collisions[own] + 1;
+    if (cycle_may_write[other]) collisions[other] = collisions[other] + 1;
+    $display("darter_bank: collision at %0.3f ns, port %s %s word %b while port %s %s it", now, port_name(own),
+             verb(may_write, may_read), address, port_name(other), verb(cycle_may_write[other], cycle_may_read[other]));
 
-    // spoil the read, or the word when both write
-    if (write && cycle_write[other]) begin
-      memory[address] = 8'hxx;
-      write_collided[own] = 1'b1;
-      write_collided[other] = 1'b1;
-    end else if (write) begin
-      read_collided[other] = 1'b1;
+    // spoil the reads and the written words of both
+    if (may_write) begin
+      spoil_write[own] = 1'b1;
+      spoil_words(address);
+    end
+    if (cycle_may_write[other]) begin
+      spoil_write[other] = 1'b1;
+      spoil_words(cycle_address[other]);
+    end
+    if (may_read) spoil_q[own] = 1'b1;
+    if (cycle_may_read[other]) begin
+      spoil_q[other] = 1'b1;
       if (q_updated[other]) q_latch[other] = 8'hxx;
-    end else begin
-      read_collided[own] = 1'b1;
     end
   endtask
 
@@ -206,21 +318,29 @@ module darter_bank (
     now = $realtime;
     horizon = T_CLK_READY_NS + T_READY_WL_NS;
     rise = edge_ns[other] + T_CLK_READY_NS + T_READY_WL_NS;
-    if (cycle_access[other] && rise >= now && rise - now < horizon) horizon = rise - now;
+    if (cycle_open[other] && rise >= now && rise - now < horizon) horizon = rise - now;
     if (wordline_on[other] && wordline_row[other] == wordline_row[own]) horizon = 0.0;
   endfunction
 
-  // Latch Q after the sense and output delays, or unknown if the read collided meanwhile
+  // Latch Q after the sense and output delays, or unknown if the read was spoilt meanwhile
   task automatic update_q(input integer own, input logic [7:0] value);
     #(T_SE_Q_NS);
-    q_latch[own] = read_collided[own] ? 8'hxx : value;
+    q_latch[own] = spoil_q[own] ? 8'hxx : value;
     q_updated[own] = 1'b1;
   endtask
 
+  // outputs that a new word moves, counting a change to or from unknown
+  function automatic integer flips(input logic [7:0] old_word, input logic [7:0] new_word);
+    integer i;
+    flips = 0;
+    for (i = 0; i < COLUMNS; i = i + 1)
+      if (old_word[i] !== new_word[i]) flips = flips + 1;
+  endfunction
+
   // One access from READY to the busy register's clear
-  task automatic run_access(input integer own, input logic [15:0] selects, input logic write,
-                            input logic [7:0] data);
-    integer address_row, r, other;
+  task automatic run_access(input integer own, input real access_edge, input logic [15:0] selects,
+                            input logic write, input logic [7:0] data);
+    integer address_row, r, other, moved;
     real    elapsed, step, trip_ns, track_v, track_rate, track_current, current, drop_v, split_v;
     real    bitline_pj, energy_pj;
     reg     same, same_now, sensed;
@@ -232,12 +352,12 @@ module darter_bank (
     wordline_on[own] = 1'b1;
     q_updated[own] = 1'b0;
 
-    if (write) begin
+    if (write === 1'b1) begin
       #(T_WRITE_PULSE_NS);
       wordline_on[own] = 1'b0;
       for (r = 0; r < ROWS; r = r + 1)
         if (selects[r] !== 1'b0)
-          memory[r] = (write_collided[own] || address_row < 0) ? 8'hxx : data;
+          memory[r] = (spoil_write[own] || address_row < 0) ? 8'hxx : data;
       writes[own] = writes[own] + 1;
       energy_write_pj[own] = energy_write_pj[own] + 1.0e-3 * COLUMNS * C_BL_FF * VDDA_V * VDDA_V
                              + E_FRONT_PJ + E_CONTROL_WRITE_PJ;
@@ -290,6 +410,7 @@ module darter_bank (
           sensed = 1'b1;
           split_v = drop_v;
           value = address_row < 0 ? 8'hxx : memory[address_row];
+          moved = flips(q_latch[own], spoil_q[own] ? 8'hxx : value);
           fork
             update_q(own, value);
           join_none
@@ -297,9 +418,15 @@ module darter_bank (
         if (sensed && !wordline_on[own]) break;
       end
 
-      // precharge energy of the swing, then the read's count by tracking mode
+      // a write enable that is unknown may also have written the selected rows
+      if (write !== 1'b0)
+        for (r = 0; r < ROWS; r = r + 1)
+          if (selects[r] !== 1'b0) memory[r] = 8'hxx;
+
+      // precharge energy of the swing and the outputs that moved, then the read's count by tracking mode
       bitline_pj = 1.0e-3 * VDDA_V * (COLUMNS * C_BL_FF * drop_v + C_TBL_FF * (VDDA_V - V_TRIP_V));
-      energy_pj = bitline_pj + E_FRONT_PJ + E_CONTROL_READ_PJ;
+      energy_pj = bitline_pj + E_FRONT_PJ + E_CONTROL_READ_PJ + moved * E_Q_FLIP_PJ;
+      q_flips[own] = q_flips[own] + moved;
       if (same) begin
         reads_same[own] = reads_same[own] + 1;
         energy_read_same_pj[own] = energy_read_same_pj[own] + energy_pj;
@@ -323,19 +450,25 @@ module darter_bank (
     done_n[own] = 1'b0;
     #(DONE_PULSE_NS);
     done_n[own] = 1'b1;
+    busy_until_ns[own] = $realtime;
+    last_busy_ns[own] = $realtime - access_edge;
   endtask
 
   // Sample the front end's row selects, data and write enable when the wordline opens, at the measured
-  // time after the clock edge, because the gate-level front end makes READY at zero delay.
+  // time after the clock edge, because the gate-level front end makes READY at zero delay. Only an edge
+  // that found the port idle is served.
   task automatic serve(input integer own);
-    #(edge_ns[own] + T_CLK_READY_NS + T_READY_WL_NS - $realtime);
+    real access_edge;
+    access_edge = edge_ns[own];
+    serve_next[own] = 1'b0;
+    #(access_edge + T_CLK_READY_NS + T_READY_WL_NS - $realtime);
     if (own == 0)
-      run_access(0, rs_a, we_a, dq_a);
+      run_access(0, access_edge, rs_a, we_a, dq_a);
     else
-      run_access(1, rs_b, we_b, dq_b);
+      run_access(1, access_edge, rs_b, we_b, dq_b);
   endtask
 
-  always @(posedge ready_a) if (ready_a === 1'b1) serve(0);
-  always @(posedge ready_b) if (ready_b === 1'b1) serve(1);
+  always @(posedge ready_a) if (ready_a === 1'b1 && serve_next[0]) serve(0);
+  always @(posedge ready_b) if (ready_b === 1'b1 && serve_next[1]) serve(1);
 
 endmodule

@@ -169,7 +169,7 @@ proc pwl_lines {name nodes points} {
 }
 
 # The tracking bitline's stand-in source: from VDDA down to a fifth of it at the rate that k cells give,
-# in 10 ps steps of which every fifth is a point, held, then back to VDDA, after each of the two accesses.
+# in 10 ps steps of which every fifth is a point, held, then back to VDDA, after each of the three accesses.
 proc tracking_source {table k c vdda} {
     set fall {}
     set v $vdda
@@ -181,7 +181,7 @@ proc tracking_source {table k c vdda} {
     }
     set points [list 0 {{vdda}}]
     set step 0
-    foreach edge {t1 t2} {
+    foreach edge {t1 t2 t3} {
         lappend points "{$edge+ts}" {{vdda}}
         foreach {dt level} $fall {
             if {[incr step] % 5 == 0} { lappend points [format "{%s+ts+%.4gp}" $edge [expr {$dt * 1e12}]] [format %.4f $level] }
@@ -195,11 +195,12 @@ proc tracking_source {table k c vdda} {
 # the cell current gives, from 2.5 ns after each edge; 5.5 ns cycles leave every corner time to restore,
 # and the idle edge needs only its clock pulse.
 set periphery [run_deck periphery benches/model_periphery.sp [concat [list \
-    ".param t1=1n t2=6.5n t3=12n ts=2.5n" \
+    ".param t1=1n t2=6.5n t3=12n t4=17.5n ts=2.5n" \
     [format ".param c_wl=%.4gf s_bl=%.5g qi_a=0 qi_b={vdd}" $c_wl $s_bl] \
-    ".csparam vddv={vdd} t1v={t1} t2v={t2} t3v={t3} tstop=14.5n"] [tracking_source $table(diff) $k_track $c_tbl $vdda]]]
+    ".csparam vddv={vdd} t1v={t1} t2v={t2} t3v={t3} t4v={t4} tstop=20n"] [tracking_source $table(diff) $k_track $c_tbl $vdda]]]
 set names {t_clk_ready_ns t_ready_wl_ns v_trip_v t_trip_se_ns t_trip_wl_ns t_se_q_ns t_restore_ns t_trip_wl_write_ns
-    e_front_pj e_control_read_pj e_control_write_pj e_idle_pj q_high_a q_high_b}
+    e_front_read1_pj e_front_read2_pj e_front_write_pj e_control_read1_pj e_control_read2_pj e_control_write_only_pj
+    e_column_read1_pj e_column_read2_pj e_column_write_pj e_idle_pj q_high_a q_high_b q_again_high_a q_again_high_b}
 set values [pick $periphery $names periphery]
 foreach name $names value $values {
     set p($name) $value
@@ -207,9 +208,31 @@ foreach name $names value $values {
 }
 
 # Each output latch starts opposite to what the read gives, so an output that did not move means that the
-# sense and output delay was not measured
+# sense and output delay was not measured. The second read gives the same word, so its outputs must hold.
 if {$p(q_high_a) < 0.9 || $p(q_high_b) > 0.1} {
     fail "the periphery run's outputs did not follow the read (columns 0 to 3 at [format %.2f $p(q_high_a)], 4 to 7 at [format %.2f $p(q_high_b)] of VDD)"
+}
+if {$p(q_again_high_a) < 0.9 || $p(q_again_high_b) > 0.1} {
+    fail "the periphery run's outputs moved on the second read of the same word"
+}
+
+# Split the read's energy into a quiet read, a flipping output and a toggling input. The first read moves
+# eight outputs, and seven inputs change during the second; the write's cycle holds two changes.
+set toggles_read2 7
+set toggles_write 2
+set e_q_flip [expr {($p(e_column_read1_pj) - $p(e_column_read2_pj)) / 8.0}]
+set e_pin_toggle [expr {($p(e_front_read2_pj) - $p(e_front_read1_pj)) / $toggles_read2}]
+set e_front $p(e_front_read1_pj)
+set e_control_read [expr {$p(e_control_read2_pj) + $p(e_column_read2_pj)}]
+set e_control_write [expr {$p(e_control_write_only_pj) + $p(e_column_write_pj) + $p(e_front_write_pj) - $e_front \
+    - $toggles_write * $e_pin_toggle}]
+if {$e_q_flip <= 0} { fail "an output that flips costs [format %.4g $e_q_flip] pJ in the periphery run" }
+if {$e_pin_toggle <= 0} { fail "an input that toggles costs [format %.4g $e_pin_toggle] pJ in the periphery run" }
+if {$e_front <= 0 || $e_control_read <= 0 || $e_control_write <= 0 || $p(e_idle_pj) <= 0} {
+    fail "a block energy of the periphery run is not positive"
+}
+foreach name {e_front e_control_read e_control_write e_q_flip e_pin_toggle} {
+    puts [format "%s_pj = %.4g" $name [set $name]]
 }
 
 # The onset run: row 2 opens under the controller's WLEN of the periphery run, from 0.2 ns before READY
@@ -289,8 +312,8 @@ set params [dict create \
     C_BL_FF $c_bl C_TBL_FF $c_tbl V_TRIP_V $p(v_trip_v) \
     T_TRIP_SE_NS $p(t_trip_se_ns) T_TRIP_WL_NS $p(t_trip_wl_ns) T_SE_Q_NS $p(t_se_q_ns) \
     T_WRITE_PULSE_NS [expr {$t_track_diff + $p(t_trip_wl_write_ns)}] T_RESTORE_NS $p(t_restore_ns) \
-    E_FRONT_PJ $p(e_front_pj) E_CONTROL_READ_PJ $p(e_control_read_pj) E_CONTROL_WRITE_PJ $p(e_control_write_pj) \
-    E_IDLE_PJ $p(e_idle_pj)]
+    E_FRONT_PJ $e_front E_CONTROL_READ_PJ $e_control_read E_CONTROL_WRITE_PJ $e_control_write \
+    E_IDLE_PJ $p(e_idle_pj) E_Q_FLIP_PJ $e_q_flip E_PIN_TOGGLE_PJ $e_pin_toggle]
 set params_folder [file join $folder params]
 file mkdir $params_folder
 set out [open [file join $params_folder darter_bank_params.svh] w]

@@ -22,3 +22,5 @@ localparam real E_FRONT_PJ = 0.5;
 localparam real E_CONTROL_READ_PJ = 0.9;
 localparam real E_CONTROL_WRITE_PJ = 1.1;
 localparam real E_IDLE_PJ = 0.03;
+localparam real E_Q_FLIP_PJ = 0.02;
+localparam real E_PIN_TOGGLE_PJ = 0.004;
