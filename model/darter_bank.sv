@@ -79,6 +79,7 @@ module darter_bank (
   // state of the access in flight
   reg     wordline_on [0:1];
   integer wordline_row [0:1];
+  real    wordline_fall_ns [0:1];
   reg     spoil_q [0:1];
   reg     spoil_write [0:1];
   reg     q_updated [0:1];
@@ -126,6 +127,7 @@ module darter_bank (
       pins_last[port] = 14'bx;
       wordline_on[port] = 1'b0;
       wordline_row[port] = -1;
+      wordline_fall_ns[port] = 0.0;
       spoil_q[port] = 1'b0;
       spoil_write[port] = 1'b0;
       q_updated[port] = 1'b0;
@@ -309,7 +311,8 @@ module darter_bank (
   endfunction
 
   // Time over which the other port's wordline cannot change this port's cell current. While it is open
-  // on the same row it may close at any step. Otherwise it cannot open before its pending access reaches
+  // on the same row it stays open until the fall that the other port has predicted, which can only come
+  // sooner through this port's own wordline. Otherwise it cannot open before its pending access reaches
   // the wordline, nor before a new edge could get there.
   function automatic real horizon(input integer own);
     integer other;
@@ -319,7 +322,8 @@ module darter_bank (
     horizon = T_CLK_READY_NS + T_READY_WL_NS;
     rise = edge_ns[other] + T_CLK_READY_NS + T_READY_WL_NS;
     if (cycle_open[other] && rise >= now && rise - now < horizon) horizon = rise - now;
-    if (wordline_on[other] && wordline_row[other] == wordline_row[own]) horizon = 0.0;
+    if (wordline_on[other] && wordline_row[other] == wordline_row[own])
+      horizon = wordline_fall_ns[other] > now ? wordline_fall_ns[other] - now : 0.0;
   endfunction
 
   // Latch Q after the sense and output delays, or unknown if the read was spoilt meanwhile
@@ -341,7 +345,7 @@ module darter_bank (
   task automatic run_access(input integer own, input real access_edge, input logic [15:0] selects,
                             input logic write, input logic [7:0] data);
     integer address_row, r, other, moved;
-    real    elapsed, step, trip_ns, track_v, track_rate, track_current, current, drop_v, split_v;
+    real    elapsed, step, trip_ns, track_v, track_rate, track_current, current, drop_v, split_v, to_fall;
     real    bitline_pj, energy_pj;
     reg     same, same_now, sensed;
     reg [7:0] value;
@@ -353,6 +357,7 @@ module darter_bank (
     q_updated[own] = 1'b0;
 
     if (write === 1'b1) begin
+      wordline_fall_ns[own] = $realtime + T_WRITE_PULSE_NS;
       #(T_WRITE_PULSE_NS);
       wordline_on[own] = 1'b0;
       for (r = 0; r < ROWS; r = r + 1)
@@ -378,6 +383,16 @@ module darter_bank (
         #0;
         same_now = address_row >= 0 && wordline_on[other] && wordline_row[other] == address_row;
         current = same_now ? I_CELL_SAME_UA : I_CELL_DIFF_UA;
+
+        // predict the wordline's fall at the present tracking current, for the other port's horizon
+        if (trip_ns < 0.0) begin
+          track_current = (same_now || TRACK_SAME === 1'b1) ? I_TRACK_SAME_UA : I_TRACK_DIFF_UA;
+          to_fall = (elapsed < T_TRACK_ONSET_NS ? T_TRACK_ONSET_NS - elapsed : 0.0)
+                    + (track_v - V_TRIP_V) * C_TBL_FF / (K_TRACK * track_current) + T_TRIP_WL_NS;
+        end else begin
+          to_fall = trip_ns + T_TRIP_WL_NS - elapsed;
+        end
+        wordline_fall_ns[own] = $realtime + (to_fall > 0.0 ? to_fall : 0.0);
         if (trip_ns < 0.0 && elapsed < T_TRACK_ONSET_NS - 1.0e-9) begin
           // the replica current has not set in
           track_rate = 0.0;

@@ -51,12 +51,14 @@ module figures_tb;
 
   real edge_time, diff_q, same_q, forced_q;
   real diff_energy, same_energy, forced_energy, diff_bitline, forced_bitline;
+  real busy_write, busy_diff, busy_same, busy_longest;
 
   initial begin
     // start up, then write 55 and AA into rows 3 and 12 through port A
     cycle("idle", 0, 0, "idle", 0, 0);
     cycle("write", 3, 8'h55, "idle", 0, 0);
     cycle("write", 12, 8'hAA, "idle", 0, 0);
+    busy_write = dut.last_busy_ns[0];
     cycle("read", 3, 0, "idle", 0, 0);
     if (q_a !== 8'h55) $fatal(1, "figures: port A read %h from row 3, not 55", q_a);
 
@@ -67,6 +69,7 @@ module figures_tb;
     diff_q = clock_to_q(edge_time);
     diff_energy = dut.last_energy_pj[0];
     diff_bitline = dut.last_bitline_pj[0];
+    busy_diff = dut.last_busy_ns[0];
     if (dut.last_same[0]) $fatal(1, "figures: the different-row read was timed as same-row");
     $display("clk_to_q_diff_ns = %0.4f", diff_q);
     $display("energy_read_diff_pj = %0.4f", diff_energy);
@@ -80,6 +83,7 @@ module figures_tb;
     if (q_a !== 8'h55 || q_b !== 8'h55) $fatal(1, "figures: same-row read gave %h and %h, not 55", q_a, q_b);
     same_q = clock_to_q(edge_time);
     same_energy = dut.last_energy_pj[0];
+    busy_same = dut.last_busy_ns[0];
     if (!dut.last_same[0]) $fatal(1, "figures: the same-row read was timed as different-row");
     $display("clk_to_q_same_ns = %0.4f", same_q);
     $display("energy_read_same_pj = %0.4f", same_energy);
@@ -102,6 +106,17 @@ module figures_tb;
     $display("split_forced_mv = %0.2f", dut.last_split_mv[0]);
     $display("wl_pulse_forced_ns = %0.4f", dut.last_wl_pulse_ns[0]);
     $display("precharge_saving_pct = %0.3f", 100.0 * (forced_bitline - diff_bitline) / forced_bitline);
+
+    // busy time from the edge to the end of the busy register's clear, and the model's bound on it
+    busy_longest = busy_write > busy_diff ? busy_write : busy_diff;
+    if (busy_same > busy_longest) busy_longest = busy_same;
+    if (dut.last_busy_ns[0] > busy_longest) busy_longest = dut.last_busy_ns[0];
+    if (busy_longest > dut.BUSY_MAX_NS + 1.0e-6) $fatal(1, "figures: a busy time of %0.4f ns exceeds the bound %0.4f ns", busy_longest, dut.BUSY_MAX_NS);
+    $display("busy_write_ns = %0.4f", busy_write);
+    $display("busy_read_diff_ns = %0.4f", busy_diff);
+    $display("busy_read_same_ns = %0.4f", busy_same);
+    $display("busy_ns = %0.4f", busy_longest);
+    $display("busy_bound_ns = %0.4f", dut.BUSY_MAX_NS);
     $display("figures: parameters of corner %s", `DARTER_CORNER);
     $finish;
   end

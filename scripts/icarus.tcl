@@ -94,3 +94,71 @@ proc figure {text name} {
     }
     return $value
 }
+
+# Events of a whole-macro pattern of scripts/pattern.tcl for model/power_tb.sv: the initial words and
+# outputs, each pin change and clock edge at its half-supply crossing, and the power window. Returns the
+# window's length in ns.
+proc pattern_events {name path} {
+    global icarus_root
+    set child [interp create]
+    $child eval [list source [file join $icarus_root scripts pattern.tcl]]
+    if {[$child eval [list info procs pattern_$name]] eq ""} {
+        interp delete $child
+        fail "scripts/pattern.tcl has no pattern $name"
+    }
+    set pattern [$child eval pattern_$name]
+    set half [expr {[$child eval {set edge_ps}] * 0.5e-3}]
+    if {[dict exists $pattern track] && [llength [dict get $pattern track]]} { fail "pattern $name drives TRACK_SAME" }
+    if {[dict exists $pattern stopped] || ![dict exists $pattern initial]} { fail "pattern $name has no running clocks or initial words" }
+
+    # words and outputs at the start
+    set lines {}
+    foreach value [dict get $pattern initial] row [lsearch -all [dict get $pattern initial] *] {
+        lappend lines [list word $row $value]
+    }
+    set held [expr {[dict exists $pattern held] ? [dict get $pattern held] : {}}]
+    foreach port {A B} index {0 1} {
+        lappend lines [list q $index [expr {[dict exists $held $port] ? [dict get $held $port] : 0}]]
+    }
+
+    # pins and clock of each cycle
+    set timed {}
+    foreach port {A B} index {0 1} {
+        set p [dict get $pattern $port]
+        set ops [dict get $p ops]
+        for {set n 0} {$n < [llength $ops]} {incr n} {
+            set values [$child eval [list pins [lindex $ops $n]]]
+            set row 0
+            set data 0
+            for {set bit 0} {$bit < 4} {incr bit} { incr row [expr {[dict get $values A$bit] << $bit}] }
+            for {set bit 0} {$bit < 8} {incr bit} { incr data [expr {[dict get $values D$bit] << $bit}] }
+            set at [expr {$n == 0 ? 0.0 : [$child eval [list launch $pattern $p $n]] + $half}]
+            lappend timed [list pins $index $at [dict get $values CEN] [dict get $values WEN] $row $data]
+            set edge [$child eval [list edge $p $n]]
+            lappend timed [list clock $index [expr {$edge + $half}] 1]
+            lappend timed [list clock $index [expr {$edge + $half + [$child eval [list high_time $pattern $p]]}] 0]
+        }
+    }
+
+    # the power window, between two edges of one port
+    set marks [lsearch -all -inline -index 0 [dict get $pattern marks] power]
+    if {[llength $marks] != 1} { fail "pattern $name has [llength $marks] power windows, not one" }
+    lassign [lindex $marks 0] - - port first last
+    set p [dict get $pattern $port]
+    set from [$child eval [list edge $p $first]]
+    set to [$child eval [list edge $p $last]]
+    lappend timed [list from - $from] [list to - $to]
+    interp delete $child
+
+    foreach event [lsort -real -index 2 $timed] {
+        if {[lindex $event 1] eq "-"} {
+            lappend lines [format "%s %.4f" [lindex $event 0] [lindex $event 2]]
+        } else {
+            lappend lines [format "%s %d %.4f %s" [lindex $event 0] [lindex $event 1] [lindex $event 2] [lrange $event 3 end]]
+        }
+    }
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    expr {$to - $from}
+}
