@@ -12,7 +12,7 @@ ARRAYS   := spice/darter_array.sp
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := build/layout/darter_array.mag
 
-.PHONY: all netlists arrays patterns layout test-scripts check crossed flow budget-schematic budget plots clean
+.PHONY: all netlists arrays patterns layout test-scripts check crossed flow budget-schematic budget long-traffic plots clean
 
 all: arrays netlists patterns layout
 
@@ -112,6 +112,22 @@ budget-schematic: all
 
 budget:
 	tclsh scripts/error_budget.tcl $(BUDGET_RUN) build/budget/schematic/spec build/budget/error_budget.rst
+
+# Long random traffic on the model at tt, outside CI: TRAFFIC_CYCLES cycles of port A at each point of the
+# clock-ratio and phase sweeps, about a million accesses at 20,000. The parameters come from the model
+# bench's block runs at tt, which also run the transistor power and reference reads (about 10 CPU minutes).
+TRAFFIC_CYCLES ?= 20000
+MODEL_PARAMS   ?= build/model/bench/spec/model/tt/params
+
+long-traffic: all
+	@mkdir -p build/model
+	@test -f $(MODEL_PARAMS)/darter_bank_params.svh || { \
+	    echo "== model bench at tt for the parameters"; \
+	    signoff sim signoff/darter_bank.toml model --corner tt --samples 0 -j 1 --out build/model/bench \
+	        > build/model/bench.log 2>&1 || { tail -20 build/model/bench.log; exit 1; }; }
+	tclsh scripts/run_model.tcl $(MODEL_PARAMS) build/model/run -traffic $(TRAFFIC_CYCLES) -csv $(ENERGY_CSV) \
+	    > build/model/long_traffic.log 2>&1 || { tail -20 build/model/long_traffic.log; exit 1; }
+	@grep -E '^(traffic:|accesses|reads_|long_traffic|traffic_cpu|wrote)' build/model/long_traffic.log
 
 # Datasheet pictures: the drawn array, the split over the corners from a whole run, and the energy curve
 # from the model's CSV (ENERGY_CSV).

@@ -134,40 +134,49 @@ proc render {mvg output} {
 
 proc energy {path output} {
     global colours
-    set rows [read_csv $path {same_row_fraction energy_pj_per_read bitline_energy_pj_per_read reads}]
-    set points {}
+    set rows [read_csv $path {sweep same_row_share energy_pj_per_read bitline_energy_pj_per_read reads}]
+    set sweeps {}
     foreach row $rows {
-        set fraction [number [dict get $row same_row_fraction] "$path same_row_fraction"]
-        if {$fraction < 0 || $fraction > 1} { fail "$path: same-row fraction $fraction is outside 0 to 1" }
+        set sweep [dict get $row sweep]
+        set share [number [dict get $row same_row_share] "$path same_row_share"]
+        if {$share < 0 || $share > 1} { fail "$path: same-row share $share is outside 0 to 1" }
         set reads [dict get $row reads]
         if {![string is entier -strict $reads] || $reads < 1} { fail "$path: '$reads' reads is no positive count" }
-        lappend points [list $fraction [number [dict get $row energy_pj_per_read] "$path energy_pj_per_read"] \
+        if {$sweep ni $sweeps} { lappend sweeps $sweep }
+        lappend points($sweep) [list $share [number [dict get $row energy_pj_per_read] "$path energy_pj_per_read"] \
             [number [dict get $row bitline_energy_pj_per_read] "$path bitline_energy_pj_per_read"]]
     }
-    if {[llength $points] < 2} { fail "$path holds [llength $points] point, not at least 2" }
-    set points [lsort -real -index 0 $points]
-    set highest [tcl::mathfunc::max {*}[lmap p $points {lindex $p 1}] {*}[lmap p $points {lindex $p 2}]]
+    set all [concat {*}[lmap sweep $sweeps {set points($sweep)}]]
+    if {[llength $all] < 2} { fail "$path holds [llength $all] point, not at least 2" }
+    set highest [tcl::mathfunc::max {*}[lmap p $all {lindex $p 1}] {*}[lmap p $all {lindex $p 2}]]
     set ymarks [ticks 0 $highest]
     set xmarks [ticks 0 1]
     set mvg ""
-    lassign [frame mvg "Energy per read against same-row fraction" "Same-row fraction of reads" "Energy per read (pJ)" $xmarks $ymarks] x0 x1 y0 y1
+    lassign [frame mvg "Energy per read against same-row share" "Share of reads with both wordlines on one row" "Energy per read (pJ)" $xmarks $ymarks] x0 x1 y0 y1
     set yhigh [lindex $ymarks end]
 
-    # draw both curves with their points
-    foreach column {1 2} colour $colours {
-        set line {}
-        foreach p $points {
-            set x [expr {$x0 + [lindex $p 0] * ($x1 - $x0)}]
-            set y [expr {$y0 - [lindex $p $column] / $yhigh * ($y0 - $y1)}]
-            lappend line [format %.1f,%.1f $x $y]
-        }
-        append mvg "fill none\nstroke '$colour'\nstroke-width 2\npolyline [join $line { }]\n"
-        foreach xy $line {
-            lassign [split $xy ,] x y
-            append mvg [format "fill '%s'\nstroke none\ncircle %s %.1f,%.1f\n" $colour $xy [expr {$x + 3}] $y]
+    # draw both energies of each sweep, a solid line for the first sweep and a dashed one for the next
+    set entries {}
+    foreach sweep $sweeps dashes {{} {5 3} {2 2}} {
+        if {$sweep eq ""} break
+        foreach column {1 2} colour $colours name {"both supplies" "bitline precharge"} {
+            set line {}
+            foreach p [lsort -real -index 0 $points($sweep)] {
+                set x [expr {$x0 + [lindex $p 0] * ($x1 - $x0)}]
+                set y [expr {$y0 - [lindex $p $column] / $yhigh * ($y0 - $y1)}]
+                lappend line [format %.1f,%.1f $x $y]
+            }
+            if {$dashes ne ""} { append mvg "stroke-dasharray $dashes\n" }
+            append mvg "fill none\nstroke '$colour'\nstroke-width 2\npolyline [join $line { }]\n"
+            if {$dashes ne ""} { append mvg "stroke-dasharray none\n" }
+            foreach xy $line {
+                lassign [split $xy ,] x y
+                append mvg [format "fill '%s'\nstroke none\ncircle %s %.1f,%.1f\n" $colour $xy [expr {$x + 3}] $y]
+            }
+            lappend entries [list $colour "$name, $sweep MHz" $dashes]
         }
     }
-    legend mvg [list [list [lindex $colours 0] "both supplies"] [list [lindex $colours 1] "bitline precharge"]] [expr {$x0 + 12}] [expr {$y1 + 18}]
+    legend mvg $entries [expr {$x0 + 12}] [expr {$y0 - 16 * [llength $entries] - 8}]
     render $mvg $output
 }
 

@@ -80,3 +80,6 @@ if {![file isfile $csv]} {
 }
 puts "wrote $csv"
 puts [format "traffic_cpu_s = %.2f" $cpu]
+if {[figure $text long_traffic_failures] != 0} {
+    fail "long traffic had [figure $text long_traffic_failures] wrong reads or misuse flags"
+}
