@@ -31,6 +31,11 @@ lassign [simulate figures_tb $binary $output] text cpu
 foreach name $names {
     puts "$name = [figure $text $name]"
 }
+
+# The minimum cycle at this corner is the longest busy time with a fifth to spare; the datasheet gives the
+# largest over the corners.
+set cycle_margin 0.2
+puts [format "min_cycle_ns = %.4f" [expr {(1.0 + $cycle_margin) * [figure $text busy_ns]}]]
 puts [format "figures_cpu_s = %.2f" $cpu]
 
 # power on a whole-macro pattern, or on a given event file

@@ -43,12 +43,14 @@ check "busy_read_diff_ns is 1.95" [near $found busy_read_diff_ns 1.95 0.001]
 check "busy_read_same_ns is 2.00" [near $found busy_read_same_ns 2.00 0.001]
 check "busy_write_ns is 2.04" [near $found busy_write_ns 2.04 0.001]
 check "busy_ns takes the write, the longest" [near $found busy_ns 2.04 0.001]
+check "min_cycle_ns is 1.2 x 2.04" [near $found min_cycle_ns 2.448 0.001]
 
 # With a 0.2 ns write pulse the write is busy for 1.79 ns, so the same-row read is the longest
 lassign [run [file join $cases slow_read] $output] code text
 set found [figures $text]
 check "busy_write_ns is 1.79 with a short write" [near $found busy_write_ns 1.79 0.001]
 check "busy_ns takes the same-row read, the longest" [near $found busy_ns 2.00 0.001]
+check "min_cycle_ns is 1.2 x 2.00" [near $found min_cycle_ns 2.40 0.001]
 
 # Power on the power bench's pattern, worked by hand: the window from 12 to 52 ns holds seven
 # different-row reads (7 x 1.4814 pJ), 32 output flips (24 on port A, 8 on port B, 0.02 pJ each) and
