@@ -178,10 +178,50 @@ Timing
 
 Clock-to-Q runs from the clock pin's half-supply crossing to the slowest output's, with 10 fF on each
 output (function bench, extracted array). The specification's limit is 5 ns at the worst corner. The busy
-time is the model's different-row read from the clock edge to the end of the bitlines' precharge, after
-which the port takes its next edge. Both clocks of the specification (100 and 77 MHz) leave more than twice
-that. The model takes its delays from block runs at each corner; at tt it reads 1.8 % faster than one
-whole-macro read of the extracted transistors (2.357 ns), against the specification's 10 %.
+time in the table is the model's different-row read from the clock edge to the end of the bitlines'
+precharge, after which the port takes its next edge. The model takes its delays from block runs at each
+corner; at tt it reads 1.8 % faster than one whole-macro read of the extracted transistors (2.357 ns),
+against the specification's 10 %.
+
+A port's cycle starts at its clock edge and ends at its next edge, or 100 ns after the edge if the clock
+stops first. The collision rule of the Operation section is judged on these cycles, so a write to a word
+that the other port read up to 100 ns earlier is outside the specification when the reading port has
+taken no edge since. A collision leaves the read's Q and the written word undefined.
+
+Each port is busy from its clock edge until its controller has restored the bitlines and cleared the
+busy register. A write is the longest access, and a same-row read is longer than a different-row one. The
+minimum cycle is the longest busy time at the slowest corner with a fifth to spare:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - Busy time, different-row read
+     - 2.64 ns
+     - 4.35 ns
+   * - Busy time, same-row read
+     - 2.75 ns
+     - 4.57 ns
+   * - Busy time, write
+     - 2.90 ns
+     - 4.78 ns
+   * - Minimum cycle of each port
+     -
+     - 5.74 ns
+
+The busy times come from the model (model bench, run on this branch at tt and ss_cold; sf_cold and fs_hot,
+whose busy times were lower in the last CI run, were not run again). Both clocks of the specification (100
+and 77 MHz) are well above the minimum cycle.
+
+An edge that comes while the port is busy starts no access. The controller ignores it, but the port's
+registers take its address, data and write enable, so the access in flight may finish on the new row or
+turn into a write. Q and every word that either access may write are then undefined. An edge with CEN high
+while the port is busy clears the busy register early, with the same result. An unknown level of CEN, WEN
+or an address bit at an edge leaves undefined every word that the access may write, and Q if it may read.
+The model counts each case (busy_edges, unknown_inputs and collisions, indexed by port) and makes the
+affected Q and words unknown.
 
 Energy and power
 ----------------
@@ -204,9 +244,15 @@ Energy and power
    * - Port A's main-bitline precharge charge of a different-row read
      - 98.8 fC, 25.7 fC on the tracking bitline
      - column bench, extracted array
-   * - Read energy from both supplies, different row and same row
-     - 2.43 pJ in both modes
-     - model
+   * - Read energy from both supplies, different row and same row, all eight outputs moving
+     - 2.35 pJ in both modes: 0.69 pJ of front end, 0.93 pJ of controller, wordline drivers and tracking,
+       0.41 pJ of columns, 0.18 pJ of outputs and 0.14 pJ of bitline and tracking precharge, with 4 fJ
+       more for each input pin that changes
+     - model, from block runs at tt
+   * - Supply power on the power bench's stimulus (seven reads in 40 ns)
+     - 399.2 uW from the model against 393.4 uW from the transistors, 1.5 % apart (the project's limit
+       is 10 %)
+     - model bench at tt, which runs the power bench's pattern on the whole macro itself
    * - Bitline and tracking precharge energy of a read
      - 143 fJ, against 129 fJ (107.6 fC) in the whole-macro reference read
      - model; model bench's reference read
@@ -219,14 +265,73 @@ the 15 % stretch row.
 
 .. image:: plots/energy_same_row.png
 
-The curve comes from 5,000 cycles of random traffic on each port at 100 and 77 MHz for each same-row
-fraction, on the model at tt. The same-row fraction is the share of reads addressed to the row that the other
-port accesses in that cycle. The energy per read hardly moves with it, for two reasons. The two ports'
-wordlines overlap only when their clock edges fall within about 0.3 ns of each other, so even when every
-read addresses the other port's row, 338 of 6,217 reads are timed as same-row reads. And a real same-row
-read draws a lower cell current over its longer wordline pulse, so its bitline charge is close to that of a
-different-row read. The saving of the technique shows against the forced same-row path (the precharge
-saving row), where the longer pulse meets the full cell current.
+The curve and the table below come from `make long-traffic` on the model at tt, run on this branch with the
+parameters of the model bench at tt: 1,030,891 accesses, 988,308 reads checked, no wrong read and no flag,
+in 448 CPU s. Each point is 20,000 cycles of port A. With 100 and 77 MHz the ports mix reads, writes and idle
+edges and a read takes the other port's row with a set chance. With both clocks at 100 MHz both ports only
+read, port B follows port A's row, and port B's edges trail port A's by 0 to 1 ns. The share is that of reads
+whose tracking saw the other port's wordline open on the same row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks
+     - Port B's offset
+     - Reads on the other port's row
+     - Same-row share
+     - Energy a read
+     - Bitline and tracking a read
+   * - 100 and 77 MHz
+     - 0.26 ns at the start
+     - 0 %
+     - 0.4 %
+     - 2.257 pJ
+     - 143.2 fJ
+   * - 100 and 77 MHz
+     - 0.26 ns at the start
+     - 100 %
+     - 5.6 %
+     - 2.213 pJ
+     - 143.2 fJ
+   * - 100 MHz on both
+     - 0 ns
+     - 100 %
+     - 100 %
+     - 2.257 pJ
+     - 142.7 fJ
+   * - 100 MHz on both
+     - 0.25 ns
+     - 100 %
+     - 100 %
+     - 2.258 pJ
+     - 143.3 fJ
+   * - 100 MHz on both
+     - 0.45 ns
+     - 100 %
+     - 100 %
+     - 2.256 pJ
+     - 141.8 fJ
+   * - 100 MHz on both
+     - 0.50 ns
+     - 100 %
+     - 50 %
+     - 2.256 pJ
+     - 141.5 fJ
+   * - 100 MHz on both
+     - 0.55 to 1 ns
+     - 100 %
+     - 0 %
+     - 2.257 to 2.258 pJ
+     - 142.4 to 143.3 fJ
+
+The wordlines of the two ports overlap in a read's tracking time only when port B's edge trails port A's by
+less than about 0.5 ns. At 100 and 77 MHz the edges come that close only now and then, so at most 5.6 % of
+the reads are same-row reads even when every read addresses the other port's row. The
+energy per read hardly moves with the share. A same-row read draws a lower cell current over its longer
+wordline pulse, so its bitline charge is close to that of a different-row read. The saving of the technique
+shows against the forced same-row path (the precharge saving row), where the longer pulse meets the full
+cell current. At 100 and 77 MHz the energy per read falls by 2 % as more reads address the other port's row,
+because a port then repeats rows more often and its outputs move less.
 
 Bitline split and error budget
 ------------------------------

@@ -852,3 +852,64 @@ same runs take about a third less CPU time on a quiet machine (the reference rea
 met. The largest items are the 30 column mismatch samples (4,352 s in the second run), the traffic runs
 (3,625 s) and the function runs (1,991 s); the model bench adds some 600 s over the five corners, and the
 logic bench and the two new faults some 800 s.
+
+Model misuse flags, power and long traffic
+------------------------------------------
+
+Failure: at 500 MHz on one port the model served every second edge and returned each word wrong but known,
+with no flag. The front end's busy register reloads on an edge that comes while the port is busy, so READY
+never rises again and the edge is dropped, while the address, data and write registers take the new
+levels under the access in flight. The model now counts such an edge in busy_edges, makes the port's Q
+unknown, and makes unknown every word that the access in flight or the dropped one may write. The access
+in flight takes the reloaded registers, so a read that is followed by an early write spoils the write's
+word, and the first version, which spoilt only the old access's word, left it known (logic bench, stand-in
+parameters).
+
+Failure: an unknown WEN or CEN at an edge was taken as a read, so the word and Q stayed known. The model now
+counts an unknown CEN, WEN or address bit in unknown_inputs and makes unknown the words that the access may
+write and Q if it may read. An unknown CEN leaves the front end's busy register unknown, so no READY rises,
+and the model holds the port busy for its longest busy time after such an edge.
+
+Failure: the collision window was the other port's previous period, so after a 77 MHz run a write 15 ns
+after the other port's read, whose next edge came 20 ns after it, was not flagged. A port's cycle now runs
+from its edge to its next edge or 100 ns after the edge, whichever comes first, and a write is judged against
+the other port's cycle as it stands at the write's edge. A collision makes both the read's Q and the
+written word unknown. Two edges at one instant are judged once both are in: a first version compared port
+B's edge with port A's old cycle when both edges coincided, and flagged collisions in random traffic at 100
+and 33 MHz that the testbench had kept legal.
+
+The minimum cycle is the longest busy time at the slowest corner with a fifth to spare. The model bench at
+ss_cold gave busy times of 4.35 ns (different-row read), 4.57 ns (same-row read) and 4.78 ns (write), so the
+minimum cycle is 5.74 ns. The same figures at tt are 2.64, 2.75 and 2.90 ns.
+
+Failure: the model drew 2.43 pJ a read whatever the data, which comes to 426 uW on the power bench's window
+(seven reads in 40 ns, worked from the old parameters) against 393 uW on the transistors, 8.2 % high. The periphery run's read moved all eight outputs
+and carried seven input changes, while on the power pattern the outputs move 32 times in seven reads and
+the inputs change ten times. The periphery run now reads the same word twice, and the write's inputs change
+during the second read, so the two reads split each block's energy at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Before
+     - Now
+   * - Front end, a read
+     - 0.749 pJ with seven input changes
+     - 0.687 pJ, and 4.1 fJ an input change
+   * - Controller, wordline drivers and columns, a read
+     - 1.541 pJ with eight outputs moving
+     - 1.344 pJ, and 22.2 fJ an output that moves
+
+The model counts the outputs that each read moves and the input pins that change. On the power bench's
+stimulus at tt it gives 399.2 uW against 393.4 uW for the transistors, 1.5 % high (model bench, tt, on this
+branch). The bitline and tracking precharge is 25.1 uW in the model against 23.2 uW drawn from VDDA. The
+transistor run in the model bench took 410 CPU s beside other simulations, and the bench's five transistor
+runs 624 CPU s in all at tt.
+
+Failure: the first long traffic run took 173 CPU s for 51,544 accesses, because the model stepped a read in
+1 ps steps for as long as the other port's wordline was open on the same row. Each port now publishes the
+time at which its wordline will fall at its present tracking current, and the other port steps to that time
+at once. The same run then took 15 CPU s, with the same reads and energies within 1e-5 pJ. A second
+failure of the same run was a phase sweep in which each port took the row of the other's running read, so
+both kept one row and no output ever moved. Port A now picks its rows and port B follows.
