@@ -913,3 +913,12 @@ time at which its wordline will fall at its present tracking current, and the ot
 at once. The same run then took 15 CPU s, with the same reads and energies within 1e-5 pJ. A second
 failure of the same run was a phase sweep in which each port took the row of the other's running read, so
 both kept one row and no output ever moved. Port A now picks its rows and port B follows.
+
+The logic bench holds a case for each flag: an edge while busy on each port (port A before its wordline
+opens, port B during a write), an unknown CEN with a read and with a write, an unknown WEN, an unknown
+address bit on a write and on a read, a write 50 ns after a read of a port whose clock then stops, a write
+after that port's longest cycle (no flag), and the write 15 ns after a 77 MHz port's read whose next edge
+comes 20 ns after it. Each case checks its flag count and that Q or the word is unknown, and every phase of
+random legal traffic checks that no flag of any kind was raised. With the block runs of tt the bench gives
+0 failures and the reset test 0 unknown outputs (signoff sim of the logic bench at tt on this branch). The
+model bench at ff_hot gave busy times of 1.86, 1.93 and 2.03 ns and a same-row clock-to-Q of 1.68 ns.
