@@ -180,8 +180,9 @@ Clock-to-Q runs from the clock pin's half-supply crossing to the slowest output'
 output (function bench, extracted array). The specification's limit is 5 ns at the worst corner. The busy
 time in the table is the model's different-row read from the clock edge to the end of the bitlines'
 precharge, after which the port takes its next edge. The model takes its delays from block runs at each
-corner; at tt it reads 1.8 % faster than one whole-macro read of the extracted transistors (2.357 ns),
-against the specification's 10 %.
+corner. At tt it reads in 2.322 ns, 1.5 % faster than one whole-macro read of the extracted transistors
+(2.357 ns), against the specification's 10 % (model bench at tt on this branch; 1.8 % in the CI run above,
+before the periphery run gained its second read).
 
 A port's cycle starts at its clock edge and ends at its next edge, or 100 ns after the edge if the clock
 stops first. The collision rule of the Operation section is judged on these cycles, so a write to a word
