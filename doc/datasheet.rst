@@ -181,8 +181,8 @@ output (function bench, extracted array). The specification's limit is 5 ns at t
 time in the table is the model's different-row read from the clock edge to the end of the bitlines'
 precharge, after which the port takes its next edge. The model takes its delays from block runs at each
 corner. At tt it reads in 2.322 ns, 1.5 % faster than one whole-macro read of the extracted transistors
-(2.357 ns), against the specification's 10 % (model bench at tt on this branch; 1.8 % in the CI run above,
-before the periphery run gained its second read).
+(2.357 ns), against the specification's 10 % (model bench at tt on the sources of commit e1f5e55; 1.8 % in
+the CI run above, before the periphery run gained its second read).
 
 A port's cycle starts at its clock edge and ends at its next edge, or 100 ns after the edge if the clock
 stops first. The collision rule of the Operation section is judged on these cycles, so a write to a word
@@ -212,9 +212,9 @@ minimum cycle is the longest busy time at the slowest corner with a fifth to spa
      -
      - 5.74 ns
 
-The busy times come from the model (model bench, run on this branch at tt and ss_cold; sf_cold and fs_hot,
-whose busy times were lower in the last CI run, were not run again). Both clocks of the specification (100
-and 77 MHz) are well above the minimum cycle.
+The busy times come from the model (model bench at tt and ss_cold on the sources of commit e1f5e55; sf_cold
+and fs_hot, whose busy times were lower in the last CI run, were not run again). The periods of both clocks
+of the specification (100 and 77 MHz) are well above the minimum cycle.
 
 An edge that comes while the port is busy starts no access. The controller ignores it, but the port's
 registers take its address, data and write enable, so the access in flight may finish on the new row or
@@ -266,12 +266,12 @@ the 15 % stretch row.
 
 .. image:: plots/energy_same_row.png
 
-The curve and the table below come from `make long-traffic` on the model at tt, run on this branch with the
-parameters of the model bench at tt: 1,030,891 accesses, 988,308 reads checked, no wrong read and no flag,
-in 448 CPU s. Each point is 20,000 cycles of port A. With 100 and 77 MHz the ports mix reads, writes and idle
-edges and a read takes the other port's row with a set chance. With both clocks at 100 MHz both ports only
-read, port B follows port A's row, and port B's edges trail port A's by 0 to 1 ns. The share is that of reads
-whose tracking saw the other port's wordline open on the same row.
+The curve and the table below come from `make long-traffic` on the model at tt on the sources of commit
+e1f5e55, with the parameters of the model bench at tt: 1,030,891 accesses, 988,308 reads checked, no wrong
+read and no flag, in 448 CPU s. Each point is 20,000 cycles of port A. With 100 and 77 MHz the ports mix
+reads, writes and idle edges, and a read takes the other port's row with a set chance. With both clocks at
+100 MHz both ports only read, port B follows port A's row, and port B's edges trail port A's by 0 to 1 ns.
+The share is that of reads whose tracking saw the other port's wordline open on the same row.
 
 .. list-table::
    :header-rows: 1

@@ -883,10 +883,11 @@ ss_cold gave busy times of 4.35 ns (different-row read), 4.57 ns (same-row read)
 minimum cycle is 5.74 ns. The same figures at tt are 2.64, 2.75 and 2.90 ns.
 
 Failure: the model drew 2.43 pJ a read whatever the data, which comes to 426 uW on the power bench's window
-(seven reads in 40 ns, worked from the old parameters) against 393 uW on the transistors, 8.2 % high. The periphery run's read moved all eight outputs
-and carried seven input changes, while on the power pattern the outputs move 32 times in seven reads and
-the inputs change ten times. The periphery run now reads the same word twice, and the write's inputs change
-during the second read, so the two reads split each block's energy at tt:
+(seven reads in 40 ns, worked from the old parameters) against 393 uW on the transistors, 8.2 % high. The
+periphery run's read moved all eight outputs and carried seven input changes, while on the power pattern
+the outputs move 32 times in seven reads and the inputs change ten times. The periphery run now reads the
+same word twice, and the write's inputs change during the second read, so the two reads split each block's
+energy at tt:
 
 .. list-table::
    :header-rows: 1
@@ -902,10 +903,10 @@ during the second read, so the two reads split each block's energy at tt:
      - 1.344 pJ, and 22.2 fJ an output that moves
 
 The model counts the outputs that each read moves and the input pins that change. On the power bench's
-stimulus at tt it gives 399.2 uW against 393.4 uW for the transistors, 1.5 % high (model bench, tt, on this
-branch). The bitline and tracking precharge is 25.1 uW in the model against 23.2 uW drawn from VDDA. The
-transistor run in the model bench took 410 CPU s beside other simulations, and the bench's five transistor
-runs 624 CPU s in all at tt.
+stimulus at tt it gives 399.2 uW against 393.4 uW for the transistors, 1.5 % high (model bench at tt on the
+sources of commit e1f5e55). The bitline and tracking precharge is 25.1 uW in the model against 23.2 uW drawn
+from VDDA. The transistor power run in the model bench took 410 CPU s beside other simulations, and the
+bench's five transistor runs 624 CPU s in all at tt.
 
 Failure: the first long traffic run took 173 CPU s for 51,544 accesses, because the model stepped a read in
 1 ps steps for as long as the other port's wordline was open on the same row. Each port now publishes the
@@ -920,5 +921,6 @@ address bit on a write and on a read, a write 50 ns after a read of a port whose
 after that port's longest cycle (no flag), and the write 15 ns after a 77 MHz port's read whose next edge
 comes 20 ns after it. Each case checks its flag count and that Q or the word is unknown, and every phase of
 random legal traffic checks that no flag of any kind was raised. With the block runs of tt the bench gives
-0 failures and the reset test 0 unknown outputs (signoff sim of the logic bench at tt on this branch). The
-model bench at ff_hot gave busy times of 1.86, 1.93 and 2.03 ns and a same-row clock-to-Q of 1.68 ns.
+0 failures and the reset test 0 unknown outputs (signoff sim of the logic bench at tt on the sources of
+commit e1f5e55). The model bench at ff_hot gave busy times of 1.86, 1.93 and 2.03 ns and a same-row
+clock-to-Q of 1.68 ns.
