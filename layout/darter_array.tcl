@@ -31,8 +31,12 @@ set cell_w 4.78
 set cell_h 3.46
 set replica_w 8.20
 set twl_x {5.60 7.20}
-set shield_x 6.30
 set tie_w 1.60
+
+# Set the wordline band (y of each line's lower edge). WLB sits 0.21 um below
+# WLA, the most that the bitline landing pads under it allow.
+set wla_y 3.14
+set wlb_y 2.77
 
 drc off
 
@@ -77,7 +81,7 @@ proc via2_at {x y} {
 
 # Draw the devices shared by the bitcell and the replica cell
 proc draw_core {width tie} {
-    global cell_h
+    global cell_h wlb_y
 
     # draw the VSS rail and the n-well
     rect metal1 0 0 $width 0.16
@@ -131,7 +135,7 @@ proc draw_core {width tie} {
     foreach {x1 x2} {1.415 1.915 2.865 3.365} {
         rect poly $x1 2.255 $x2 3.03
         set xc [expr {($x1 + $x2) / 2.0}]
-        rect pc [expr {$xc - 0.08}] 2.80 [expr {$xc + 0.08}] 2.96
+        rect pc [expr {$xc - 0.08}] $wlb_y [expr {$xc + 0.08}] [expr {$wlb_y + 0.16}]
     }
 
     # connect the bitline contacts to their tracks
@@ -139,7 +143,7 @@ proc draw_core {width tie} {
         set left [expr {min($contact - 0.13, $track - 0.15)}]
         set right [expr {max($contact + 0.13, $track + 0.15)}]
         rect metal1 $left 2.43 $right 2.59
-        via1_at $track 2.51
+        via1_at $track 2.48
     }
 
     # run the tracks BLA VSS BLB VDDA BLBB VSS BLAB, VSS halves on the edges
@@ -153,53 +157,60 @@ proc draw_core {width tie} {
 load darter_bitcell
 draw_core $cell_w 0
 rect metal2 [expr {$cell_w - 0.10}] 0 $cell_w $cell_h
-rect metal1 0 2.80 $cell_w 2.96
-rect metal1 0 3.14 $cell_w 3.30
+rect metal1 0 $wlb_y $cell_w [expr {$wlb_y + 0.16}]
+rect metal1 0 $wla_y $cell_w [expr {$wla_y + 0.16}]
 sticky_label Q metal1 1.195 1.90
 sticky_label QB metal1 3.585 1.90
 save $out_dir/darter_bitcell
 puts "darter_array.tcl: drew darter_bitcell"
 
-# Draw the replica cells. Their gate lines stop short of the left edge so that
-# they never touch column 0's wordlines. A tracking cell lands them on the two
-# tracking wordlines on the right, and a dummy ties them to the VSS rail.
-# The tracking wordlines run on Metal3, with VSS shields 0.5 to 0.8 um away
-# between them and on the edge. On Metal2 at minimum space to their shields
-# they carried 30 fF each, six times what the read path was sized for. The
-# port A track keeps 1 um from BLAB, whose coupling grows past 0.2 fF nearer.
+# Draw the replica cells. Their gate lines run from the cell's edge over the
+# bitline landing pads as the wordlines do in the bitcell, so the tracking
+# bitline sees the same coupling as a main bitline. A tracking cell lands them
+# on the two tracking wordlines in the zone beside the core, and a dummy ties
+# them to the VSS rail. The tracking wordlines themselves are drawn in the
+# array, only as far as the tracking rows.
 foreach {name tracking} {darter_replica 1 darter_replica_dummy 0} {
     load $name
     draw_core $replica_w 1
     rect metal2 4.68 0 4.88 $cell_h
     rect metal2 [expr {$replica_w - 0.10}] 0 $replica_w $cell_h
-    foreach xt $twl_x {
-        rect metal3 [expr {$xt - 0.10}] 0 [expr {$xt + 0.10}] $cell_h
-    }
-    rect metal3 [expr {$shield_x - 0.10}] 0 [expr {$shield_x + 0.10}] $cell_h
-    rect metal3 [expr {$replica_w - 0.10}] 0 $replica_w $cell_h
     lassign $twl_x track_a track_b
     if {$tracking} {
-        rect metal1 0.40 3.14 [expr {$track_a + 0.15}] 3.30
-        via2_at $track_a 3.25
+        rect metal1 0 $wla_y [expr {$track_a + 0.15}] [expr {$wla_y + 0.16}]
+        via2_at $track_a [expr {$wla_y + 0.11}]
 
-        # run the port A pads to the top edge, where they meet the next row's
-        rect metal2 [expr {$track_a - 0.19}] 3.25 [expr {$track_a + 0.19}] $cell_h
-        rect metal3 [expr {$track_a - 0.15}] 3.25 [expr {$track_a + 0.15}] $cell_h
+        # run the port A pads to the edge, where they meet the next row's
+        rect metal2 [expr {$track_a - 0.19}] [expr {$wla_y + 0.11}] [expr {$track_a + 0.19}] $cell_h
+        rect metal3 [expr {$track_a - 0.15}] [expr {$wla_y + 0.11}] [expr {$track_a + 0.15}] $cell_h
 
-        rect metal1 1.535 2.80 [expr {$track_b + 0.15}] 2.96
-        via2_at $track_b 2.87
+        rect metal1 0 $wlb_y [expr {$track_b + 0.15}] [expr {$wlb_y + 0.16}]
+        via2_at $track_b [expr {$wlb_y + 0.08}]
     } else {
-        rect metal1 0.40 3.14 5.15 3.30
-        rect metal1 0.40 2.80 5.15 2.96
-        rect metal1 4.95 0 5.15 3.30
+        rect metal1 0 $wla_y 5.15 [expr {$wla_y + 0.16}]
+        rect metal1 0 $wlb_y 5.15 [expr {$wlb_y + 0.16}]
+        rect metal1 4.95 0 5.15 [expr {$wla_y + 0.16}]
     }
     sticky_label Q metal1 1.195 1.90
     save $out_dir/$name
     puts "darter_array.tcl: drew $name"
 }
 
-# Draw the tie columns (substrate tie on the rail, n-well tie to VDDA)
-foreach {name wordlines} {darter_tie 0 darter_tie_wl 1} {
+# Draw the edge cell of the dummy rows: the replica's core with the bitcell's
+# wordline band, whose lines are tied to VSS in the middle tie column
+load darter_edge
+draw_core $cell_w 1
+rect metal2 [expr {$cell_w - 0.10}] 0 $cell_w $cell_h
+rect metal1 0 $wlb_y $cell_w [expr {$wlb_y + 0.16}]
+rect metal1 0 $wla_y $cell_w [expr {$wla_y + 0.16}]
+sticky_label Q metal1 1.195 1.90
+save $out_dir/darter_edge
+puts "darter_array.tcl: drew darter_edge"
+
+# Draw the tie columns (substrate tie on the rail, n-well tie to VDDA). The
+# middle column passes the wordlines, and in the dummy rows it also ties them
+# to the rail.
+foreach {name wordlines} {darter_tie 0 darter_tie_wl 1 darter_tie_vss 2} {
     load $name
     rect metal1 0 0 $tie_w 0.16
     rect nwell 0 1.13 $tie_w 2.05
@@ -218,8 +229,11 @@ foreach {name wordlines} {darter_tie 0 darter_tie_wl 1} {
     rect via1 1.35 0.12 1.55 0.32
     rect metal1 1.30 0 1.60 0.37
     if {$wordlines} {
-        rect metal1 0 2.80 $tie_w 2.96
-        rect metal1 0 3.14 $tie_w 3.30
+        rect metal1 0 $wlb_y $tie_w [expr {$wlb_y + 0.16}]
+        rect metal1 0 $wla_y $tie_w [expr {$wla_y + 0.16}]
+    }
+    if {$wordlines == 2} {
+        rect metal1 1.20 0 1.36 [expr {$wla_y + 0.16}]
     }
     save $out_dir/$name
 }
@@ -228,11 +242,9 @@ foreach {name wordlines} {darter_tie 0 darter_tie_wl 1} {
 load darter_array
 box 0 0 0 0
 
-# Place one cell, flipped as its row and column say
-proc place {cell instance x0 width row mirror_x} {
+# Place one cell at y0, flipped upside down and mirrored as asked
+proc place {cell instance x0 width y0 flip_y mirror_x} {
     global cell_h
-    set y0 [expr {$row * $cell_h}]
-    set flip_y [expr {$row % 2}]
     if {$flip_y && $mirror_x} {
         getcell $cell 180 child 0 0 parent [expr {$x0 + $width}] [expr {$y0 + $cell_h}]
     } elseif {$flip_y} {
@@ -246,31 +258,47 @@ proc place {cell instance x0 width row mirror_x} {
     select clear
 }
 
-# Place tie, replica A, replica B, columns 0 to 3, tie, columns 4 to 7, tie.
-# The middle tie keeps every device within 20 um of a tie (LU.a, LU.b).
+# Rows -1 and 16 are the dummy rows. Row r sits at (r + 1) cell heights, and
+# odd rows are upside down, so the dummy rows face the array with their rails.
+proc row_y {r} {
+    global cell_h
+    return [expr {($r + 1) * $cell_h}]
+}
+proc row_flip {r} {
+    return [expr {($r % 2 + 2) % 2}]
+}
+proc row_tag {r} {
+    global rows
+    if {$r < 0} { return bottom }
+    if {$r >= $rows} { return top }
+    return r$r
+}
+set all_rows {}
+for {set r -1} {$r <= $rows} {incr r} { lappend all_rows $r }
+set replica_rows_b {}
+foreach r $replica_rows { lappend replica_rows_b [expr {$rows - 1 - $r}] }
+
+# Lay out the columns from left to right: tie, replica A, columns 0 to 3, tie,
+# columns 4 to 7, replica B (the mirror of A), tie. The middle tie keeps every
+# device within 20 um of a tie (LU.a, LU.b).
 set x 0
 set vss_tracks {0.125}
-set vss_shields {}
 set vdda_tracks {0.80}
 set ties [list [list darter_tie $x 0]]
 set x $tie_w
-set replica_x {}
-foreach tag {a b} mirror {0 1} {
-    lappend replica_x $x
-    for {set r 0} {$r < $rows} {incr r} {
-        set cell [expr {$r in $replica_rows ? "darter_replica" : "darter_replica_dummy"}]
-        place $cell Xreplica_${tag}_r$r $x $replica_w $r $mirror
-    }
-    if {!$mirror} { lappend vss_tracks $x }
-    lappend vss_shields [expr {$x + ($mirror ? $replica_w - $shield_x : $shield_x)}]
-    if {!$mirror} { lappend vss_shields [expr {$x + $replica_w}] }
-    lappend vdda_tracks [expr {$x + ($mirror ? $replica_w - 2.39 : 2.39)}]
-    foreach t {1.20 3.58 4.78} {
-        lappend vss_tracks [expr {$x + ($mirror ? $replica_w - $t : $t)}]
-    }
-    set x [expr {$x + $replica_w}]
-    lappend vss_tracks $x
+
+# replica column A
+set xa $x
+lappend vss_tracks $x [expr {$x + 1.20}] [expr {$x + 3.58}] [expr {$x + 4.78}]
+lappend vdda_tracks [expr {$x + 2.39}]
+foreach r $all_rows {
+    set cell [expr {$r in $replica_rows ? "darter_replica" : "darter_replica_dummy"}]
+    place $cell Xreplica_a_[row_tag $r] $x $replica_w [row_y $r] [row_flip $r] 0
 }
+set x [expr {$x + $replica_w}]
+lappend vss_tracks $x
+
+# main columns
 set column_x {}
 for {set c 0} {$c < $columns} {incr c} {
     if {$c == $columns / 2} {
@@ -281,42 +309,109 @@ for {set c 0} {$c < $columns} {incr c} {
     }
     set mirror [expr {$c % 2}]
     lappend column_x $x
-    for {set r 0} {$r < $rows} {incr r} {
-        place darter_bitcell Xcell_r${r}_c$c $x $cell_w $r $mirror
+    foreach r $all_rows {
+        if {$r < 0 || $r >= $rows} {
+            place darter_edge Xedge_[row_tag $r]_c$c $x $cell_w [row_y $r] [row_flip $r] $mirror
+        } else {
+            place darter_bitcell Xcell_r${r}_c$c $x $cell_w [row_y $r] [row_flip $r] $mirror
+        }
     }
     lappend vdda_tracks [expr {$x + 2.39}]
     foreach t {1.20 3.58} { lappend vss_tracks [expr {$x + $t}] }
     set x [expr {$x + $cell_w}]
     lappend vss_tracks $x
 }
-lappend ties [list darter_tie_wl $x 1]
+
+# replica column B
+set xb $x
+foreach r $all_rows {
+    set cell [expr {$r in $replica_rows_b ? "darter_replica" : "darter_replica_dummy"}]
+    place $cell Xreplica_b_[row_tag $r] $x $replica_w [row_y $r] [row_flip $r] 1
+}
+foreach t {1.20 3.58 4.78} { lappend vss_tracks [expr {$x + $replica_w - $t}] }
+lappend vdda_tracks [expr {$x + $replica_w - 2.39}]
+set x [expr {$x + $replica_w}]
+lappend vss_tracks $x
+
+lappend ties [list darter_tie $x 1]
 lappend vdda_tracks [expr {$x + 0.80}]
 set x [expr {$x + $tie_w}]
 set array_w $x
 lappend vss_tracks [expr {$x - 0.125}]
-set array_h [expr {$rows * $cell_h}]
+set array_h [expr {($rows + 2) * $cell_h}]
 
 set index 0
 foreach tie $ties {
     lassign $tie cell x0 mirror
-    for {set r 0} {$r < $rows} {incr r} {
-        place $cell Xtie${index}_r$r $x0 $tie_w $r $mirror
+    foreach r $all_rows {
+        set this $cell
+        if {$cell eq "darter_tie_wl" && ($r < 0 || $r >= $rows)} { set this darter_tie_vss }
+        place $this Xtie${index}_[row_tag $r] $x0 $tie_w [row_y $r] [row_flip $r] $mirror
     }
     incr index
 }
 
-# Strap the VSS tracks below the array and the VDDA tracks above it
+# Find the centre of each tracking pad in a replica column's rows, in the
+# column's own x
+proc twl_pads {x0 mirror tracking_rows} {
+    global twl_x wla_y wlb_y cell_h replica_w
+    set pads {}
+    foreach t $twl_x y_cell [list [expr {$wla_y + 0.11}] [expr {$wlb_y + 0.08}]] {
+        set xt [expr {$mirror ? $x0 + $replica_w - $t : $x0 + $t}]
+        set ys {}
+        foreach r $tracking_rows {
+            set y0 [row_y $r]
+            lappend ys [expr {[row_flip $r] ? $y0 + $cell_h - $y_cell : $y0 + $y_cell}]
+        }
+        lappend pads $xt [lsort -real $ys]
+    }
+    return $pads
+}
+
+# Strap the VSS tracks below the array and the VDDA tracks above it. Each
+# strap leaves a gap where its port's tracking wordlines leave the array, and
+# a piece of strap that reaches no track is left out. The VDDA pieces are
+# joined under the gap on Metal2, because VDDA has no other metal path between
+# them and would reach the far piece only through the n-well. VSS has the rails.
 set strap_low -1.20
 set strap_high [expr {$array_h + 1.20}]
-rect metal3 0 $strap_low $array_w [expr {$strap_low + 0.60}]
-rect metal3 0 [expr {$strap_high - 0.60}] $array_w $strap_high
+set pads_a [twl_pads $xa 0 $replica_rows]
+set pads_b [twl_pads $xb 1 $replica_rows_b]
+proc strap {y1 y2 cuts tracks bridge} {
+    global array_w
+    set edges [list 0]
+    foreach xc [lsort -real $cuts] {
+        lappend edges [expr {$xc - 0.35}] [expr {$xc + 0.35}]
+    }
+    lappend edges $array_w
+    set pieces {}
+    foreach {x1 x2} $edges {
+        set used 0
+        foreach xs $tracks {
+            if {$xs - 0.12 >= $x1 && $xs + 0.12 <= $x2} { set used 1 }
+        }
+        if {$used} {
+            rect metal3 $x1 $y1 $x2 $y2
+            lappend pieces $x1 $x2
+        }
+    }
+    if {!$bridge} { return }
+    set ym1 [expr {$y1 + 0.15}]
+    set ym2 [expr {$y2 - 0.15}]
+    foreach {left_1 left_2} [lrange $pieces 0 end-2] {right_1 right_2} [lrange $pieces 2 end] {
+        set xl [expr {$left_2 - 0.25}]
+        set xr [expr {$right_1 + 0.25}]
+        rect metal2 [expr {$xl - 0.12}] $ym1 [expr {$xr + 0.12}] $ym2
+        rect via2 [expr {$xl - 0.10}] [expr {$ym1 + 0.05}] [expr {$xl + 0.10}] [expr {$ym2 - 0.05}]
+        rect via2 [expr {$xr - 0.10}] [expr {$ym1 + 0.05}] [expr {$xr + 0.10}] [expr {$ym2 - 0.05}]
+    }
+}
+strap $strap_low [expr {$strap_low + 0.60}] [list [lindex $pads_a 0] [lindex $pads_a 2]] $vss_tracks 0
+strap [expr {$strap_high - 0.60}] $strap_high [list [lindex $pads_b 0] [lindex $pads_b 2]] $vdda_tracks 1
 foreach xs $vss_tracks {
     rect metal2 [expr {$xs - 0.10}] $strap_low [expr {$xs + 0.10}] 0
     rect metal2 [expr {$xs - 0.12}] [expr {$strap_low + 0.15}] [expr {$xs + 0.12}] [expr {$strap_low + 0.45}]
     rect via2 [expr {$xs - 0.10}] [expr {$strap_low + 0.20}] [expr {$xs + 0.10}] [expr {$strap_low + 0.40}]
-}
-foreach xs $vss_shields {
-    rect metal3 [expr {$xs - 0.10}] $strap_low [expr {$xs + 0.10}] 0
 }
 foreach xs $vdda_tracks {
     rect metal2 [expr {$xs - 0.10}] $array_h [expr {$xs + 0.10}] $strap_high
@@ -324,19 +419,37 @@ foreach xs $vdda_tracks {
     rect via2 [expr {$xs - 0.10}] [expr {$strap_high - 0.40}] [expr {$xs + 0.10}] [expr {$strap_high - 0.20}]
 }
 
-# Label the ports
+# Draw the tracking wordlines on Metal3 from the array's edge to the farthest
+# tracking row: port A's enter from below, port B's from above
+set twl_low [expr {$strap_low - 0.60}]
+set twl_high [expr {$strap_high + 0.60}]
+set twl_length 0
+foreach {xt ys} $pads_a name {TWLA_A TWLA_B} {
+    set top [expr {[lindex $ys end] + 0.15}]
+    rect metal3 [expr {$xt - 0.10}] $twl_low [expr {$xt + 0.10}] $top
+    set twl_length [expr {max($twl_length, $top - $twl_low)}]
+}
+foreach {xt ys} $pads_b name {TWLB_A TWLB_B} {
+    set bottom [expr {[lindex $ys 0] - 0.15}]
+    rect metal3 [expr {$xt - 0.10}] $bottom [expr {$xt + 0.10}] $twl_high
+    set twl_length [expr {max($twl_length, $twl_high - $bottom)}]
+}
+
+# Label the ports. Port A's wordlines are labelled at column 0 and port B's at
+# column 7, the ends that face their drivers.
 set label_y [expr {$array_h - 0.5}]
+set x_first [expr {[lindex $column_x 0] + 0.5}]
+set x_last [expr {[lindex $column_x end] + $cell_w - 0.5}]
 for {set r 0} {$r < $rows} {incr r} {
-    set y0 [expr {$r * $cell_h}]
-    if {$r % 2} {
-        set ya [expr {$y0 + $cell_h - 3.22}]
-        set yb [expr {$y0 + $cell_h - 2.88}]
-    } else {
-        set ya [expr {$y0 + 3.22}]
-        set yb [expr {$y0 + 2.88}]
+    set y0 [row_y $r]
+    set ya [expr {$wla_y + 0.08}]
+    set yb [expr {$wlb_y + 0.08}]
+    if {[row_flip $r]} {
+        set ya [expr {$cell_h - $ya}]
+        set yb [expr {$cell_h - $yb}]
     }
-    sticky_label WLA$r metal1 [expr {$array_w - 0.8}] $ya
-    sticky_label WLB$r metal1 [expr {$array_w - 0.8}] $yb
+    sticky_label WLA$r metal1 $x_first [expr {$y0 + $ya}]
+    sticky_label WLB$r metal1 $x_last [expr {$y0 + $yb}]
 }
 for {set c 0} {$c < $columns} {incr c} {
     set x0 [lindex $column_x $c]
@@ -345,21 +458,21 @@ for {set c 0} {$c < $columns} {incr c} {
         sticky_label $name$c metal2 $xt $label_y
     }
 }
-lassign $replica_x xa xb
 foreach name {TBLA RA_BLB RA_BLBB RA_BLAB} t {0.41 1.98 2.80 4.37} {
     sticky_label $name metal2 [expr {$xa + $t}] $label_y
 }
 foreach name {RB_BLA TBLB RB_BLBB RB_BLAB} t {0.41 1.98 2.80 4.37} {
     sticky_label $name metal2 [expr {$xb + $replica_w - $t}] $label_y
 }
-foreach name {TWLA_A TWLA_B} t $twl_x {
-    sticky_label $name metal3 [expr {$xa + $t}] $label_y
+foreach {xt ys} $pads_a name {TWLA_A TWLA_B} {
+    sticky_label $name metal3 $xt [expr {$twl_low + 0.20}]
 }
-foreach name {TWLB_A TWLB_B} t $twl_x {
-    sticky_label $name metal3 [expr {$xb + $replica_w - $t}] $label_y
+foreach {xt ys} $pads_b name {TWLB_A TWLB_B} {
+    sticky_label $name metal3 $xt [expr {$twl_high - 0.20}]
 }
 sticky_label VSS metal3 [expr {$array_w / 2.0 + 0.6}] [expr {$strap_low + 0.30}]
 sticky_label VDDA metal3 [expr {$array_w / 2.0 + 0.6}] [expr {$strap_high - 0.30}]
 save $out_dir/darter_array
-puts [format "darter_array.tcl: cell %.2f x %.2f um, array %.2f x %.2f um" $cell_w $cell_h $array_w $array_h]
+puts [format "darter_array.tcl: cell %.2f x %.2f um, array %.2f x %.2f um, tracking wordlines %.2f um" \
+    $cell_w $cell_h $array_w $array_h $twl_length]
 quit -noprompt

@@ -3,8 +3,10 @@
 
 set rows 16
 set columns 8
-# k = 2: with k = 3 the tracking time was too short against the controller's fixed delay
-set replica_rows {0 1}
+# Port A's tracking rows, k = 2. With k = 3 the tracking time was too short against the controller's
+# fixed delay. Port A's tracking wordlines enter from below and port B's from above, so port B takes
+# the mirror rows, and both keep one row between them and the dummy row at the edge.
+set replica_rows {1 2}
 # the layout script reads the tracking rows from the line above
 
 proc port_list {rows columns} {
@@ -51,17 +53,31 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 puts $out ""
+# Put a row of data-tied cells with grounded gates at each edge. They give the edge rows the same
+# neighbours as the rest, and they load every bitline and tracking bitline alike.
+puts $out "* Dummy rows at the bottom and top edges, gates grounded"
+foreach edge {bottom top} {
+    for {set c 0} {$c < $columns} {incr c} {
+        puts $out "Xedge_${edge}_c${c} VSS VSS BLA$c BLAB$c BLB$c BLBB$c VDDA VSS darter_replica"
+    }
+}
+puts $out ""
+
 # one replica column: k tracking cells on the tracking wordlines, the rest dummies with grounded gates
 proc replica_column {out rows replica_rows tag gates bitlines} {
-    puts $out "* Replica column [string toupper $tag], tracking cells on [join $gates { and }], dummies grounded"
-    for {set r 0} {$r < $rows} {incr r} {
-        set wordlines [expr {$r in $replica_rows ? $gates : {VSS VSS}}]
-        puts $out "Xreplica_${tag}_r$r [join $wordlines] [join $bitlines] VDDA VSS darter_replica"
+    puts $out "* Replica column [string toupper $tag], tracking rows [join $replica_rows {, }], dummies grounded"
+    for {set index -1} {$index <= $rows} {incr index} {
+        set tag_row [expr {$index < 0 ? "bottom" : ($index >= $rows ? "top" : "r$index")}]
+        set wordlines [expr {$index in $replica_rows ? $gates : {VSS VSS}}]
+        puts $out "Xreplica_${tag}_$tag_row [join $wordlines] [join $bitlines] VDDA VSS darter_replica"
     }
     puts $out ""
 }
+set replica_rows_b {}
+foreach r $replica_rows { lappend replica_rows_b [expr {$rows - 1 - $r}] }
+set replica_rows_b [lsort -integer $replica_rows_b]
 replica_column $out $rows $replica_rows a {TWLA_A TWLA_B} {TBLA RA_BLAB RA_BLB RA_BLBB}
-replica_column $out $rows $replica_rows b {TWLB_A TWLB_B} {RB_BLA RB_BLAB TBLB RB_BLBB}
+replica_column $out $rows $replica_rows_b b {TWLB_A TWLB_B} {RB_BLA RB_BLAB TBLB RB_BLBB}
 puts $out ".ends darter_array"
 close $out
-puts "wrote spice/darter_array.sp ([expr {$rows * ($columns + 2)}] cells)"
+puts "wrote spice/darter_array.sp ([expr {($rows + 2) * ($columns + 2)}] cells, tracking rows $replica_rows and $replica_rows_b)"

@@ -137,10 +137,29 @@ Xcell_r15_c5 WLA15 WLB15 BLA5 BLAB5 BLB5 BLBB5 VDDA VSS darter_bitcell
 Xcell_r15_c6 WLA15 WLB15 BLA6 BLAB6 BLB6 BLBB6 VDDA VSS darter_bitcell
 Xcell_r15_c7 WLA15 WLB15 BLA7 BLAB7 BLB7 BLBB7 VDDA VSS darter_bitcell
 
-* Replica column A, tracking cells on TWLA_A and TWLA_B, dummies grounded
-Xreplica_a_r0 TWLA_A TWLA_B TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
+* Dummy rows at the bottom and top edges, gates grounded
+Xedge_bottom_c0 VSS VSS BLA0 BLAB0 BLB0 BLBB0 VDDA VSS darter_replica
+Xedge_bottom_c1 VSS VSS BLA1 BLAB1 BLB1 BLBB1 VDDA VSS darter_replica
+Xedge_bottom_c2 VSS VSS BLA2 BLAB2 BLB2 BLBB2 VDDA VSS darter_replica
+Xedge_bottom_c3 VSS VSS BLA3 BLAB3 BLB3 BLBB3 VDDA VSS darter_replica
+Xedge_bottom_c4 VSS VSS BLA4 BLAB4 BLB4 BLBB4 VDDA VSS darter_replica
+Xedge_bottom_c5 VSS VSS BLA5 BLAB5 BLB5 BLBB5 VDDA VSS darter_replica
+Xedge_bottom_c6 VSS VSS BLA6 BLAB6 BLB6 BLBB6 VDDA VSS darter_replica
+Xedge_bottom_c7 VSS VSS BLA7 BLAB7 BLB7 BLBB7 VDDA VSS darter_replica
+Xedge_top_c0 VSS VSS BLA0 BLAB0 BLB0 BLBB0 VDDA VSS darter_replica
+Xedge_top_c1 VSS VSS BLA1 BLAB1 BLB1 BLBB1 VDDA VSS darter_replica
+Xedge_top_c2 VSS VSS BLA2 BLAB2 BLB2 BLBB2 VDDA VSS darter_replica
+Xedge_top_c3 VSS VSS BLA3 BLAB3 BLB3 BLBB3 VDDA VSS darter_replica
+Xedge_top_c4 VSS VSS BLA4 BLAB4 BLB4 BLBB4 VDDA VSS darter_replica
+Xedge_top_c5 VSS VSS BLA5 BLAB5 BLB5 BLBB5 VDDA VSS darter_replica
+Xedge_top_c6 VSS VSS BLA6 BLAB6 BLB6 BLBB6 VDDA VSS darter_replica
+Xedge_top_c7 VSS VSS BLA7 BLAB7 BLB7 BLBB7 VDDA VSS darter_replica
+
+* Replica column A, tracking rows 1, 2, dummies grounded
+Xreplica_a_bottom VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
+Xreplica_a_r0 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
 Xreplica_a_r1 TWLA_A TWLA_B TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
-Xreplica_a_r2 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
+Xreplica_a_r2 TWLA_A TWLA_B TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
 Xreplica_a_r3 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
 Xreplica_a_r4 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
 Xreplica_a_r5 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
@@ -154,10 +173,12 @@ Xreplica_a_r12 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
 Xreplica_a_r13 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
 Xreplica_a_r14 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
 Xreplica_a_r15 VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
+Xreplica_a_top VSS VSS TBLA RA_BLAB RA_BLB RA_BLBB VDDA VSS darter_replica
 
-* Replica column B, tracking cells on TWLB_A and TWLB_B, dummies grounded
-Xreplica_b_r0 TWLB_A TWLB_B RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
-Xreplica_b_r1 TWLB_A TWLB_B RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
+* Replica column B, tracking rows 13, 14, dummies grounded
+Xreplica_b_bottom VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
+Xreplica_b_r0 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
+Xreplica_b_r1 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
 Xreplica_b_r2 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
 Xreplica_b_r3 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
 Xreplica_b_r4 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
@@ -169,8 +190,9 @@ Xreplica_b_r9 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
 Xreplica_b_r10 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
 Xreplica_b_r11 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
 Xreplica_b_r12 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
-Xreplica_b_r13 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
-Xreplica_b_r14 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
+Xreplica_b_r13 TWLB_A TWLB_B RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
+Xreplica_b_r14 TWLB_A TWLB_B RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
 Xreplica_b_r15 VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
+Xreplica_b_top VSS VSS RB_BLA RB_BLAB TBLB RB_BLBB VDDA VSS darter_replica
 
 .ends darter_array
