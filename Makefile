@@ -64,6 +64,7 @@ test-scripts:
 	tclsh tests/test_error_budget.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_logic.tcl
+	tclsh tests/test_array_caps.tcl
 
 # the port front end through OpenROAD-flow-scripts, alone
 flow:

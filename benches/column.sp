@@ -76,22 +76,42 @@ xportb CLKB ACCB WEB D0B RS0B RS1B RS2B RS3B RS4B RS5B RS6B RS7B RS8B RS9B RS10B
 + WLB_N0 WLB_N1 WLB_N2 WLB_N3 WLB_N4 WLB_N5 WLB_N6 WLB_N7 WLB_N8 WLB_N9 WLB_N10 WLB_N11 WLB_N12 WLB_N13 WLB_N14 WLB_N15
 + BLB0 BLBB0 BLB1 BLBB1 BLB2 BLBB2 BLB3 BLBB3 BLB4 BLBB4 BLB5 BLBB5 BLB6 BLBB6 BLB7 BLBB7
 + TBLB RB_BLBB TWLB_B TWLB_A TRACK_SAME VDD VDDA_BLB VDDA_TBLB VSS column_port
-xtrack0 WLA_N0 WLB_N0 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack1 WLA_N1 WLB_N1 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack2 WLA_N2 WLB_N2 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack3 WLA_N3 WLB_N3 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack4 WLA_N4 WLB_N4 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack5 WLA_N5 WLB_N5 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack6 WLA_N6 WLB_N6 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack7 WLA_N7 WLB_N7 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack8 WLA_N8 WLB_N8 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack9 WLA_N9 WLB_N9 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack10 WLA_N10 WLB_N10 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack11 WLA_N11 WLB_N11 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack12 WLA_N12 WLB_N12 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack13 WLA_N13 WLB_N13 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack14 WLA_N14 WLB_N14 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
-xtrack15 WLA_N15 WLB_N15 TWLA_A TWLA_B TWLB_A TWLB_B VDD darter_track_gate
+xtracka0 WLA_N0 WLB0 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka1 WLA_N1 WLB1 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka2 WLA_N2 WLB2 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka3 WLA_N3 WLB3 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka4 WLA_N4 WLB4 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka5 WLA_N5 WLB5 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka6 WLA_N6 WLB6 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka7 WLA_N7 WLB7 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka8 WLA_N8 WLB8 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka9 WLA_N9 WLB9 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka10 WLA_N10 WLB10 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka11 WLA_N11 WLB11 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka12 WLA_N12 WLB12 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka13 WLA_N13 WLB13 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka14 WLA_N14 WLB14 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtracka15 WLA_N15 WLB15 TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrackb0 WLB_N0 WLA0 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb1 WLB_N1 WLA1 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb2 WLB_N2 WLA2 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb3 WLB_N3 WLA3 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb4 WLB_N4 WLA4 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb5 WLB_N5 WLA5 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb6 WLB_N6 WLA6 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb7 WLB_N7 WLA7 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb8 WLB_N8 WLA8 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb9 WLB_N9 WLA9 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb10 WLB_N10 WLA10 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb11 WLB_N11 WLA11 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb12 WLB_N12 WLA12 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb13 WLB_N13 WLA13 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb14 WLB_N14 WLA14 TWLB_B TWLB_A VDD VSS darter_track_gate
+xtrackb15 WLB_N15 WLA15 TWLB_B TWLB_A VDD VSS darter_track_gate
+Cbus_twla_a TWLA_A VSS 6.2f
+Cbus_twla_b TWLA_B VSS 6.2f
+Cbus_twlb_a TWLB_A VSS 6.2f
+Cbus_twlb_b TWLB_B VSS 6.2f
 xholda RA_BLB RA_BLBB VDD VSS darter_holder
 xholdb RB_BLA RB_BLAB VDD VSS darter_holder
 xarray WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
