@@ -33,6 +33,15 @@ set replica_w 8.20
 set twl_x {5.60 7.20}
 set tie_w 1.60
 
+# Set the landing column: the x of the WLA and WLB stacks, the y of their
+# pads and the y of their Metal4 lines. WLB's line drops to the rail, so the
+# two ports' lines of a row cross the replica column 2 um apart; at the pads'
+# 0.48 um pitch they coupled 4 fF more than the wordline band.
+set land_w 1.80
+set land_x {0.55 1.25}
+set land_y {2.78 2.30}
+set land_line_y {2.78 0.60}
+
 # Set the wordline band (y of each line's lower edge). WLB sits 0.21 um below
 # WLA, the most that the bitline landing pads under it allow.
 set wla_y 3.14
@@ -77,6 +86,19 @@ proc via2_at {x y} {
     rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
     rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
     rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# Land a Metal1 pad on Metal4 through stacked Metal2 and Metal3 pads. The
+# Metal2 and Metal3 pads hold their minimum area alone.
+proc via3_at {x y} {
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+    foreach layer {metal2 metal3} {
+        rect $layer [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    }
+    rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect via3 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
 # Draw the devices shared by the bitcell and the replica cell
@@ -238,6 +260,33 @@ foreach {name wordlines} {darter_tie 0 darter_tie_wl 1 darter_tie_vss 2} {
     save $out_dir/$name
 }
 
+# Draw the landing columns between each replica column and the main columns.
+# Each row's two wordlines turn down off the band, WLB first, and climb to
+# Metal4, which crosses the replica column to the array's edge. The dummy
+# rows' variant only carries the rail, the well and the VSS half tracks.
+foreach {name wordlines} {darter_landing 1 darter_landing_edge 0} {
+    load $name
+    rect metal1 0 0 $land_w 0.16
+    rect nwell 0 1.13 $land_w 2.05
+    rect metal2 0 0 0.10 $cell_h
+    rect metal2 [expr {$land_w - 0.10}] 0 $land_w $cell_h
+    if {$wordlines} {
+        lassign $land_x x_a x_b
+        lassign $land_y y_a y_b
+        lassign $land_line_y line_a line_b
+        rect metal1 [expr {$x_b - 0.08}] $wlb_y $land_w [expr {$wlb_y + 0.16}]
+        rect metal1 [expr {$x_b - 0.08}] $y_b [expr {$x_b + 0.08}] [expr {$wlb_y + 0.16}]
+        via3_at $x_b $y_b
+        rect metal4 [expr {$x_b - 0.10}] [expr {$line_b - 0.10}] [expr {$x_b + 0.10}] $y_b
+        rect metal4 0 [expr {$line_b - 0.10}] [expr {$x_b + 0.10}] [expr {$line_b + 0.10}]
+        rect metal1 [expr {$x_a - 0.08}] $wla_y $land_w [expr {$wla_y + 0.16}]
+        rect metal1 [expr {$x_a - 0.08}] $y_a [expr {$x_a + 0.08}] [expr {$wla_y + 0.16}]
+        via3_at $x_a $y_a
+        rect metal4 0 [expr {$y_a - 0.10}] $x_a [expr {$y_a + 0.10}]
+    }
+    save $out_dir/$name
+}
+
 # Place the array
 load darter_array
 box 0 0 0 0
@@ -298,6 +347,15 @@ foreach r $all_rows {
 set x [expr {$x + $replica_w}]
 lappend vss_tracks $x
 
+# landing column A
+set xla $x
+foreach r $all_rows {
+    set cell [expr {$r < 0 || $r >= $rows ? "darter_landing_edge" : "darter_landing"}]
+    place $cell Xlanding_a_[row_tag $r] $x $land_w [row_y $r] [row_flip $r] 0
+}
+set x [expr {$x + $land_w}]
+lappend vss_tracks $x
+
 # main columns
 set column_x {}
 for {set c 0} {$c < $columns} {incr c} {
@@ -321,6 +379,15 @@ for {set c 0} {$c < $columns} {incr c} {
     set x [expr {$x + $cell_w}]
     lappend vss_tracks $x
 }
+
+# landing column B
+set xlb $x
+foreach r $all_rows {
+    set cell [expr {$r < 0 || $r >= $rows ? "darter_landing_edge" : "darter_landing"}]
+    place $cell Xlanding_b_[row_tag $r] $x $land_w [row_y $r] [row_flip $r] 1
+}
+set x [expr {$x + $land_w}]
+lappend vss_tracks $x
 
 # replica column B
 set xb $x
@@ -435,21 +502,20 @@ foreach {xt ys} $pads_b name {TWLB_A TWLB_B} {
     set twl_length [expr {max($twl_length, $twl_high - $bottom)}]
 }
 
-# Label the ports. Port A's wordlines are labelled at column 0 and port B's at
-# column 7, the ends that face their drivers.
+# Run every wordline's Metal4 from its landing columns across the replica
+# columns to both edges of the array, so that each port's drivers reach its
+# own wordlines on one side and the far-end inverters the other port's on the
+# other side. Label port A's at the left edge and port B's at the right.
 set label_y [expr {$array_h - 0.5}]
-set x_first [expr {[lindex $column_x 0] + 0.5}]
-set x_last [expr {[lindex $column_x end] + $cell_w - 0.5}]
 for {set r 0} {$r < $rows} {incr r} {
     set y0 [row_y $r]
-    set ya [expr {$wla_y + 0.08}]
-    set yb [expr {$wlb_y + 0.08}]
-    if {[row_flip $r]} {
-        set ya [expr {$cell_h - $ya}]
-        set yb [expr {$cell_h - $yb}]
+    foreach name [list WLA$r WLB$r] y_pad $land_line_y {
+        set y [expr {[row_flip $r] ? $y0 + $cell_h - $y_pad : $y0 + $y_pad}]
+        rect metal4 0 [expr {$y - 0.10}] $xla [expr {$y + 0.10}]
+        rect metal4 [expr {$xlb + $land_w}] [expr {$y - 0.10}] $array_w [expr {$y + 0.10}]
+        set x_label [expr {[string match WLA* $name] ? 0.3 : $array_w - 0.3}]
+        sticky_label $name metal4 $x_label $y
     }
-    sticky_label WLA$r metal1 $x_first [expr {$y0 + $ya}]
-    sticky_label WLB$r metal1 $x_last [expr {$y0 + $yb}]
 }
 for {set c 0} {$c < $columns} {incr c} {
     set x0 [lindex $column_x $c]
