@@ -1,7 +1,7 @@
 Darter-Bank wordline bump: an idle wordline while the other port's wordline of the same row rises
 
-* Row 5 of each port has its row select high. Port A's wordline rises at 2 ns and falls at 3.5 ns with
-* port B idle, then port B's rises at 6 ns with port A idle, so each port's idle wordline is measured
+* Row 5 of each port has its row select high. Port A's wordline rises at 1 ns and falls at 2 ns with
+* port B idle, then port B's rises at 3.5 ns with port A idle, so each port's idle wordline is measured
 * against the other's edge. All sixteen drivers and tracking gates of each port load the enables and
 * the wordlines as in the macro, and every column is precharged.
 .include build/netlist/darter_wl_driver.spice
@@ -15,8 +15,8 @@ Vvdda vdda 0 {vdda}
 Vvss vss 0 0
 
 * enables and row selects through kit buffers, as the controller and front end drive them
-Vwlen_a wlen_a_in 0 pwl(0 0 2n 0 2.05n {vdd} 3.5n {vdd} 3.55n 0)
-Vwlen_b wlen_b_in 0 pwl(0 0 6n 0 6.05n {vdd} 7.5n {vdd} 7.55n 0)
+Vwlen_a wlen_a_in 0 pwl(0 0 1n 0 1.05n {vdd} 2n {vdd} 2.05n 0)
+Vwlen_b wlen_b_in 0 pwl(0 0 3.5n 0 3.55n {vdd} 4.5n {vdd} 4.55n 0)
 xbuf_wlen_a wlen_a wlen_a_in vdd vss sg13g2_buf_8
 xbuf_wlen_b wlen_b wlen_b_in vdd vss sg13g2_buf_8
 xinv_wlen_a wlen_n_a wlen_a vdd vss sg13g2_inv_4
@@ -143,24 +143,29 @@ xarray wla0 wla1 wla2 wla3 wla4 wla5 wla6 wla7 wla8 wla9 wla10 wla11 wla12 wla13
 
 .control
 set num_threads=1
-save v(wla5) v(wlb5) v(wla4) v(wla6) v(wlb4) v(wlb6)
-tran 2p 9n
+save v(vdd) v(wla5) v(wlb5) v(wla4)
+tran 5p 5.5n
 
 * bump of each idle wordline over its level before the other port's edge
-meas tran base_b avg v(wlb5) from=1.5n to=1.9n
-meas tran peak_b max v(wlb5) from=1.9n to=3.4n
-meas tran base_a avg v(wla5) from=5.5n to=5.9n
-meas tran peak_a max v(wla5) from=5.9n to=7.4n
-meas tran rise_a trig v(wla5) val={0.1*vdd} rise=1 targ v(wla5) val={0.9*vdd} rise=1
-meas tran rise_b trig v(wlb5) val={0.1*vdd} rise=1 targ v(wlb5) val={0.9*vdd} rise=1
-meas tran peak_a4 max v(wla4) from=1.9n to=3.4n
+meas tran base_b avg v(wlb5) from=0.6n to=0.9n
+meas tran peak_b max v(wlb5) from=0.9n to=1.95n
+meas tran base_a avg v(wla5) from=3.1n to=3.4n
+meas tran peak_a max v(wla5) from=3.4n to=4.45n
+meas tran base_a4 avg v(wla4) from=0.6n to=0.9n
+meas tran peak_a4 max v(wla4) from=0.9n to=1.95n
+
+* rise time of the driven wordline, 10 to 90 % of the supply
+let level_low = 0.1 * v(vdd)[0]
+let level_high = 0.9 * v(vdd)[0]
+meas tran rise_a trig v(wla5) val=$&level_low rise=1 targ v(wla5) val=$&level_high rise=1
+meas tran rise_b trig v(wlb5) val=$&level_low rise=1 targ v(wlb5) val=$&level_high rise=1
 let bump_wlb_mv = (peak_b - base_b) * 1000
 let bump_wla_mv = (peak_a - base_a) * 1000
 let bump_mv = bump_wlb_mv
 if bump_wla_mv > bump_mv
   let bump_mv = bump_wla_mv
 end
-let bump_same_port_mv = (peak_a4) * 1000
+let bump_same_port_mv = (peak_a4 - base_a4) * 1000
 let rise_wla_ps = rise_a * 1e12
 let rise_wlb_ps = rise_b * 1e12
 echo bump_wlb_mv = $&bump_wlb_mv
