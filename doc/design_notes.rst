@@ -555,42 +555,83 @@ the rest follows the bursts of access activity, not the simulated time.
 Array layout
 ------------
 
-layout/darter_array.tcl draws the 8T cell and the replica cell in Magic and places 16 x 8 cells and both
-16-cell replica columns. Rows alternate upside down, so neighbours share the VSS rail and the wordline band,
-and odd columns are mirrored. Each column carries the tracks BLA, VSS, BLB, VDDA, BLBB, VSS, BLAB, with a
-VSS track shared between columns, as the wire-load estimate assumed. Well and substrate ties sit in three
-1.6 um tie columns, at both edges and between columns 3 and 4, so every device is within 20 um of a tie.
-The main wordlines run on Metal1 and stop short of the replica columns, and each replica column has its two
-tracking wordlines on Metal2 between VSS shields. The script reads k from scripts/gen_array.tcl.
+layout/darter_array.tcl draws the 8T cell, the replica cell and the dummy-row cell in Magic and places 16 x 8
+cells, both replica columns and a dummy row at each edge. From left to right the array holds a tie column,
+replica column A, landing column A, columns 0 to 3, a tie column, columns 4 to 7, landing column B, replica
+column B and a tie column. Replica column B is the mirror of A, so each port's tracking, controller and
+wordline drivers sit on its own side. Rows alternate upside down, so neighbours share the VSS rail and the
+wordline band, and odd columns are mirrored. Each column carries the tracks BLA, VSS, BLB, VDDA, BLBB, VSS,
+BLAB, with a VSS track shared between columns, as the wire-load estimate assumed. Well and substrate ties
+sit in the three 1.6 um tie columns, so every device is within 20 um of a tie. The script reads the
+tracking rows from scripts/gen_array.tcl.
 
-The cell is 4.78 x 3.46 um, 16.5 um2 a bit, three times the 5.44 um2 that the estimate assumed, because
-of the 0.50 um pass gates and the two ports' tracks. The array with both replica columns and its tie columns
-is 55.88 x 57.76 um (3,228 um2, 25.2 um2 a bit).
+The main wordlines run on Metal1 across the eight columns. In each landing column both wordlines of a row
+turn down off the band and climb to Metal4, which crosses the replica column to the array's edge. Every
+wordline can therefore be reached at both edges: port A's drivers take WLA on the left and port B's take
+WLB on the right, and the far-end inverters of the tracking gating take the other port's wordline at the
+same edges. The wordlines are the only signals that cross the array. Port A's wordlines are labelled at the
+left edge and port B's at the right, both on Metal4.
 
-Extracted wiring capacitance (Magic, C only) against the estimate, which assumed a 25.6 um bitline and a
-34 um wordline:
+Each dummy row holds data-tied cells (the replica cell, QB on VDDA) with both gates on VSS, one in every
+column including the replica columns. The dummy cells touch the bitlines: every main bitline and every
+tracking bitline carries 18 cells, two of them in the dummy rows, so the edge rows see the same neighbours
+as the others and the tracking bitlines stay matched. The dummy rows' wordlines are tied to the rail in the
+middle tie column. They add two drain junctions and about 2.3 fF of wiring to each bitline, about 11 % of
+its wiring, and the column bench's main-bitline charge of a different-row read rose from 98.4 to 107.7 fC
+at tt with them (see the section on the tracking wordline below).
+
+The replica cell's gate lines start at the cell's edge and cross the bitline landing pads as the wordlines
+do in the bitcell. In the first cut port A's lines started at x = 1.535 um and missed the pad over the
+tracking bitline, which in the bitcell couples 0.10 fF a cell to WLB, so TBLA was 6.2 % lighter than BLA0.
+
+WLB now sits 0.21 um below WLA instead of 0.18 um. The bitline landing vias moved 0.03 um down to make room,
+and that is all the band allows: WLA's gate contacts and poly ends already sit at the minimum space to the
+mirrored row's. A wider space would need the pass-gate section of the cell moved down towards the n-well.
+
+The cell is 4.78 x 3.46 um, 16.5 um2 a bit, three times the 5.44 um2 that the estimate assumed, because of
+the 0.50 um pass gates and the two ports' tracks. The array with both replica columns, the landing and tie
+columns, the dummy rows and the straps is 63.04 x 65.88 um (4,153 um2 by its LVS figure, 32.4 um2 a bit)
+against 3,433 um2 before the redraw.
+
+Extracted wiring capacitance (Magic, C only), from `signoff extract signoff/darter_array.toml`, read by
+scripts/array_caps.tcl for the bitlines. The first cut is commit 38e882b. The estimate assumed a 25.6 um
+bitline and a 34 um wordline:
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Extracted
+     - Redrawn array
+     - First cut
      - Estimate
-   * - BLA0
-     - 20.5 fF (17.4 fF to VSS)
+   * - BLA0, BLAB0
+     - 22.95, 23.15 fF
+     - 20.48, 20.47 fF
      - 12.5 fF
-   * - BLB0
-     - 20.9 fF
+   * - BLB0, BLBB0
+     - 23.71, 23.71 fF
+     - 20.94, 20.93 fF
      - 12.5 fF
    * - TBLA, TBLB
-     - 19.3, 20.9 fF
+     - 23.04, 23.94 fF
+     - 19.21, 20.96 fF
      - 12.0, 12.5 fF
+   * - Tracking bitline against the port's farthest main bitline
+     - +1.18 % (A, BLA3), +1.17 % (B)
+     - -6.20 % (A, BLA0), +0.12 % (B)
+     -
    * - WLA0
+     - 19.5 fF (8.7 fF to WLB0, 6.1 fF to WLA1)
      - 18.7 fF (9.9 fF to WLB0, 5.0 fF to WLA1)
      - 6.8 fF
    * - TWLA_A, TWLA_B
-     - 29.7, 30.2 fF (27 fF to the VSS shields)
+     - 6.26, 6.22 fF (2.7 fF to each other)
+     - 10.5, 10.7 fF
      - 5.1 fF
+
+The array's own configuration prints the bitline figures (bench array_caps) and holds the worst offset to
+2 % (row tracking_bitline_match). The tracking bitlines are now 1.2 % heavier than the lightest main
+bitline of their port, mostly from the Metal4 wordlines that cross the replica column above them.
 
 Failures met while drawing:
 
@@ -602,6 +643,14 @@ Failures met while drawing:
 - Without shields the tracking wordline TWLA_A coupled 14.8 fF to TWLA_B and 12.7 fF to RA_BLAB, which in a
   different-row read would lift the idle tracking wordline. VSS shields cut this to 2.4 and 0.05 fF, and
   the replica column grew from 5.60 to 6.42 um.
+- In the redraw, LVS failed with a device that reached its net only through the well: port B's tracking
+  wordlines leave through a gap in the VDDA strap, and the strap's far piece met the rest of VDDA only
+  through the n-well tie. The two pieces are now joined under the gap on Metal2.
+- WLB moved 0.03 um down failed 720 Metal1 spacings, because each landing via's Metal1 pad reached 0.03 um
+  above the 0.16 um contact strip. The landing vias moved down with it.
+- The first landing column ran WLA's and WLB's Metal4 at the pads' 0.48 um pitch across the replica
+  column, which raised the coupling of WLA5 to WLB5 from 7.9 to 11.9 fF. WLB's Metal4 now drops to the
+  rail's level, 2 um from WLA's, and the coupling is 8.7 fF.
 
 Tracking wordline on the drawn array
 ------------------------------------
@@ -623,6 +672,28 @@ benches). It was not kept, because writes then failed at ff_hot: the sixteen NAN
 also sources the wordline, so the write wordline rose 120 ps later, peaked at 1.27 V and stayed above 1.2 V
 for 215 ps instead of 325 ps, and the cell, which needs 450 to 500 ps there, did not flip. A lighter
 variant (2 and 4 um) failed the same way. The gating can return once the write has margin of its own.
+
+In the redrawn array each tracking wordline runs on Metal3 only from the array's edge to its farthest
+tracking row, 15.6 um instead of the whole column. Port A's tracking rows are 1 and 2, whose wordlines
+enter from below, where port A's controller and tracking end sit. Port B's are rows 13 and 14 and enter
+from above. Each row keeps one main row between it and the dummy row. The short lines need no shields.
+Each line extracts at 6.2 fF, 2.7 fF of which couples it to the other line of its replica column through
+the two tracking cells' gate lines.
+
+The tracking gates, one per row and port, still sit on the row pitch beside their port's wordline drivers,
+so each tracking wordline keeps a bus along the gating column of about 62 um (18 rows). spice/darter_bank.sp
+and the column bench load each line with an estimated 6.2 fF for it (Metal3 at about 0.1 fF/um). With the
+extracted 6.2 fF that is about 12.4 fF a line against the 10.5 fF that the gating was sized for, and the
+gating keeps its sizes (1.0 um own path, 1.2 um stacks): the tracking time at tt grew from 611 to 666 ps
+(port A, column bench), most of it from the heavier tracking bitline that the dummy rows bring, which the
+main bitlines share.
+
+Each tracking gate takes the other port's row state from a small inverter (NMOS 0.3/0.13, PMOS 0.6/0.13) on
+the other port's wordline at that wordline's far end, which is on the gate's own side, so no WLA_N or WLB_N
+crosses the array. The inverter is part of the gating leaf (cells/darter_track_gate.sch, one per row and
+port). It delays the same-row path by the inverter's switching after the other wordline crosses half the
+supply, and the column bench's case with port B's wordline rising half-way through port A's tracking time
+covers it.
 
 Crossed corners
 ---------------
