@@ -695,6 +695,73 @@ port). It delays the same-row path by the inverter's switching after the other w
 supply, and the column bench's case with port B's wordline rising half-way through port A's tracking time
 covers it.
 
+Wordline bump between the ports
+-------------------------------
+
+benches/wl_bump.sp runs on the extracted array with all sixteen wordline drivers and tracking gates of each
+port, the tracking ends and every column's precharge. Row 5's wordline of one port rises with the other
+port idle, so the idle wordline of the same row is held only by its driver's 2 um pull-down. The bench
+prints the bump on each idle wordline, the bump on the same port's neighbouring row and the driven
+wordline's rise time. Figures at ff_hot, the fastest edge (wl_bump bench, signoff/darter_array.toml):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Redrawn array
+     - First cut (38e882b, same bench)
+   * - WLB5 while WLA5 rises, WLA5 while WLB5 rises
+     - 43.8, 43.6 mV
+     - 50.5, 50.5 mV
+   * - WLA4 while WLA5 rises
+     - 29.9 mV
+     - 24.8 mV
+   * - WLA5 rise, 10 to 90 %
+     - 109 ps
+     - 107 ps
+
+The wider Metal1 space cut the two ports' coupling in the band from 9.9 to 7.9 fF, and the Metal4 crossings
+of the landing columns gave 0.8 fF of it back. The same port's neighbouring row couples more than before
+(6.1 against 5.0 fF), because its Metal4 line passes 1.4 um from the next row's over both replica columns.
+A bump of 44 mV leaves the idle row's pass gates far below their threshold.
+
+Tracking rows on the redrawn array
+----------------------------------
+
+k stays 2. The column bench on the redrawn array at tt (signoff/darter_array.toml, extracted array, port A's
+tracking rows 1 to k and port B's the mirror rows) gives, with each port's split taken by scripts/score.tcl
+from that port's marks alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - Port A split, different / same row
+     - Port B split, different / same row
+     - Port A tracking time, different / same row
+     - Port A main / tracking bitline charge, different row
+   * - 2
+     - 312.9 / 284.0 mV
+     - 311.3 / 286.9 mV
+     - 666 / 701 ps
+     - 107.7 / 28.3 fC
+   * - 3
+     - 237.1 / 221.4 mV
+     - 244.3 / 224.1 mV
+     - 539 / 561 ps
+     - 82.1 / 31.1 fC
+   * - 4
+     - 211.2 / 194.9 mV
+     - 213.9 / 197.0 mV
+     - 493 / 506 ps
+     - 73.2 / 34.3 fC
+
+A larger k cuts the main-bitline charge but narrows the gap between the two modes' tracking times from 35
+to 13 ps and raises the tracking bitline's own charge, so the precharge saving falls with it, as the section
+on the read path's second cut found at k = 3. Before the redraw the same bench gave 307.6 / 294.9 mV on
+port A and 318.1 / 309.8 mV on port B at k = 2. Port B's split now matches port A's, because its tracking
+bitline is no longer heavier than port A's.
+
 Crossed corners
 ---------------
 
