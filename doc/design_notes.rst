@@ -576,7 +576,7 @@ Each dummy row holds data-tied cells (the replica cell, QB on VDDA) with both ga
 column including the replica columns. The dummy cells touch the bitlines: every main bitline and every
 tracking bitline carries 18 cells, two of them in the dummy rows, so the edge rows see the same neighbours
 as the others and the tracking bitlines stay matched. The dummy rows' wordlines are tied to the rail in the
-middle tie column. They add two drain junctions and about 2.3 fF of wiring to each bitline, about 11 % of
+middle tie column. They add two drain junctions and about 2.5 fF of wiring to each bitline, about 12 % of
 its wiring, and the column bench's main-bitline charge of a different-row read rose from 98.4 to 107.7 fC
 at tt with them (see the section on the tracking wordline below).
 
@@ -695,6 +695,45 @@ port). It delays the same-row path by the inverter's switching after the other w
 supply, and the column bench's case with port B's wordline rising half-way through port A's tracking time
 covers it.
 
+Figures of the redrawn array against the first cut (commit 38e882b), both on their extracted arrays. The
+column runs are signoff/darter_array.toml's column bench, the function runs signoff/darter_bank.toml's at
+tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Redrawn array
+     - First cut
+   * - Column split, different / same row, tt
+     - 311.3 / 284.0 mV
+     - 307.6 / 294.9 mV
+   * - Column split, different / same row, ss_cold
+     - 335.8 / 308.1 mV
+     - 333.4 / 323.5 mV
+   * - Column split, different / same row, ff_hot
+     - 284.3 / 256.4 mV
+     - 285.1 / 268.5 mV
+   * - Port A's main-bitline charge, different row, tt
+     - 107.7 fC
+     - 98.4 fC
+   * - Function errors, same-row clock-to-Q, tt
+     - 0, 2.417 ns
+     - 0, 2.397 ns
+   * - Precharge saving against the forced path, tt
+     - 11.6 %
+     - 10.5 %
+   * - Different-row wordline pulse shorter than same-row, tt
+     - 4.8 % (0.669 / 0.703 ns)
+     - 8.3 % (0.618 / 0.674 ns)
+
+The same-row split fell by 11 to 15 mV and the same-row pulse's lead over the different-row pulse from 56 to
+34 ps. The old gating took the other port's state from its driver's WL_N, which falls one stage before the
+wordline rises, so the replica entered the slow mode ahead of the real cell. The far-end inverter switches
+only once the other wordline is half-way up, as the real cell's second pass gate does. A skewed inverter
+(NMOS 0.6, PMOS 0.3) that switches earlier was tried: it gave 285.3 mV of same-row split in the column
+bench and 5.3 % in the function bench at tt, with a saving of 11.4 %, so the first sizes stay.
+
 Wordline bump between the ports
 -------------------------------
 
@@ -722,7 +761,7 @@ wordline's rise time. Figures at ff_hot, the fastest edge (wl_bump bench, signof
 
 The wider Metal1 space cut the two ports' coupling in the band from 9.9 to 7.9 fF, and the Metal4 crossings
 of the landing columns gave 0.8 fF of it back. The same port's neighbouring row couples more than before
-(6.1 against 5.0 fF), because its Metal4 line passes 1.4 um from the next row's over both replica columns.
+(6.1 against 5.0 fF), because its Metal4 line passes 1.2 um from the next row's over both replica columns.
 A bump of 44 mV leaves the idle row's pass gates far below their threshold.
 
 Tracking rows on the redrawn array
