@@ -695,9 +695,9 @@ port). It delays the same-row path by the inverter's switching after the other w
 supply, and the column bench's case with port B's wordline rising half-way through port A's tracking time
 covers it.
 
-Figures of the redrawn array against the first cut (commit 38e882b), both on their extracted arrays. The
-column runs are signoff/darter_array.toml's column bench, the function runs signoff/darter_bank.toml's at
-tt:
+Figures of the redrawn array against the first cut (commit 38e882b unless named), both on their extracted
+arrays. The column runs are signoff/darter_array.toml's column bench, the others signoff/darter_bank.toml's
+benches at tt:
 
 .. list-table::
    :header-rows: 1
@@ -726,13 +726,26 @@ tt:
    * - Different-row wordline pulse shorter than same-row, tt
      - 4.8 % (0.669 / 0.703 ns)
      - 8.3 % (0.618 / 0.674 ns)
+   * - Precharge saving, timing bench, tt
+     - 11.5 %
+     - 10.5 % (README, CI run of commit c008d29)
+   * - Read power, power bench, tt
+     - 396.9 uW
+     - 393 uW (README, CI run of commit c008d29)
+   * - Standby current, standby bench, tt
+     - 149.3 nA
+     - 154 nA (README, CI run of commit c008d29)
+   * - Traffic bit errors, tt
+     - 0 (5 reads, 1 same-row overlap)
+     - 0
 
-The same-row split fell by 11 to 15 mV and the same-row pulse's lead over the different-row pulse from 56 to
-34 ps. The old gating took the other port's state from its driver's WL_N, which falls one stage before the
-wordline rises, so the replica entered the slow mode ahead of the real cell. The far-end inverter switches
-only once the other wordline is half-way up, as the real cell's second pass gate does. A skewed inverter
-(NMOS 0.6, PMOS 0.3) that switches earlier was tried: it gave 285.3 mV of same-row split in the column
-bench and 5.3 % in the function bench at tt, with a saving of 11.4 %, so the first sizes stay.
+Read power keeps only 3 uW to the specification's 400 uW. The same-row split fell by 11 to 15 mV and the same-
+row pulse's lead over the different-row pulse from 56 to 34 ps. The old gating took the other port's state
+from its driver's WL_N, which falls one stage before the wordline rises, so the replica entered the slow mode
+ahead of the real cell. The far-end inverter switches only once the other wordline is half-way up, as the real
+cell's second pass gate does. A skewed inverter (NMOS 0.6, PMOS 0.3) that switches earlier was tried: it gave
+285.3 mV of same-row split in the column bench and 5.3 % in the function bench at tt, with a saving of 11.4 %,
+so the first sizes stay.
 
 Wordline bump between the ports
 -------------------------------
