@@ -739,13 +739,13 @@ benches at tt:
      - 0 (5 reads, 1 same-row overlap)
      - 0
 
-Read power keeps only 3 uW to the specification's 400 uW. The same-row split fell by 11 to 15 mV and the same-
-row pulse's lead over the different-row pulse from 56 to 34 ps. The old gating took the other port's state
-from its driver's WL_N, which falls one stage before the wordline rises, so the replica entered the slow mode
-ahead of the real cell. The far-end inverter switches only once the other wordline is half-way up, as the real
-cell's second pass gate does. A skewed inverter (NMOS 0.6, PMOS 0.3) that switches earlier was tried: it gave
-285.3 mV of same-row split in the column bench and 5.3 % in the function bench at tt, with a saving of 11.4 %,
-so the first sizes stay.
+Read power keeps only 3 uW to the specification's 400 uW. The same-row split fell by 11 to 15 mV and the
+same-row pulse's lead over the different-row pulse from 56 to 34 ps. The old gating took the other port's
+state from its driver's WL_N, which falls one stage before the wordline rises, so the replica entered the
+slow mode ahead of the real cell. The far-end inverter switches only once the other wordline is half-way up,
+as the real cell's second pass gate does. A skewed inverter (NMOS 0.6, PMOS 0.3) that switches earlier was
+tried: it gave 285.3 mV of same-row split in the column bench and 5.3 % in the function bench at tt, with a
+saving of 11.4 %, so the first sizes stay.
 
 Wordline bump between the ports
 -------------------------------
