@@ -34,22 +34,25 @@ xpreb7 VSS BLB7 BLBB7 VDDA darter_precharge
 * replica column's cells whatever their number.
 xwl2 VDD WLEN WL_N2 WLA2 VDD VSS darter_wl_driver
 xtrackend WLEN WLEN_N VSS TWLA_A TWLA_B VDD VSS darter_track_end
-xtrack0 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack1 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack2 WL_N2 VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack3 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack4 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack5 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack6 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack7 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack8 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack9 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack10 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack11 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack12 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack13 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack14 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
-xtrack15 VDD VDD TWLA_A TWLA_B VSS VSS VDD darter_track_gate
+xtrack0 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack1 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack2 WL_N2 VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack3 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack4 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack5 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack6 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack7 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack8 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack9 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack10 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack11 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack12 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack13 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack14 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+xtrack15 VDD VSS TWLA_A TWLA_B VDD VSS darter_track_gate
+* tracking bus along the gating column, estimated as in the macro
+Cbus_twla_a TWLA_A VSS 6.2f
+Cbus_twla_b TWLA_B VSS 6.2f
 
 * every bitline at the top of its swing, the tracking bitline at VDDA
 .param l0={vdda-0.05}

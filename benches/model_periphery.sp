@@ -64,52 +64,55 @@ Vtwlb_b TWLB_B 0 0
 * wordline drivers with the array run's wordline load, and the tracking gating of each row
 xwl0 RS0 WLEN WL_N0 WL0 VDD_CTL VSS darter_wl_driver
 Cwl0 WL0 0 {c_wl}
-xtrack0 WL_N0 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack0 WL_N0 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl1 RS1 WLEN WL_N1 WL1 VDD_CTL VSS darter_wl_driver
 Cwl1 WL1 0 {c_wl}
-xtrack1 WL_N1 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack1 WL_N1 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl2 RS2 WLEN WL_N2 WL2 VDD_CTL VSS darter_wl_driver
 Cwl2 WL2 0 {c_wl}
-xtrack2 WL_N2 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack2 WL_N2 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl3 RS3 WLEN WL_N3 WL3 VDD_CTL VSS darter_wl_driver
 Cwl3 WL3 0 {c_wl}
-xtrack3 WL_N3 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack3 WL_N3 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl4 RS4 WLEN WL_N4 WL4 VDD_CTL VSS darter_wl_driver
 Cwl4 WL4 0 {c_wl}
-xtrack4 WL_N4 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack4 WL_N4 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl5 RS5 WLEN WL_N5 WL5 VDD_CTL VSS darter_wl_driver
 Cwl5 WL5 0 {c_wl}
-xtrack5 WL_N5 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack5 WL_N5 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl6 RS6 WLEN WL_N6 WL6 VDD_CTL VSS darter_wl_driver
 Cwl6 WL6 0 {c_wl}
-xtrack6 WL_N6 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack6 WL_N6 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl7 RS7 WLEN WL_N7 WL7 VDD_CTL VSS darter_wl_driver
 Cwl7 WL7 0 {c_wl}
-xtrack7 WL_N7 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack7 WL_N7 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl8 RS8 WLEN WL_N8 WL8 VDD_CTL VSS darter_wl_driver
 Cwl8 WL8 0 {c_wl}
-xtrack8 WL_N8 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack8 WL_N8 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl9 RS9 WLEN WL_N9 WL9 VDD_CTL VSS darter_wl_driver
 Cwl9 WL9 0 {c_wl}
-xtrack9 WL_N9 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack9 WL_N9 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl10 RS10 WLEN WL_N10 WL10 VDD_CTL VSS darter_wl_driver
 Cwl10 WL10 0 {c_wl}
-xtrack10 WL_N10 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack10 WL_N10 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl11 RS11 WLEN WL_N11 WL11 VDD_CTL VSS darter_wl_driver
 Cwl11 WL11 0 {c_wl}
-xtrack11 WL_N11 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack11 WL_N11 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl12 RS12 WLEN WL_N12 WL12 VDD_CTL VSS darter_wl_driver
 Cwl12 WL12 0 {c_wl}
-xtrack12 WL_N12 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack12 WL_N12 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl13 RS13 WLEN WL_N13 WL13 VDD_CTL VSS darter_wl_driver
 Cwl13 WL13 0 {c_wl}
-xtrack13 WL_N13 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack13 WL_N13 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl14 RS14 WLEN WL_N14 WL14 VDD_CTL VSS darter_wl_driver
 Cwl14 WL14 0 {c_wl}
-xtrack14 WL_N14 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack14 WL_N14 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
 xwl15 RS15 WLEN WL_N15 WL15 VDD_CTL VSS darter_wl_driver
 Cwl15 WL15 0 {c_wl}
-xtrack15 WL_N15 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
+xtrack15 WL_N15 VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_gate
+* tracking bus along the gating column, estimated as in the macro
+Cbus_twla_a TWLA_A VSS 6.2f
+Cbus_twla_b TWLA_B VSS 6.2f
 
 * Columns: 0 to 3 read with BL high, 4 to 7 with BLB high, so the outputs move both ways
 xcol0 BL0 BLB0 PRE_N WREN SE ISO_N DQ0 Q0 VDD_COL VDDA VSS darter_column

@@ -86,22 +86,25 @@ Cready READY 0 8f
 xcontrol READY BUSY WE TBLA WLEN WLEN_N PRE_N SE ISO_N WREN DONE_N VDD_CTL VSS darter_controller
 xtrackend WLEN WLEN_N TRACK_SAME TWLA_A TWLA_B VDD_TE VSS darter_track_end
 xtrackpre PRE_N TBLA RA_BLAB VDDA_TBL darter_precharge
-xtrack0 WL_N0 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack1 WL_N1 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack2 WL_N2 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack3 WL_N3 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack4 WL_N4 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack5 WL_N5 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack6 WL_N6 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack7 WL_N7 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack8 WL_N8 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack9 WL_N9 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack10 WL_N10 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack11 WL_N11 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack12 WL_N12 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack13 WL_N13 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack14 WL_N14 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
-xtrack15 WL_N15 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
+xtrack0 WL_N0 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack1 WL_N1 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack2 WL_N2 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack3 WL_N3 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack4 WL_N4 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack5 WL_N5 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack6 WL_N6 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack7 WL_N7 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack8 WL_N8 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack9 WL_N9 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack10 WL_N10 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack11 WL_N11 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack12 WL_N12 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack13 WL_N13 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack14 WL_N14 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+xtrack15 WL_N15 VSS TWLA_A TWLA_B VDD_TE VSS darter_track_gate
+* tracking bus along the gating column, estimated as in the macro
+Cbus_twla_a TWLA_A VSS 6.2f
+Cbus_twla_b TWLA_B VSS 6.2f
 
 * wordline drivers
 xwl0 RS0 WLEN WL_N0 WLA0 VDD_WL VSS darter_wl_driver
