@@ -8,6 +8,10 @@ Vvdd VDD 0 {vdd}
 Vvdda VDDA 0 {vdda}
 Vvss VSS 0 0
 
+* KLU stopped this run at its first time step on the redrawn array (a 0.3 fF tracking-bitline coupling to
+* VDDA across the current probe), where Sparse 1.3 runs, so this small run takes Sparse.
+.option sparse
+
 * Column 0's periphery as in a read before SE: precharge and write driver off, isolation open, so the
 * bitline's load holds the sense amplifier's inner nodes
 Vpre_n PRE_N 0 {vdd}
