@@ -28,10 +28,12 @@ This table keeps each finding, its severity, the fix, and the test or run that c
    * - 2
      - A cell ratio of 4.6 gives I_same/I_diff = 0.85 and a saving of only 5 to 7 %.
      - high
-     - Cell ratio r of about 2.7 (PD 0.35/0.13, PG 0.15/0.15), settled with the rnm bench at fs_hot and the
-       one-cell read current in both modes. The tracking wordline is pulled down at TRIP so the tracking
-       bitline stops near the trip point.
-     - rnm at every corner, benches/cell_current.sp at tt, precharge_saving_pct
+     - Cell ratio r of about 2.7 in the first cut, settled with the rnm bench at fs_hot and the one-cell
+       read current in both modes. The read margin and the write margin moved the cell since (design notes,
+       sections on cell ratio and write margin) to PU 0.15/0.16, PD 0.28/0.25 and PG 0.15/0.50 (r = 3.7).
+       The tracking wordline is pulled down at TRIP so the tracking bitline stops near the trip point.
+     - rnm at every corner and precharge_saving_pct in CI; the one-cell read current of
+       benches/cell_current.sp is a design bench, run with signoff sim and not in CI
    * - 3
      - WLEN opened the previous row, because the dummy decode started at CLK while the row select waits for
        the registers' clock-to-Q.
@@ -42,9 +44,11 @@ This table keeps each finding, its severity, the fix, and the test or run that c
    * - 4
      - The traffic run would exceed ten CPU minutes.
      - high
-     - A 22 ns slice of the whole macro was timed first (see the design notes), only measured nodes are saved,
-       the KLU solver is used and the pattern is about 430 ns long. The run still takes more than ten CPU
-       minutes, so the row stands open.
+     - A 22 ns slice of the whole macro was timed first, only measured nodes are saved and the KLU solver is
+       used. The pattern holds the nine accesses that the binding row needs (each port writes two rows and
+       reads the other port's two, and both ports read one written row together), 55 ns in all, and runs in
+       341 to 365 CPU s at the five corners with eight runs on the machine (design notes, traffic run of nine
+       accesses).
      - traffic_cpu at every corner; the CPU table in the README
    * - 5
      - Another port's write edge or the next column's falling line moved a reference bitline by 100 mV or more.
@@ -80,10 +84,11 @@ This table keeps each finding, its severity, the fix, and the test or run that c
    * - 10
      - The traffic run never put port B's wordline inside port A's read.
      - medium
-     - CLKB starts 260 ps after CLKA, giving edge gaps of +130, 0 and -130 ps at about 130, 260 and 390 ns,
-       where both ports read one written row.
-     - traffic prints same_row_overlaps, measured from the wordline waveforms; tests/test_pattern.tcl checks
-       the three gaps
+     - The function bench reads one written row through both ports with edge gaps of +130, 0 and -130 ps at
+       every corner, and the traffic run's port B starts 3.039 ns late, so its fourth edge meets port A's
+       fifth at 42 ns, where both ports read a row that port A wrote.
+     - traffic and function print same_row_overlaps, measured from the wordline waveforms;
+       tests/test_pattern.tcl checks the gaps and the meeting edges
    * - 11
      - Port B's split was measured nowhere.
      - medium
@@ -116,7 +121,8 @@ This table keeps each finding, its severity, the fix, and the test or run that c
        pull-downs driven from the latched trip. The trip reaches the wordline's fall in 89 ps at tt and
        66 ps at ff_hot on the extracted array, but the split at SE stays near 300 mV and the main-bitline
        charge above the project's 60 fC row (signoff/pending).
-     - the project's row bitline_charge_diff (column bench at tt); split rows; benches/read_path.sp
+     - the project's row bitline_charge_diff (column bench at tt); split rows; benches/read_path.sp, a design bench
+       run with signoff sim and not in CI
    * - R3.2
      - The precharge saving was 8.15 % on the function pattern and 7.72 % on the timing pattern at tt, with
        no margin, and the tracking precharge drew more in a different-row read than on the forced path.
@@ -129,14 +135,15 @@ This table keeps each finding, its severity, the fix, and the test or run that c
        a race of 22 ps at ff_hot and 15 ps with 8 fF more on READY.
      - medium
      - The trip latch is released only while READY is low, and WLEN needs READY high with the latch clear.
-     - benches/read_path.sp at ff_hot with 8 fF more on READY: WLEN peaks at 7.4 mV (read) and 87.5 mV
+     - benches/read_path.sp (a design bench, run with signoff sim and not in CI) at ff_hot with 8 fF more
+       on READY: WLEN peaks at 7.4 mV (read) and 87.5 mV
        (write) after its fall
    * - R3.4
      - The sense amplifier's tail holder fed the falling bitline through the latch NMOS while SE was low and
        the isolation open, so the latch saw 418 mV of a 534 mV split.
      - medium
      - The tail holder is gated by PCH_N, so the tail is charged only while the isolation is closed.
-     - benches/read_path.sp: the latch sees 312 of 365 mV at tt; split rows
+     - split rows in CI; benches/read_path.sp (a design bench, not in CI): the latch sees 312 of 365 mV at tt
    * - R3.5
      - One read cost 2.0 pJ against a 0.5 pJ plan, and the idle port clocked its fourteen registers every
        cycle (320 to 410 fC a cycle).
@@ -145,7 +152,8 @@ This table keeps each finding, its severity, the fix, and the test or run that c
        busy register was later moved to its own two-buffer clock, so every edge reaches it and an idle edge
        clears it from any start-up state (55 fC an idle cycle). The controller's charge while SE is high was
        not cut (227 fC against 191 fC).
-     - benches/frontend.sp and benches/read_path.sp (design benches); read_power
+     - read_power in CI; benches/frontend.sp and benches/read_path.sp are design benches, run with signoff sim
+       and not in CI
    * - R3.6
      - The traffic run took 2,167 s at tt against 600 CPU s, and the figure was ngspice's analysis time,
        which is wall-clock time.
