@@ -15,6 +15,7 @@ module darter_frontend (
 );
 
   wire       one, zero, cen_n, clk_gated, clk_buf, busy_delayed, busy_clk, busy_n;
+  wire       write_go, data_clk;
   wire [3:0] a_q, a_qn;
   wire       wen_q;
   wire [3:0] pre_low, pre_high;
@@ -42,15 +43,20 @@ module darter_frontend (
   sg13g2_dfrbp_1 a_reg2 (.CLK(clk_buf), .D(A[2]), .RESET_B(one), .Q(a_q[2]), .Q_N(a_qn[2]));
   sg13g2_dfrbp_1 a_reg3 (.CLK(clk_buf), .D(A[3]), .RESET_B(one), .Q(a_q[3]), .Q_N(a_qn[3]));
 
+  // Clock the data registers on writes only. A read leaves them as they are, and the write driver looks
+  // at them only while WREN is high.
+  sg13g2_nor2_1  write_sel (.A(CEN), .B(WEN), .Y(write_go));
+  sg13g2_lgcp_1  data_gate (.CLK(CLK), .GATE(write_go), .GCLK(data_clk));
+
   // data and write-enable registers; the data needs no Q_N
-  sg13g2_dfrbpq_1 d_reg0 (.CLK(clk_buf), .D(D[0]), .RESET_B(one), .Q(DQ[0]));
-  sg13g2_dfrbpq_1 d_reg1 (.CLK(clk_buf), .D(D[1]), .RESET_B(one), .Q(DQ[1]));
-  sg13g2_dfrbpq_1 d_reg2 (.CLK(clk_buf), .D(D[2]), .RESET_B(one), .Q(DQ[2]));
-  sg13g2_dfrbpq_1 d_reg3 (.CLK(clk_buf), .D(D[3]), .RESET_B(one), .Q(DQ[3]));
-  sg13g2_dfrbpq_1 d_reg4 (.CLK(clk_buf), .D(D[4]), .RESET_B(one), .Q(DQ[4]));
-  sg13g2_dfrbpq_1 d_reg5 (.CLK(clk_buf), .D(D[5]), .RESET_B(one), .Q(DQ[5]));
-  sg13g2_dfrbpq_1 d_reg6 (.CLK(clk_buf), .D(D[6]), .RESET_B(one), .Q(DQ[6]));
-  sg13g2_dfrbpq_1 d_reg7 (.CLK(clk_buf), .D(D[7]), .RESET_B(one), .Q(DQ[7]));
+  sg13g2_dfrbpq_1 d_reg0 (.CLK(data_clk), .D(D[0]), .RESET_B(one), .Q(DQ[0]));
+  sg13g2_dfrbpq_1 d_reg1 (.CLK(data_clk), .D(D[1]), .RESET_B(one), .Q(DQ[1]));
+  sg13g2_dfrbpq_1 d_reg2 (.CLK(data_clk), .D(D[2]), .RESET_B(one), .Q(DQ[2]));
+  sg13g2_dfrbpq_1 d_reg3 (.CLK(data_clk), .D(D[3]), .RESET_B(one), .Q(DQ[3]));
+  sg13g2_dfrbpq_1 d_reg4 (.CLK(data_clk), .D(D[4]), .RESET_B(one), .Q(DQ[4]));
+  sg13g2_dfrbpq_1 d_reg5 (.CLK(data_clk), .D(D[5]), .RESET_B(one), .Q(DQ[5]));
+  sg13g2_dfrbpq_1 d_reg6 (.CLK(data_clk), .D(D[6]), .RESET_B(one), .Q(DQ[6]));
+  sg13g2_dfrbpq_1 d_reg7 (.CLK(data_clk), .D(D[7]), .RESET_B(one), .Q(DQ[7]));
   sg13g2_dfrbp_1  wen_reg (.CLK(clk_buf), .D(WEN), .RESET_B(one), .Q(wen_q), .Q_N(WE));
 
   // busy register, cleared by the controller
