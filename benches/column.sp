@@ -1,8 +1,7 @@
 Darter-Bank column: column 0 split at sense enable through both ports, array in checkerboard
 
 * The macro without its front ends: each port keeps its busy register, controller, wordline drivers,
-* tracking end and column 0's periphery, and every column keeps its precharge, so the bitlines and the
-* tracking path carry their real loads.
+* tracking end and every column's periphery, so the bitlines and the tracking path carry their real loads.
 .include build/patterns/column.stim.sp
 .include spice/darter_column.sp
 
@@ -30,7 +29,7 @@ xready1 ready1 BUSY VDD VSS sg13g2_buf_1
 xready2 READY ready1 VDD VSS sg13g2_buf_1
 
 * self-timed control
-xcontrol READY BUSY WE TBL WLEN WLEN_N PRE_N SE ISO_N WREN DONE_N VDD VSS darter_controller
+xcontrol READY BUSY WE TBL WLEN WLEN_N PRE_N SE ISO_N PCH_N WREN DONE_N VDD VSS darter_controller
 xtrackend WLEN WLEN_N TRACK_SAME TWL_OWN TWL_OTHER VDD VSS darter_track_end
 xtrackpre PRE_N TBL TBL_PAIR VDDA_TBL darter_precharge
 
@@ -52,15 +51,26 @@ xwl13 RS13 WLEN WL_N13 WL13 VDD VSS darter_wl_driver
 xwl14 RS14 WLEN WL_N14 WL14 VDD VSS darter_wl_driver
 xwl15 RS15 WLEN WL_N15 WL15 VDD VSS darter_wl_driver
 
-* column 0 in full, the other columns' precharge
-xcol0 BL0 BLB0 PRE_N WREN SE ISO_N D0 Q0 VDD VDDA_BL VSS darter_column
-xpre1 PRE_N BL1 BLB1 VDDA_BL darter_precharge
-xpre2 PRE_N BL2 BLB2 VDDA_BL darter_precharge
-xpre3 PRE_N BL3 BLB3 VDDA_BL darter_precharge
-xpre4 PRE_N BL4 BLB4 VDDA_BL darter_precharge
-xpre5 PRE_N BL5 BLB5 VDDA_BL darter_precharge
-xpre6 PRE_N BL6 BLB6 VDDA_BL darter_precharge
-xpre7 PRE_N BL7 BLB7 VDDA_BL darter_precharge
+* Every column in full. A sense amplifier's inner nodes hang on its bitlines through the open isolation
+* and carry part of a read's discharge, which VDD restores, so a column without one draws more from VDDA
+* than the macro does. The odd columns take the inverse of the data bit, so a write keeps checkerboard
+* words checkerboard.
+xdata_n D0_N D0 VDD VSS sg13g2_inv_1
+xcol0 BL0 BLB0 PRE_N WREN SE ISO_N PCH_N D0 Q0 VDD VDDA_BL VSS darter_column
+xcol1 BL1 BLB1 PRE_N WREN SE ISO_N PCH_N D0_N Q1 VDD VDDA_BL VSS darter_column
+xcol2 BL2 BLB2 PRE_N WREN SE ISO_N PCH_N D0 Q2 VDD VDDA_BL VSS darter_column
+xcol3 BL3 BLB3 PRE_N WREN SE ISO_N PCH_N D0_N Q3 VDD VDDA_BL VSS darter_column
+xcol4 BL4 BLB4 PRE_N WREN SE ISO_N PCH_N D0 Q4 VDD VDDA_BL VSS darter_column
+xcol5 BL5 BLB5 PRE_N WREN SE ISO_N PCH_N D0_N Q5 VDD VDDA_BL VSS darter_column
+xcol6 BL6 BLB6 PRE_N WREN SE ISO_N PCH_N D0 Q6 VDD VDDA_BL VSS darter_column
+xcol7 BL7 BLB7 PRE_N WREN SE ISO_N PCH_N D0_N Q7 VDD VDDA_BL VSS darter_column
+Cq1 Q1 VSS 10f
+Cq2 Q2 VSS 10f
+Cq3 Q3 VSS 10f
+Cq4 Q4 VSS 10f
+Cq5 Q5 VSS 10f
+Cq6 Q6 VSS 10f
+Cq7 Q7 VSS 10f
 .ends
 
 .subckt column_slice CLKA ACCA WEA D0A RS0A RS1A RS2A RS3A RS4A RS5A RS6A RS7A RS8A RS9A RS10A RS11A RS12A RS13A RS14A RS15A QA0

@@ -11,11 +11,11 @@ Vvss VSS 0 0
 * bitline's load holds the sense amplifier's inner nodes
 Vpre_n PRE_N 0 {vdd}
 Vtbl_pre_n TBL_PRE_N 0 {vdd}
-xcol0 BLA0 BLAB0 PRE_N VSS VSS VSS VSS Q0 VDD VDDA VSS darter_column
+xcol0 BLA0 BLAB0 PRE_N VSS VSS VSS VDD VSS Q0 VDD VDDA VSS darter_column
 
 * tracking bitline with its precharge, the controller's trip input and the holders
 xtrackpre TBL_PRE_N TBLA RA_BLAB VDDA darter_precharge
-xcontrol VSS VSS VSS TBLA CTL_WLEN CTL_WLEN_N CTL_PRE_N SE ISO_CTL WREN DONE_N VDD VSS darter_controller
+xcontrol VSS VSS VSS TBLA CTL_WLEN CTL_WLEN_N CTL_PRE_N SE ISO_CTL PCH_CTL WREN DONE_N VDD VSS darter_controller
 xholda RA_BLB RA_BLBB VDD VSS darter_holder
 xholdb RB_BLA RB_BLAB VDD VSS darter_holder
 xtrackpreb VSS TBLB RB_BLBB VDDA darter_precharge

@@ -12,7 +12,7 @@ Vvss VSS 0 0
 * bitline's load holds the sense amplifier's inner nodes
 Vpre_n PRE_N 0 {vdd}
 Vtbl_pre_n TBL_PRE_N 0 {vdd}
-xcol0 BLA0 BLAB0 PRE_N VSS VSS VSS VSS Q0 VDD VDDA VSS darter_column
+xcol0 BLA0 BLAB0 PRE_N VSS VSS VSS VDD VSS Q0 VDD VDDA VSS darter_column
 
 * tracking bitline with its precharge and the holders
 xtrackpre TBL_PRE_N TBLA RA_BLAB VDDA darter_precharge

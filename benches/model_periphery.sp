@@ -52,7 +52,7 @@ Vbl_high s_high 0 {vdda}
 xfront CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 DONE_N
 + RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15
 + DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 WE BUSY READY VDD_FE VSS darter_frontend
-xcontrol READY BUSY WE TBL WLEN WLEN_N PRE_N SE ISO_N WREN DONE_N VDD_CTL VSS darter_controller
+xcontrol READY BUSY WE TBL WLEN WLEN_N PRE_N SE ISO_N PCH_N WREN DONE_N VDD_CTL VSS darter_controller
 xtrackend WLEN WLEN_N VSS TWLA_A TWLA_B VDD_CTL VSS darter_track_end
 xtrackpre PRE_N TBL TBL_PAIR VDDA darter_precharge
 Vtwlb_a TWLB_A 0 0
@@ -109,35 +109,35 @@ Cwl15 WL15 0 {c_wl}
 xtrack15 WL_N15 VDD_CTL TWLA_A TWLA_B TWLB_A TWLB_B VDD_CTL darter_track_gate
 
 * Columns: 0 to 3 read with BL high, 4 to 7 with BLB high, so the outputs move both ways
-xcol0 BL0 BLB0 PRE_N WREN SE ISO_N DQ0 Q0 VDD_COL VDDA VSS darter_column
+xcol0 BL0 BLB0 PRE_N WREN SE ISO_N PCH_N DQ0 Q0 VDD_COL VDDA VSS darter_column
 Rbl0 s_high BL0 500
 Rblb0 s_fall BLB0 500
 Cq0 Q0 0 10f
-xcol1 BL1 BLB1 PRE_N WREN SE ISO_N DQ1 Q1 VDD_COL VDDA VSS darter_column
+xcol1 BL1 BLB1 PRE_N WREN SE ISO_N PCH_N DQ1 Q1 VDD_COL VDDA VSS darter_column
 Rbl1 s_high BL1 500
 Rblb1 s_fall BLB1 500
 Cq1 Q1 0 10f
-xcol2 BL2 BLB2 PRE_N WREN SE ISO_N DQ2 Q2 VDD_COL VDDA VSS darter_column
+xcol2 BL2 BLB2 PRE_N WREN SE ISO_N PCH_N DQ2 Q2 VDD_COL VDDA VSS darter_column
 Rbl2 s_high BL2 500
 Rblb2 s_fall BLB2 500
 Cq2 Q2 0 10f
-xcol3 BL3 BLB3 PRE_N WREN SE ISO_N DQ3 Q3 VDD_COL VDDA VSS darter_column
+xcol3 BL3 BLB3 PRE_N WREN SE ISO_N PCH_N DQ3 Q3 VDD_COL VDDA VSS darter_column
 Rbl3 s_high BL3 500
 Rblb3 s_fall BLB3 500
 Cq3 Q3 0 10f
-xcol4 BL4 BLB4 PRE_N WREN SE ISO_N DQ4 Q4 VDD_COL VDDA VSS darter_column
+xcol4 BL4 BLB4 PRE_N WREN SE ISO_N PCH_N DQ4 Q4 VDD_COL VDDA VSS darter_column
 Rbl4 s_fall BL4 500
 Rblb4 s_high BLB4 500
 Cq4 Q4 0 10f
-xcol5 BL5 BLB5 PRE_N WREN SE ISO_N DQ5 Q5 VDD_COL VDDA VSS darter_column
+xcol5 BL5 BLB5 PRE_N WREN SE ISO_N PCH_N DQ5 Q5 VDD_COL VDDA VSS darter_column
 Rbl5 s_fall BL5 500
 Rblb5 s_high BLB5 500
 Cq5 Q5 0 10f
-xcol6 BL6 BLB6 PRE_N WREN SE ISO_N DQ6 Q6 VDD_COL VDDA VSS darter_column
+xcol6 BL6 BLB6 PRE_N WREN SE ISO_N PCH_N DQ6 Q6 VDD_COL VDDA VSS darter_column
 Rbl6 s_fall BL6 500
 Rblb6 s_high BLB6 500
 Cq6 Q6 0 10f
-xcol7 BL7 BLB7 PRE_N WREN SE ISO_N DQ7 Q7 VDD_COL VDDA VSS darter_column
+xcol7 BL7 BLB7 PRE_N WREN SE ISO_N PCH_N DQ7 Q7 VDD_COL VDDA VSS darter_column
 Rbl7 s_fall BL7 500
 Rblb7 s_high BLB7 500
 Cq7 Q7 0 10f

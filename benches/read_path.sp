@@ -83,7 +83,7 @@ xready2 READY ready1 VDD_FE VSS sg13g2_buf_1
 Cready READY 0 8f
 
 * self-timed control
-xcontrol READY BUSY WE TBLA WLEN WLEN_N PRE_N SE ISO_N WREN DONE_N VDD_CTL VSS darter_controller
+xcontrol READY BUSY WE TBLA WLEN WLEN_N PRE_N SE ISO_N PCH_N WREN DONE_N VDD_CTL VSS darter_controller
 xtrackend WLEN WLEN_N TRACK_SAME TWLA_A TWLA_B VDD_TE VSS darter_track_end
 xtrackpre PRE_N TBLA RA_BLAB VDDA_TBL darter_precharge
 xtrack0 WL_N0 VDD_TE TWLA_A TWLA_B TWLB_A TWLB_B VDD_TE darter_track_gate
@@ -124,49 +124,49 @@ xwl15 RS15 WLEN WL_N15 WLA15 VDD_WL VSS darter_wl_driver
 * port A's columns, port B idle and precharged
 xpre0 PRE_N BLA0 BLAB0 VDDA_BL darter_precharge
 xwrite0 WREN D0 BLA0 BLAB0 VDD_WD VSS darter_write_driver
-xsense0 SE ISO_N BLA0 BLAB0 SA0 SAB0 VDD_SA VSS darter_sense_amp
+xsense0 SE ISO_N PCH_N BLA0 BLAB0 SA0 SAB0 VDD_SA VSS darter_sense_amp
 xlatch0 SE SA0 SAB0 Q0 VDD_OL VSS darter_output_latch
 Cq0 Q0 0 10f
 xpreb0 VSS BLB0 BLBB0 VDDA_OTHER darter_precharge
 xpre1 PRE_N BLA1 BLAB1 VDDA_BL darter_precharge
 xwrite1 WREN D1 BLA1 BLAB1 VDD_WD VSS darter_write_driver
-xsense1 SE ISO_N BLA1 BLAB1 SA1 SAB1 VDD_SA VSS darter_sense_amp
+xsense1 SE ISO_N PCH_N BLA1 BLAB1 SA1 SAB1 VDD_SA VSS darter_sense_amp
 xlatch1 SE SA1 SAB1 Q1 VDD_OL VSS darter_output_latch
 Cq1 Q1 0 10f
 xpreb1 VSS BLB1 BLBB1 VDDA_OTHER darter_precharge
 xpre2 PRE_N BLA2 BLAB2 VDDA_BL darter_precharge
 xwrite2 WREN D2 BLA2 BLAB2 VDD_WD VSS darter_write_driver
-xsense2 SE ISO_N BLA2 BLAB2 SA2 SAB2 VDD_SA VSS darter_sense_amp
+xsense2 SE ISO_N PCH_N BLA2 BLAB2 SA2 SAB2 VDD_SA VSS darter_sense_amp
 xlatch2 SE SA2 SAB2 Q2 VDD_OL VSS darter_output_latch
 Cq2 Q2 0 10f
 xpreb2 VSS BLB2 BLBB2 VDDA_OTHER darter_precharge
 xpre3 PRE_N BLA3 BLAB3 VDDA_BL darter_precharge
 xwrite3 WREN D3 BLA3 BLAB3 VDD_WD VSS darter_write_driver
-xsense3 SE ISO_N BLA3 BLAB3 SA3 SAB3 VDD_SA VSS darter_sense_amp
+xsense3 SE ISO_N PCH_N BLA3 BLAB3 SA3 SAB3 VDD_SA VSS darter_sense_amp
 xlatch3 SE SA3 SAB3 Q3 VDD_OL VSS darter_output_latch
 Cq3 Q3 0 10f
 xpreb3 VSS BLB3 BLBB3 VDDA_OTHER darter_precharge
 xpre4 PRE_N BLA4 BLAB4 VDDA_BL darter_precharge
 xwrite4 WREN D4 BLA4 BLAB4 VDD_WD VSS darter_write_driver
-xsense4 SE ISO_N BLA4 BLAB4 SA4 SAB4 VDD_SA VSS darter_sense_amp
+xsense4 SE ISO_N PCH_N BLA4 BLAB4 SA4 SAB4 VDD_SA VSS darter_sense_amp
 xlatch4 SE SA4 SAB4 Q4 VDD_OL VSS darter_output_latch
 Cq4 Q4 0 10f
 xpreb4 VSS BLB4 BLBB4 VDDA_OTHER darter_precharge
 xpre5 PRE_N BLA5 BLAB5 VDDA_BL darter_precharge
 xwrite5 WREN D5 BLA5 BLAB5 VDD_WD VSS darter_write_driver
-xsense5 SE ISO_N BLA5 BLAB5 SA5 SAB5 VDD_SA VSS darter_sense_amp
+xsense5 SE ISO_N PCH_N BLA5 BLAB5 SA5 SAB5 VDD_SA VSS darter_sense_amp
 xlatch5 SE SA5 SAB5 Q5 VDD_OL VSS darter_output_latch
 Cq5 Q5 0 10f
 xpreb5 VSS BLB5 BLBB5 VDDA_OTHER darter_precharge
 xpre6 PRE_N BLA6 BLAB6 VDDA_BL darter_precharge
 xwrite6 WREN D6 BLA6 BLAB6 VDD_WD VSS darter_write_driver
-xsense6 SE ISO_N BLA6 BLAB6 SA6 SAB6 VDD_SA VSS darter_sense_amp
+xsense6 SE ISO_N PCH_N BLA6 BLAB6 SA6 SAB6 VDD_SA VSS darter_sense_amp
 xlatch6 SE SA6 SAB6 Q6 VDD_OL VSS darter_output_latch
 Cq6 Q6 0 10f
 xpreb6 VSS BLB6 BLBB6 VDDA_OTHER darter_precharge
 xpre7 PRE_N BLA7 BLAB7 VDDA_BL darter_precharge
 xwrite7 WREN D7 BLA7 BLAB7 VDD_WD VSS darter_write_driver
-xsense7 SE ISO_N BLA7 BLAB7 SA7 SAB7 VDD_SA VSS darter_sense_amp
+xsense7 SE ISO_N PCH_N BLA7 BLAB7 SA7 SAB7 VDD_SA VSS darter_sense_amp
 xlatch7 SE SA7 SAB7 Q7 VDD_OL VSS darter_output_latch
 Cq7 Q7 0 10f
 xpreb7 VSS BLB7 BLBB7 VDDA_OTHER darter_precharge
@@ -201,7 +201,7 @@ Vvss VSS 0 0
 
 .control
 set num_threads=1
-save v(VDD) v(CLK) v(READY) v(WLEN) v(SE) v(TBLA) v(xcontrol.trip) v(WLA2) v(BLA0) v(BLAB0) v(SA0) v(SAB0) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7)
+save v(VDD) v(CLK) v(READY) v(WLEN) v(SE) v(TBLA) v(xcontrol.trip) v(xcontrol.trip_n) v(TWLA_A) v(WLA2) v(BLA0) v(BLAB0) v(SA0) v(SAB0) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7)
 save i(Vctl) i(Vsa) i(Vol) i(Vwl) i(Vte) i(Vfe) i(Vbl) i(Vtbl)
 tran 5p 17n 0 200p
 let half = v(VDD)[0] / 2
@@ -231,6 +231,16 @@ meas tran bl_d find v(BLA0) at=se_d
 meas tran blb_d find v(BLAB0) at=se_d
 meas tran sa_d find v(SA0) at=se_d
 meas tran sab_d find v(SAB0) at=se_d
+
+* clock to wordline, step by step, in the different-row read
+meas tran clk_d when v(CLK)=half rise=1
+meas tran ready_d when v(READY)=half rise=1
+meas tran wlen_d when v(WLEN)=half rise=1
+meas tran wl_rise_d when v(WLA2)=half rise=1
+meas tran twl_rise_d when v(TWLA_A)=half rise=1
+meas tran detect_d when v(xcontrol.trip_n)=half fall=1
+meas tran wl_off_d when v(WLA2)=0.4 fall=1
+meas tran tbl_detect_d find v(TBLA) at=detect_d
 
 * WLEN after its fall, up to the next clock edge
 meas tran wlen_fall_d when v(WLEN)=half fall=1
@@ -270,6 +280,14 @@ meas tran tbl0 find qtbl at=2n
 meas tran tbl1 find qtbl at=7n
 meas tran tbl2 find qtbl at=12n
 
+let clk_to_wl_ps = (wl_rise_d - clk_d) * 1e12
+let clk_to_ready_ps = (ready_d - clk_d) * 1e12
+let ready_to_wlen_ps = (wlen_d - ready_d) * 1e12
+let wlen_to_wl_ps = (wl_rise_d - wlen_d) * 1e12
+let wl_to_twl_ps = (twl_rise_d - wl_rise_d) * 1e12
+let wl_to_detect_ps = (detect_d - wl_rise_d) * 1e12
+let detect_to_wl_off_ps = (wl_off_d - detect_d) * 1e12
+let tbl_detect_mv = tbl_detect_d * 1e3
 let trip_to_wl_diff_ps = (wl_d - trip_d) * 1e12
 let trip_to_wl_same_ps = (wl_f - trip_f) * 1e12
 let trip_to_se_ps = (se_d - trip_d) * 1e12
@@ -292,7 +310,7 @@ let charge_sense_fc = (sa1 - sa0) * 1e15
 let charge_output_latch_fc = (ol1 - ol0) * 1e15
 let charge_wordline_fc = (wl1 - wl0) * 1e15
 let charge_tracking_fc = (te1 - te0) * 1e15
-foreach figure trip_to_wl_diff_ps trip_to_wl_same_ps trip_to_se_ps tbl_trip_diff_mv tbl_trip_same_mv tbl_min_diff_mv tbl_min_same_mv split_mv latch_split_mv wlen_rearm_read_mv wlen_rearm_write_mv charge_bl_diff_fc charge_bl_forced_fc charge_tbl_diff_fc charge_tbl_forced_fc precharge_saving_pct charge_controller_fc charge_controller_se_fc charge_sense_fc charge_output_latch_fc charge_wordline_fc charge_tracking_fc word_read
+foreach figure clk_to_wl_ps clk_to_ready_ps ready_to_wlen_ps wlen_to_wl_ps wl_to_twl_ps wl_to_detect_ps detect_to_wl_off_ps tbl_detect_mv trip_to_wl_diff_ps trip_to_wl_same_ps trip_to_se_ps tbl_trip_diff_mv tbl_trip_same_mv tbl_min_diff_mv tbl_min_same_mv split_mv latch_split_mv wlen_rearm_read_mv wlen_rearm_write_mv charge_bl_diff_fc charge_bl_forced_fc charge_tbl_diff_fc charge_tbl_forced_fc precharge_saving_pct charge_controller_fc charge_controller_se_fc charge_sense_fc charge_output_latch_fc charge_wordline_fc charge_tracking_fc word_read
   print $figure
 end
 .endc

@@ -10,7 +10,7 @@ vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdda}
 
 * load the column under test
-xcol bl blb pre_n wren se iso_n d q vdd vdda 0 darter_column
+xcol bl blb pre_n wren se iso_n pch_n d q vdd vdda 0 darter_column
 xcbl bl 0 cparasitic C=30f
 xcblb blb 0 cparasitic C=30f
 xcq q 0 cparasitic C=10f
@@ -44,6 +44,8 @@ vd d_src 0 pwl(0 0 {c1+0.5n} 0 {c1+0.5n+e} {vdd} {c3+0.5n} {vdd} {c3+0.5n+e} 0
 * drive every control through two kit inverters
 xpre1 pre_mid pre_src vdd 0 sg13g2_inv_1
 xpre2 pre_n pre_mid vdd 0 sg13g2_inv_2
+* the amplifier precharge is off through each access, as the controller holds it
+xpch2 pch_n pre_mid vdd 0 sg13g2_inv_2
 xiso1 iso_mid iso_src vdd 0 sg13g2_inv_1
 xiso2 iso_n iso_mid vdd 0 sg13g2_inv_2
 xse1 se_mid se_src vdd 0 sg13g2_inv_1

@@ -9,7 +9,7 @@ vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdda}
 
 * load the column under test
-xcol bl blb pre_n wren se iso_n d q vdd vdda 0 darter_column
+xcol bl blb pre_n wren se iso_n pch_n d q vdd vdda 0 darter_column
 xcbl bl 0 cparasitic C=30f
 xcblb blb 0 cparasitic C=30f
 xcq q 0 cparasitic C=10f
@@ -31,6 +31,8 @@ vd d_src 0 {vdd}
 
 * drive every control through a kit inverter
 xpre pre_n pre_src vdd 0 sg13g2_inv_2
+* the amplifier precharge is off through the access, as the controller holds it
+xpch pch_n pre_src vdd 0 sg13g2_inv_2
 xiso iso_n iso_src vdd 0 sg13g2_inv_2
 xse se se_src vdd 0 sg13g2_inv_2
 xwren wren wren_src vdd 0 sg13g2_inv_2

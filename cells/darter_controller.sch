@@ -13,6 +13,7 @@ C {opin.sym} -300 -100 0 0 {name=p6 lab=WLEN_N}
 C {opin.sym} -300 -80 0 0 {name=p7 lab=PRE_N}
 C {opin.sym} -300 -60 0 0 {name=p8 lab=SE}
 C {opin.sym} -300 -40 0 0 {name=p9 lab=ISO_N}
+C {opin.sym} -300 -30 0 0 {name=p14 lab=PCH_N}
 C {opin.sym} -300 -20 0 0 {name=p10 lab=WREN}
 C {opin.sym} -300 0 0 0 {name=p11 lab=DONE_N}
 C {iopin.sym} -300 20 0 0 {name=p12 lab=VDD}
@@ -443,3 +444,36 @@ C {lab_pin.sym} 2100 1600 0 0 {name=l282 lab=delay8}
 C {lab_pin.sym} 2140 1630 0 1 {name=l283 lab=delay9}
 C {lab_pin.sym} 2140 1600 0 1 {name=l284 lab=VDD}
 T {delay 0.45/0.13} 2080 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MPH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1970 0 1 {name=l900 lab=VDD}
+C {lab_pin.sym} 180 2000 0 0 {name=l901 lab=busy_n}
+C {lab_pin.sym} 220 2030 0 1 {name=l902 lab=PCH_N}
+C {lab_pin.sym} 220 2000 0 1 {name=l903 lab=VDD}
+T {amplifier precharge off, NAND3 of idle, not READY and not SE 1/0.13: BUSY rises well before the isolation opens} 160 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2000 0 0 {name=MPH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1970 0 1 {name=l904 lab=VDD}
+C {lab_pin.sym} 500 2000 0 0 {name=l905 lab=ready_n}
+C {lab_pin.sym} 540 2030 0 1 {name=l906 lab=PCH_N}
+C {lab_pin.sym} 540 2000 0 1 {name=l907 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2000 0 0 {name=MPH3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 1970 0 1 {name=l908 lab=VDD}
+C {lab_pin.sym} 820 2000 0 0 {name=l909 lab=se_n}
+C {lab_pin.sym} 860 2030 0 1 {name=l910 lab=PCH_N}
+C {lab_pin.sym} 860 2000 0 1 {name=l911 lab=VDD}
+T {holds the latch result while SE is high} 800 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2000 0 0 {name=MNH1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1970 0 1 {name=l912 lab=PCH_N}
+C {lab_pin.sym} 1140 2000 0 0 {name=l913 lab=se_n}
+C {lab_pin.sym} 1180 2030 0 1 {name=l914 lab=pch_mid1}
+C {lab_pin.sym} 1180 2000 0 1 {name=l915 lab=VSS}
+T {precharge on once SE, READY and BUSY are all low 2/0.13: eight amplifiers} 1120 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2000 0 0 {name=MNH2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 1970 0 1 {name=l916 lab=pch_mid1}
+C {lab_pin.sym} 1460 2000 0 0 {name=l917 lab=ready_n}
+C {lab_pin.sym} 1500 2030 0 1 {name=l918 lab=pch_mid2}
+C {lab_pin.sym} 1500 2000 0 1 {name=l919 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MNH3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1970 0 1 {name=l920 lab=pch_mid2}
+C {lab_pin.sym} 1780 2000 0 0 {name=l921 lab=busy_n}
+C {lab_pin.sym} 1820 2030 0 1 {name=l922 lab=VSS}
+C {lab_pin.sym} 1820 2000 0 1 {name=l923 lab=VSS}

@@ -852,3 +852,133 @@ same runs take about a third less CPU time on a quiet machine (the reference rea
 met. The largest items are the 30 column mismatch samples (4,352 s in the second run), the traffic runs
 (3,625 s) and the function runs (1,991 s); the model bench adds some 600 s over the five corners, and the
 logic bench and the two new faults some 800 s.
+
+Read path, fourth cut
+---------------------
+
+The sense amplifier's own precharge control (an SE inverter, a NAND3 and a two-stage delay, 11 of its 22
+devices) is now made once a port in the controller, as PCH_N, a NAND3 of not BUSY, not READY and not SE.
+BUSY rises well before the isolation opens, and SE falls only after BUSY and READY, so the amplifier's
+precharge stays off from the start of the access until its latch has been read, and on through the whole
+idle time. The amplifier has eleven devices and a PCH_N pin, and so has darter_column. The data registers
+of the front end are clocked only on writes, through a second sg13g2_lgcp_1 enabled by a NOR of CEN and
+WEN, since the write driver looks at them only while WREN is high.
+
+Charge of one different-row read by block at tt (read_path bench, extracted array, block supplies probed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Release
+     - Amplifier precharge in the controller
+   * - Controller
+     - 654 fC
+     - 687 fC
+   * - Sense amplifiers
+     - 275 fC
+     - 180 fC
+   * - Output latches
+     - 163 fC
+     - 117 fC
+   * - Wordline drivers
+     - 30 fC
+     - 30 fC
+   * - Tracking end and gating
+     - 55 fC
+     - 55 fC
+   * - Main bitlines (VDDA)
+     - 82.2 fC
+     - 84.4 fC
+   * - Tracking bitline (VDDA)
+     - 25.7 fC
+     - 25.7 fC
+
+The controller's charge in the same read, split by gate on a copy of the read_path deck whose controller
+PMOS sources sit on separate supplies (2 to 7 ns, tt): WLEN pull-up with the open wordline 159 fC, SE gate
+and driver 149 fC, sensor and trip latch 94 fC, PRE_N 72 fC, trip driver 45 fC, PCH_N 45 fC, delay chain
+35 fC, WLEN_N 29 fC, isolation 27 fC, input inverters 23 fC, DONE_N 8 fC. The 300 fC that the controller
+should reach is less than the loads alone: WLEN and the wordline it sources take about 110 fC, PRE_N about
+60 fC and SE about 55 fC.
+
+The column bench now holds every column's periphery. With column 0 alone in full, port A's different-row
+read drew 98.8 fC of main-bitline charge, against 82 fC in the read_path bench. The other port's write was
+not the cause: the same bench with port B idle in that cycle drew 98.5 fC (a copy of the column deck, tt).
+A sense amplifier's inner nodes hang on its bitlines through the open isolation and carry part of the
+read's discharge, which VDD restores after SE, so a column without one draws more from VDDA than the macro
+does. With all eight columns the bench gives 84.7 fC (column bench, tt, design as built).
+
+Faster wordline, attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt below was run on a copy of the read_path deck at tt with the amplifier precharge in the
+controller. Detect is trip_n falling through half the supply, and the wordline is off below 0.4 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CLK to WL
+     - Detect to WL off
+     - Split at SE
+     - Main bitlines
+     - Saving
+   * - release
+     - 1,102 ps
+     - 143 ps
+     - 313 mV
+     - 82.2 fC
+     - 9.4 %
+   * - WLEN from a NAND3 and an 8/6 um inverter, wordline through its pass gates
+     - 838 ps
+     - 217 ps
+     - 449 mV
+     - 122 fC
+     - 7.1 %
+   * - WLEN pull-up of 8 um split from a 10 um stop on the trip, pass gates on WLEN's shared diffusion
+     - 816 ps
+     - 147 ps
+     - 408 mV
+     - 108 fC
+     - 8.3 %
+   * - wordline from VDD through a 2 um PMOS, WLEN from a 4/4 um inverter
+     - 797 ps
+     - 238 ps
+     - 467 mV
+     - 134 fC
+     - 6.6 %
+   * - wordline from VDD through a 1 um PMOS, the size of the tracking gate, WLEN stop on the trip
+     - 859 ps
+     - 186 ps
+     - 418 mV
+     - 112 fC
+     - 7.6 %
+   * - as above with a 6 um series pull-up on ready_n
+     - 840 ps
+     - 202 ps
+     - 420 mV
+     - 113 fC
+     - 8.0 %
+
+None was kept. With a 2 um wordline PMOS the wordline rose 45 to 50 ps ahead of its tracking wordline,
+because the tracking wordline is raised by the 1 um gating PMOS of the selected row. A 1 um PMOS brought
+the two within 5 ps, but the split and the bitline charge stayed high. In the release the selected
+wordline is sourced from WLEN through its pass gates, and WLEN rises through two PMOS in series, so the
+wordline is still well below the supply while the replica cells already see a full tracking wordline. The
+cells then run below their full current through the tracking time, and the release's split of about
+300 mV at k = 2 owes part of its size to that. Every version that drove the wordline to the supply early
+gave 410 to 470 mV and 108 to 134 fC at k = 2, and the saving fell to 6.6 to 8.3 %, because the replica's
+same-row slowdown is smaller than the cell's (column bench, tt: the same-row tracking time is 7 % longer
+while the bitline slope falls 16 %). A wordline at 0.7 ns after the clock therefore needs a larger k, or a
+trip nearer the precharge level, before it can keep the saving and the charge row.
+
+The trip level did not move in any version: trip_n falls with the tracking bitline at 0.50 to 0.53 V at tt.
+A 1 um sg13_lv PMOS at tt carries 1.1 uA at 0.4 V and 17 uA at 0.6 V of source-gate voltage (a DC sweep,
+not kept), so the sensor only fires some 0.6 V below VDDA, and the 5 um device adds its own delay on the
+falling line. A trip near 0.9 V needs a level shift or an auto-zeroed stage, which were not tried.
+
+Failure: a sensor header (8 um PMOS on ready_n) and trip resets delayed by two inverters behind ready_n, meant
+to stop the sensor and its reset from conducting against each other as READY falls, cut the sensor's
+charge only from 94 to 83 fC, loaded ready_n so that WLEN rose 416 ps after READY, and left WLEN at 176 mV
+after a write (read_path, tt). It was dropped. With the amplifier precharge in the controller WLEN comes
+back to 217 mV after a write at tt with 8 fF more on READY (157 mV in the release), which is still open.

@@ -12,7 +12,7 @@ xfront CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 DONE_N
 + DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 WE BUSY READY VDD VSS darter_frontend
 
 * self-timed control
-xcontrol READY BUSY WE TBL WLEN WLEN_N PRE_N SE ISO_N WREN DONE_N VDD VSS darter_controller
+xcontrol READY BUSY WE TBL WLEN WLEN_N PRE_N SE ISO_N PCH_N WREN DONE_N VDD VSS darter_controller
 xtrackend WLEN WLEN_N TRACK_SAME TWL_OWN TWL_OTHER VDD VSS darter_track_end
 xtrackpre PRE_N TBL TBL_PAIR VDDA darter_precharge
 
@@ -35,12 +35,12 @@ xwl14 RS14 WLEN WL_N14 WL14 VDD VSS darter_wl_driver
 xwl15 RS15 WLEN WL_N15 WL15 VDD VSS darter_wl_driver
 
 * columns
-xcol0 BL0 BLB0 PRE_N WREN SE ISO_N DQ0 Q0 VDD VDDA VSS darter_column
-xcol1 BL1 BLB1 PRE_N WREN SE ISO_N DQ1 Q1 VDD VDDA VSS darter_column
-xcol2 BL2 BLB2 PRE_N WREN SE ISO_N DQ2 Q2 VDD VDDA VSS darter_column
-xcol3 BL3 BLB3 PRE_N WREN SE ISO_N DQ3 Q3 VDD VDDA VSS darter_column
-xcol4 BL4 BLB4 PRE_N WREN SE ISO_N DQ4 Q4 VDD VDDA VSS darter_column
-xcol5 BL5 BLB5 PRE_N WREN SE ISO_N DQ5 Q5 VDD VDDA VSS darter_column
-xcol6 BL6 BLB6 PRE_N WREN SE ISO_N DQ6 Q6 VDD VDDA VSS darter_column
-xcol7 BL7 BLB7 PRE_N WREN SE ISO_N DQ7 Q7 VDD VDDA VSS darter_column
+xcol0 BL0 BLB0 PRE_N WREN SE ISO_N PCH_N DQ0 Q0 VDD VDDA VSS darter_column
+xcol1 BL1 BLB1 PRE_N WREN SE ISO_N PCH_N DQ1 Q1 VDD VDDA VSS darter_column
+xcol2 BL2 BLB2 PRE_N WREN SE ISO_N PCH_N DQ2 Q2 VDD VDDA VSS darter_column
+xcol3 BL3 BLB3 PRE_N WREN SE ISO_N PCH_N DQ3 Q3 VDD VDDA VSS darter_column
+xcol4 BL4 BLB4 PRE_N WREN SE ISO_N PCH_N DQ4 Q4 VDD VDDA VSS darter_column
+xcol5 BL5 BLB5 PRE_N WREN SE ISO_N PCH_N DQ5 Q5 VDD VDDA VSS darter_column
+xcol6 BL6 BLB6 PRE_N WREN SE ISO_N PCH_N DQ6 Q6 VDD VDDA VSS darter_column
+xcol7 BL7 BLB7 PRE_N WREN SE ISO_N PCH_N DQ7 Q7 VDD VDDA VSS darter_column
 .ends

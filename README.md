@@ -152,7 +152,7 @@ Run the front end through the OpenROAD flow alone (outputs in build/flow/):
 |---|---|---|
 | function | whole macro, 6 cycles of 10 ns on each port, three same-row reads with clock gaps of +130, 0 and -130 ps | errors, clock-to-Q, wordline pulses, precharge saving, CPU time |
 | traffic | whole macro, asynchronous 100 and 77 MHz, 105 ns | bit errors, reads checked, same-row overlaps, CPU time |
-| column | array, every column's precharge, column 0's periphery, both ports' controllers and replicas, 5 cycles of 5 ns | lowest split of each mode, tracking times and bitline slopes, port A's precharge charges, CPU time |
+| column | array, every column's periphery, both ports' controllers and replicas, 5 cycles of 5 ns | lowest split of each mode, tracking times and bitline slopes, port A's precharge charges, CPU time |
 | power | whole macro, both ports reading random rows, 40 ns window | supply power, CPU time |
 | standby | whole macro from a supply ramp, clocks stopped | current, tracking wordline level, CPU time |
 | rnm | one bitcell, DC | read noise margin, CPU time |
