@@ -114,12 +114,12 @@ C {lab_pin.sym} 2420 200 0 0 {name=l62 lab=write_n}
 C {lab_pin.sym} 2460 230 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 2460 200 0 1 {name=l64 lab=VSS}
 T {WLEN 10/0.13: read stop, as MNL2; its gate is static in an access} 2400 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNL4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNL4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l65 lab=wlen_mid}
 C {lab_pin.sym} 180 400 0 0 {name=l66 lab=delay5}
 C {lab_pin.sym} 220 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l68 lab=VSS}
-T {WLEN 2/0.13: write stop five stages after the trip. A faster tracking path shortens the write, and at ff_hot the cell needs the wordline at the full level for some 300 ps} 160 450 0 0 0.2 0.2 {}
+T {write stop 8/0.13: takes WLEN and the written wordline below 20 mV within 100 ps. At 2 um the tail was still at 217 mV 100 ps after WLEN crossed half the supply} 160 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPL1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 500 400 0 0 {name=l70 lab=ready_n}
@@ -288,18 +288,18 @@ C {lab_pin.sym} 1460 1000 0 0 {name=l178 lab=wren_n}
 C {lab_pin.sym} 1500 1030 0 1 {name=l179 lab=WREN}
 C {lab_pin.sym} 1500 1000 0 1 {name=l180 lab=VDD}
 T {WREN 3.0/0.13: 8 drivers on} 1440 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MNP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MNP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 1 {name=l181 lab=busy_n}
 C {lab_pin.sym} 1780 1000 0 0 {name=l182 lab=BUSY}
 C {lab_pin.sym} 1820 1030 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 1820 1000 0 1 {name=l184 lab=VSS}
-T {inverter 0.6/0.13: buffer input} 1760 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2120 1000 0 0 {name=MPP1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter 1/0.13: sharp busy_n, so the PRE_N driver and PCH_N do not conduct through slow edges} 1760 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 1000 0 0 {name=MPP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 970 0 1 {name=l185 lab=VDD}
 C {lab_pin.sym} 2100 1000 0 0 {name=l186 lab=BUSY}
 C {lab_pin.sym} 2140 1030 0 1 {name=l187 lab=busy_n}
 C {lab_pin.sym} 2140 1000 0 1 {name=l188 lab=VDD}
-T {inverter 1.2/0.13: buffer input} 2080 1050 0 0 0.2 0.2 {}
+T {inverter 2/0.13} 2080 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1000 0 0 {name=MNP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 970 0 1 {name=l189 lab=PRE_N}
 C {lab_pin.sym} 2420 1000 0 0 {name=l190 lab=busy_n}
