@@ -871,16 +871,16 @@ Charge of one different-row read by block at tt (read_path bench, extracted arra
 
    * - Block
      - Release
-     - Amplifier precharge in the controller
+     - Design as built
    * - Controller
      - 654 fC
-     - 687 fC
+     - 697 fC
    * - Sense amplifiers
      - 275 fC
      - 180 fC
    * - Output latches
      - 163 fC
-     - 117 fC
+     - 167 fC
    * - Wordline drivers
      - 30 fC
      - 30 fC
@@ -889,13 +889,25 @@ Charge of one different-row read by block at tt (read_path bench, extracted arra
      - 55 fC
    * - Main bitlines (VDDA)
      - 82.2 fC
-     - 84.4 fC
+     - 84.5 fC
    * - Tracking bitline (VDDA)
      - 25.7 fC
      - 25.7 fC
 
+The timing of the read is unchanged: the clock reaches the wordline's 50 % in 1,135 ps (1,102 ps), the
+trip reaches the wordline's 50 % in 89 ps, the split at SE is 317 mV (313 mV) and the precharge saving
+at the sources of this bench is 9.3 % (9.4 %), all at tt (read_path).
+
+The output latches' charge depends on how many outputs change, and the read_path bench starts them from
+its operating point, so their figure moved between 117 and 167 fC from run to run with the same latch.
+
+The front end's data registers clocked on writes only cut its charge in a read from 668.8 to 517.3 fC, and
+the second clock gate raised an idle cycle from 55.0 to 68.8 fC (frontend bench, tt). READY comes 855 ps
+after the clock edge (842 ps before). The OpenROAD flow still routes the front end with no violation, with
+3.75 ns of setup slack and 0.06 ns of hold slack over its slow and fast corners (scripts/flow.tcl).
+
 The controller's charge in the same read, split by gate on a copy of the read_path deck whose controller
-PMOS sources sit on separate supplies (2 to 7 ns, tt): WLEN pull-up with the open wordline 159 fC, SE gate
+PMOS sources sit on separate supplies (2 to 7 ns, tt, before the write stop below was widened): WLEN pull-up with the open wordline 159 fC, SE gate
 and driver 149 fC, sensor and trip latch 94 fC, PRE_N 72 fC, trip driver 45 fC, PCH_N 45 fC, delay chain
 35 fC, WLEN_N 29 fC, isolation 27 fC, input inverters 23 fC, DONE_N 8 fC. The 300 fC that the controller
 should reach is less than the loads alone: WLEN and the wordline it sources take about 110 fC, PRE_N about
@@ -981,4 +993,64 @@ Failure: a sensor header (8 um PMOS on ready_n) and trip resets delayed by two i
 to stop the sensor and its reset from conducting against each other as READY falls, cut the sensor's
 charge only from 94 to 83 fC, loaded ready_n so that WLEN rose 416 ps after READY, and left WLEN at 176 mV
 after a write (read_path, tt). It was dropped. With the amplifier precharge in the controller WLEN comes
-back to 217 mV after a write at tt with 8 fF more on READY (157 mV in the release), which is still open.
+back to 217 mV after a write at tt with 8 fF more on READY (157 mV in the release).
+
+Failure: that figure was not a second WLEN pulse. The bench takes the highest WLEN from 100 ps after WLEN
+crosses half the supply, and the write stop, a 2 um NMOS in series with the 10 um read stop, was still
+pulling WLEN and the written wordline down then. An 8 um write stop brings the figure to 38.7 mV after a
+write and 16.8 mV after a read at tt, and to 11.4 and 6.6 mV at ff_hot, all with 8 fF more on READY
+(read_path).
+
+The design as built was run at the locked corners with signoff sim, one bench and corner at a time
+(extracted array, periphery from its schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Function errors
+     - Same-row clock-to-Q
+     - Saving, function pattern
+     - Column splits (diff / same)
+     - Main-bitline charge
+   * - tt
+     - 0
+     - 2.42 ns
+     - 10.4 %
+     - 316 / 300 mV
+     - 85.1 fC
+   * - ss_cold
+     - 0
+     - 3.93 ns
+     - 11.6 %
+     - 337 / 329 mV
+     - 89.9 fC
+   * - ff_hot
+     - 0
+     - 1.69 ns
+     - 7.7 %
+     - 291 / 272 mV
+     - 84.1 fC
+   * - sf_cold
+     - 0
+     - 3.04 ns
+     - 10.7 %
+     - 312 / 299 mV
+     - 84.0 fC
+   * - fs_hot
+     - 0
+     - 3.14 ns
+     - 10.7 %
+     - 301 / 280 mV
+     - 81.6 fC
+
+The saving is held at tt only, and the release did not record it at ff_hot. At the crossing of the ss
+process, 85 C and 1.08 V, where the amplifier's own precharge once ran late, the column bench reads every
+word with splits of 297 and 284 mV, and the sense bench resolves every case. At tt the timing pattern's
+saving is 11.7 % (10.5 % in the release), read power 352 uW (393 uW), standby 153.9 nA (154 nA), the
+sense amplifier's offset sigma over 30 samples 8.6 mV (8.5 mV), and the model reads within 1.9 % of the
+whole-macro read (model bench).
+
+Still open in this cut: the trip level, so the split at SE stays near 300 mV and the main-bitline charge
+near 85 fC at k = 2; the controller's 697 fC against 300 fC; the clock to the wordline at 1.14 ns against
+0.7 ns, which a larger k has to come before; and read power against 330 uW.
