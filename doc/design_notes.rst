@@ -1049,7 +1049,18 @@ process, 85 C and 1.08 V, where the amplifier's own precharge once ran late, the
 word with splits of 297 and 284 mV, and the sense bench resolves every case. At tt the timing pattern's
 saving is 11.7 % (10.5 % in the release), read power 352 uW (393 uW), standby 153.9 nA (154 nA), the
 sense amplifier's offset sigma over 30 samples 8.6 mV (8.5 mV), and the model reads within 1.9 % of the
-whole-macro read (model bench).
+whole-macro read (model bench). The traffic run reads every word with 0 bit errors at tt in 263 CPU s with
+about four simulations on the machine, the logic bench counts 0 failures and 0 unknown outputs, and the
+script tests pass.
+
+The controller's charge split by gate on the design as built (the same copy of the read_path deck, tt)
+put 79 fC on the trip latch and its reset: as READY falls, the 2 um reset PMOS of trip_n conducts against
+the gain stage's 3 um NMOS until the sensor has been reset, and the sensor cannot reset while the tracking
+bitline is still low. A second PMOS in series with the reset, gated by the sensor node, removed the fight
+and brought the controller to 666 fC, but its gate loaded the sensor node, so the trip came later, the split
+at SE rose from 317 to 331 mV and the main-bitline charge from 84.5 to 88.5 fC (read_path, tt). It was not
+kept. A header on the sensor PMOS gated from busy_n, which falls before READY, would cut the sensor off
+before its reset without loading the sensor node, and was not tried.
 
 Still open in this cut: the trip level, so the split at SE stays near 300 mV and the main-bitline charge
 near 85 fC at k = 2; the controller's 697 fC against 300 fC; the clock to the wordline at 1.14 ns against
