@@ -1059,8 +1059,10 @@ the gain stage's 3 um NMOS until the sensor has been reset, and the sensor canno
 bitline is still low. A second PMOS in series with the reset, gated by the sensor node, removed the fight
 and brought the controller to 666 fC, but its gate loaded the sensor node, so the trip came later, the split
 at SE rose from 317 to 331 mV and the main-bitline charge from 84.5 to 88.5 fC (read_path, tt). It was not
-kept. A header on the sensor PMOS gated from busy_n, which falls before READY, would cut the sensor off
-before its reset without loading the sensor node, and was not tried.
+kept. A 10 um header on the sensor PMOS gated from busy_n, which falls before READY, raised the controller
+to 718 fC and left 76 fC on the latch and reset (read_path, tt), so the sensor PMOS was not the one
+conducting. The fight lasts as long as the 0.3 um sensor reset takes to bring the sensor node down, and a
+stronger reset or a weaker trip_n reset is the next thing to try.
 
 Still open in this cut: the trip level, so the split at SE stays near 300 mV and the main-bitline charge
 near 85 fC at k = 2; the controller's 697 fC against 300 fC; the clock to the wordline at 1.14 ns against
