@@ -13,6 +13,7 @@ C {opin.sym} -300 -100 0 0 {name=p6 lab=WLEN_N}
 C {opin.sym} -300 -80 0 0 {name=p7 lab=PRE_N}
 C {opin.sym} -300 -60 0 0 {name=p8 lab=SE}
 C {opin.sym} -300 -40 0 0 {name=p9 lab=ISO_N}
+C {opin.sym} -300 -30 0 0 {name=p14 lab=PCH_N}
 C {opin.sym} -300 -20 0 0 {name=p10 lab=WREN}
 C {opin.sym} -300 0 0 0 {name=p11 lab=DONE_N}
 C {iopin.sym} -300 20 0 0 {name=p12 lab=VDD}
@@ -113,12 +114,12 @@ C {lab_pin.sym} 2420 200 0 0 {name=l62 lab=write_n}
 C {lab_pin.sym} 2460 230 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 2460 200 0 1 {name=l64 lab=VSS}
 T {WLEN 10/0.13: read stop, as MNL2; its gate is static in an access} 2400 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNL4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNL4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l65 lab=wlen_mid}
 C {lab_pin.sym} 180 400 0 0 {name=l66 lab=delay5}
 C {lab_pin.sym} 220 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l68 lab=VSS}
-T {WLEN 2/0.13: write stop five stages after the trip. A faster tracking path shortens the write, and at ff_hot the cell needs the wordline at the full level for some 300 ps} 160 450 0 0 0.2 0.2 {}
+T {write stop 8/0.13: takes WLEN and the written wordline below 20 mV within 100 ps. At 2 um the tail was still at 217 mV 100 ps after WLEN crossed half the supply} 160 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPL1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 500 400 0 0 {name=l70 lab=ready_n}
@@ -287,18 +288,18 @@ C {lab_pin.sym} 1460 1000 0 0 {name=l178 lab=wren_n}
 C {lab_pin.sym} 1500 1030 0 1 {name=l179 lab=WREN}
 C {lab_pin.sym} 1500 1000 0 1 {name=l180 lab=VDD}
 T {WREN 3.0/0.13: 8 drivers on} 1440 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MNP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MNP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 1 {name=l181 lab=busy_n}
 C {lab_pin.sym} 1780 1000 0 0 {name=l182 lab=BUSY}
 C {lab_pin.sym} 1820 1030 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 1820 1000 0 1 {name=l184 lab=VSS}
-T {inverter 0.6/0.13: buffer input} 1760 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2120 1000 0 0 {name=MPP1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter 1/0.13: sharp busy_n, so the PRE_N driver and PCH_N do not conduct through slow edges} 1760 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 1000 0 0 {name=MPP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 970 0 1 {name=l185 lab=VDD}
 C {lab_pin.sym} 2100 1000 0 0 {name=l186 lab=BUSY}
 C {lab_pin.sym} 2140 1030 0 1 {name=l187 lab=busy_n}
 C {lab_pin.sym} 2140 1000 0 1 {name=l188 lab=VDD}
-T {inverter 1.2/0.13: buffer input} 2080 1050 0 0 0.2 0.2 {}
+T {inverter 2/0.13} 2080 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1000 0 0 {name=MNP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 970 0 1 {name=l189 lab=PRE_N}
 C {lab_pin.sym} 2420 1000 0 0 {name=l190 lab=busy_n}
@@ -443,3 +444,36 @@ C {lab_pin.sym} 2100 1600 0 0 {name=l282 lab=delay8}
 C {lab_pin.sym} 2140 1630 0 1 {name=l283 lab=delay9}
 C {lab_pin.sym} 2140 1600 0 1 {name=l284 lab=VDD}
 T {delay 0.45/0.13} 2080 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MPH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1970 0 1 {name=l900 lab=VDD}
+C {lab_pin.sym} 180 2000 0 0 {name=l901 lab=busy_n}
+C {lab_pin.sym} 220 2030 0 1 {name=l902 lab=PCH_N}
+C {lab_pin.sym} 220 2000 0 1 {name=l903 lab=VDD}
+T {amplifier precharge off, NAND3 of idle, not READY and not SE 1/0.13: BUSY rises well before the isolation opens} 160 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2000 0 0 {name=MPH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1970 0 1 {name=l904 lab=VDD}
+C {lab_pin.sym} 500 2000 0 0 {name=l905 lab=ready_n}
+C {lab_pin.sym} 540 2030 0 1 {name=l906 lab=PCH_N}
+C {lab_pin.sym} 540 2000 0 1 {name=l907 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2000 0 0 {name=MPH3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 1970 0 1 {name=l908 lab=VDD}
+C {lab_pin.sym} 820 2000 0 0 {name=l909 lab=se_n}
+C {lab_pin.sym} 860 2030 0 1 {name=l910 lab=PCH_N}
+C {lab_pin.sym} 860 2000 0 1 {name=l911 lab=VDD}
+T {holds the latch result while SE is high} 800 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2000 0 0 {name=MNH1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1970 0 1 {name=l912 lab=PCH_N}
+C {lab_pin.sym} 1140 2000 0 0 {name=l913 lab=se_n}
+C {lab_pin.sym} 1180 2030 0 1 {name=l914 lab=pch_mid1}
+C {lab_pin.sym} 1180 2000 0 1 {name=l915 lab=VSS}
+T {precharge on once SE, READY and BUSY are all low 2/0.13: eight amplifiers} 1120 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2000 0 0 {name=MNH2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 1970 0 1 {name=l916 lab=pch_mid1}
+C {lab_pin.sym} 1460 2000 0 0 {name=l917 lab=ready_n}
+C {lab_pin.sym} 1500 2030 0 1 {name=l918 lab=pch_mid2}
+C {lab_pin.sym} 1500 2000 0 1 {name=l919 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MNH3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1970 0 1 {name=l920 lab=pch_mid2}
+C {lab_pin.sym} 1780 2000 0 0 {name=l921 lab=busy_n}
+C {lab_pin.sym} 1820 2030 0 1 {name=l922 lab=VSS}
+C {lab_pin.sym} 1820 2000 0 1 {name=l923 lab=VSS}
