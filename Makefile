@@ -64,6 +64,7 @@ test-scripts:
 	tclsh tests/test_error_budget.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_logic.tcl
+	tclsh tests/test_read_waves.tcl
 
 # the port front end through OpenROAD-flow-scripts, alone
 flow:
@@ -143,6 +144,20 @@ plots: layout
 	convert build/plots/darter_array.png -strip PNG8:doc/plots/darter_array.png
 	tclsh scripts/plots.tcl split $(BUDGET_RUN)/values.csv doc/plots/split_corners.png
 	tclsh scripts/plots.tcl energy $(ENERGY_CSV) doc/plots/energy_same_row.png
+
+# Port A's different-row and same-row reads of the timing pattern at tt, drawn from a run of the read_waves
+# bench (extracted array, about four CPU minutes)
+WAVES_RUN := build/waves/run
+WAVES     := $(WAVES_RUN)/spec/read_waves/tt/waves.txt
+
+.PHONY: read-waves
+read-waves: all
+	@mkdir -p build/waves
+	signoff sim signoff/darter_bank.toml read_waves --corner tt --samples 0 -j 1 --out $(WAVES_RUN) \
+	    > build/waves/run.log 2>&1 || { tail -20 build/waves/run.log; exit 1; }
+	@grep -E '^read_waves tt' build/waves/run.log
+	tclsh scripts/read_waves.tcl $(WAVES) doc/plots/read_waves.png \
+	    "different row,6.9,2.7,v(xdut.wla9)" "same row,11.9,2.7,v(xdut.wla6)"
 
 clean:
 	rm -rf build
