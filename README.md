@@ -87,6 +87,8 @@ budget.
 | standby current at ff_hot (stretch) | | 4,513 nA | at most 2,000 nA | extracted array |
 | tracking wordlines after a long idle (the project's row) | 0.004 mV | at most 0.012 mV | at most 100 mV | extracted array |
 
+A row marked "(the project's row)" is one that the project added beside the specification's locked rows.
+
 Other figures of the same runs at tt: a different-row read draws 98.8 fC of main-bitline and 25.7 fC of
 tracking precharge charge from port A's sources (column bench). The bitcell is 4.78 x 3.46 um (16.5 um2),
 and the array with both replica columns and its tie columns is 59.44 x 57.76 um (3,433 um2 by its LVS
@@ -162,9 +164,11 @@ Run the front end through the OpenROAD flow alone (outputs in build/flow/):
 | logic | command: the block runs at tt, then the logic testbench and the reset test in Icarus | failures, unknown outputs |
 | flow | command: the front end through OpenROAD-flow-scripts | setup and hold slack, violations, CPU time |
 
-The design benches cell_current, cell_write, holder, sense, read_path and frontend are run with
-`signoff sim` and hold no row. `make budget-schematic` and `make budget` write the error budget of the
-datasheet from a finished `make check`, and `make plots` its pictures.
+The design benches cell_current, cell_write, holder, sense, read_path, frontend, setup_hold and
+read_waves are run with `signoff sim` and hold no row. setup_hold finds the setup and hold time of each
+front-end pin against CLK, and read_waves repeats the timing pattern with port A's read path saved.
+`make budget-schematic` and `make budget` write the error budget of the datasheet from a finished
+`make check`, `make plots` its pictures, and `make read-waves` runs read_waves at tt and draws its reads.
 
 CPU seconds of each run (the ngspice process's own user and system time, read by scripts/cpu_time.tcl; for
 the model bench, its longest transistor run):
