@@ -146,18 +146,19 @@ plots: layout
 	tclsh scripts/plots.tcl energy $(ENERGY_CSV) doc/plots/energy_same_row.png
 
 # Port A's different-row and same-row reads of the timing pattern at tt, drawn from a run of the read_waves
-# bench (extracted array, about four CPU minutes)
-WAVES_RUN := build/waves/run
+# bench (extracted array, about four CPU minutes). A finished run in WAVES_RUN is drawn without a new one.
+WAVES_RUN ?= build/waves/run
 WAVES     := $(WAVES_RUN)/spec/read_waves/tt/waves.txt
 
 .PHONY: read-waves
 read-waves: all
-	@mkdir -p build/waves
-	signoff sim signoff/darter_bank.toml read_waves --corner tt --samples 0 -j 1 --out $(WAVES_RUN) \
-	    > build/waves/run.log 2>&1 || { tail -20 build/waves/run.log; exit 1; }
-	@grep -E '^read_waves tt' build/waves/run.log
+	@test -f $(WAVES) || { mkdir -p $(dir $(WAVES_RUN)); \
+	    echo "== read_waves bench at tt"; \
+	    signoff sim signoff/darter_bank.toml read_waves --corner tt --samples 0 -j 1 --out $(WAVES_RUN) \
+	        > $(WAVES_RUN).log 2>&1 || { tail -20 $(WAVES_RUN).log; exit 1; }; \
+	    grep -E '^read_waves tt' $(WAVES_RUN).log; }
 	tclsh scripts/read_waves.tcl $(WAVES) doc/plots/read_waves.png \
-	    "different row,6.9,2.7,v(xdut.wla9)" "same row,11.9,2.7,v(xdut.wla6)"
+	    "different row,6.9,3.3,v(xdut.wla9)" "same row,11.9,3.3,v(xdut.wla6)"
 
 clean:
 	rm -rf build
