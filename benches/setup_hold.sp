@@ -328,7 +328,9 @@ foreach case 1 2 3 4 5
             let trial = trial + 1
         end
         set result_$case$search = $&boundary_ps
-        set data_$search = $&boundary_data_ps
+        if $case eq 1
+            set data_$search = $&boundary_data_ps
+        end
         echo "setup_hold: case $case search $search boundary $&boundary_ps ps (data $&boundary_data_ps ps), offsets $&fail_offset to $&pass_offset s"
     end
 end
