@@ -244,6 +244,58 @@ The busy times come from the model (model bench at tt and ss_cold on the sources
 and fs_hot, whose busy times were lower in the last CI run, were not run again). The periods of both clocks
 of the specification (100 and 77 MHz) are well above the minimum cycle.
 
+Each pin must hold its level from its setup time before the clock pin's half-supply crossing until its
+hold time after it. A negative setup time means that the pin may still change after CLK has crossed,
+because the registers' clock runs through the front end's clock gate and driver. The table gives the
+larger of the two directions of each pin:
+
+@SETUP_TABLE@
+
+The times are measured between the half-supply crossings of the pin and of CLK at the front end's inputs,
+with each pin driven through a kit buffer (sg13g2_buf_1, CLK through sg13g2_buf_2) and each output loaded
+by its next stage (setup_hold bench, signoff sim at each corner, @SETUP_RUNS@). The circuit is the front
+end's schematic with kit cells and no routing. The routed block holds the flow's hold buffers and clock
+buffers, which move these times and were not simulated. Each time is the passing end of a bisection of
+nine steps between -0.6 and 1.2 ns, so it is within 3.5 ps of the boundary. An access passes when the row
+selects, the write flag and the data registers hold the new levels as READY rises and still 2.2 ns after
+the edge. The address and the data are taken on a write, so the data registers are clocked however the
+front end gates them. WEN is judged both ways: a write must load the write flag and the data, and a read
+must leave the write flag clear. CEN is judged both ways too: an access must set the busy register and
+clock the gated registers, and a no-operation must leave BUSY below half supply.
+
+.. image:: plots/read_waves.png
+
+The picture shows port A's different-row read of row 9 and its same-row read of row 6, with port B reading
+row 6 on the same clock edge, on the timing pattern (read_waves bench, signoff sim at tt on this release's
+sources, extracted array, drawn by `make read-waves`). BL and BLB are column 1's bitline pair and Q is
+QA1. The figures above each panel run from CLK's half-supply crossing: the wordline reaches half supply
+after 1.38 ns in both reads, and SE after 2.03 ns (different row) and 2.08 ns (same row), with splits of
+307 and 296 mV. The tracking bitline stops at 0.43 V in the different-row read and at 0.48 V in the
+same-row one, and precharge restores every line before the end of each panel.
+
+The cell's write time runs from the wordline's half-supply crossing to the moment the storage nodes
+cross, with the bitline pulled low by a kit inverter and port B idle (cell_write bench, bitcell schematic,
+signoff sim at each corner on this release's sources):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Cell write time
+     - 131 ps
+     - 158 ps
+     - 131 ps
+     - 157 ps
+     - 136 ps
+
+Of the crossed corners the slowest write takes 206 ps, at the sf process, 85 C and 1.32 V (Design notes,
+section Cell write margin).
+
 An edge that comes while the port is busy starts no access. The controller ignores it, but the port's
 registers take its address, data and write enable, so the access in flight may finish on the new row or
 turn into a write. Q and every word that either access may write are then undefined. An edge with CEN high
