@@ -975,3 +975,29 @@ random legal traffic checks that no flag of any kind was raised. With the block 
 0 failures and the reset test 0 unknown outputs (signoff sim of the logic bench at tt on the sources of
 commit e1f5e55). The model bench at ff_hot gave busy times of 1.86, 1.93 and 2.03 ns and a same-row
 clock-to-Q of 1.68 ns.
+
+Input setup and hold
+--------------------
+
+benches/setup_hold.sp finds the setup and hold time of each front-end pin against CLK by a bisection in
+one ngspice run. Each trial takes one clock edge and moves one pin group once, with the registers started
+from .ic on the flip-flops' slave nodes. The address and the data move together on a write, each on its own
+bracket, because their registers and outputs are separate. WEN and CEN are searched in both directions,
+five searches for setup and five for hold, each of two bound trials and nine steps.
+
+Failure: the first version set each trial's pin times with alterparam and reset, and took 12 to 17 s of
+wall time a trial at tt on the loaded machine, some 30 minutes a corner. On a copy of the run's deck, a
+reset took 2.4 s to parse the netlist again, and each trial's operating point took about 2 s of gmin
+stepping. The trials now change
+the pin sources with alter, which keeps the parsed circuit. Taking the address and the data in the same
+trials cut twelve searches to ten. The run took 717 CPU s at tt with about six runs on the machine, over
+the ten minutes that the benches of the specification's rows keep to. This bench holds no row and is not
+part of CI.
+
+Failure: the data figures of the first runs at tt and ss_cold printed 0, because every later search wrote
+its empty data bracket over the address and data search's. The figures of those runs are read from the
+bracket line that the run prints for that search, and the deck now keeps the first search's.
+
+The registers' clock runs through the clock gate (sg13g2_lgcp_1) and its driver (sg13g2_buf_4), so the
+setup times of A, D and WEN come out negative and their hold times larger than a bare flip-flop's. CEN reaches the clock gate's latch and the busy register through one inverter,
+and its setup time is positive.
