@@ -249,13 +249,80 @@ hold time after it. A negative setup time means that the pin may still change af
 because the registers' clock runs through the front end's clock gate and driver. The table gives the
 larger of the two directions of each pin:
 
-@SETUP_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Pin and time
+     - Worst
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - A, setup
+     - -76 ps (ff_hot)
+     - -109 ps
+     - -153 ps
+     - -76 ps
+     - -127 ps
+     - -132 ps
+   * - A, hold
+     - 260 ps (ss_cold)
+     - 157 ps
+     - 260 ps
+     - 116 ps
+     - 227 ps
+     - 190 ps
+   * - D, setup
+     - -81 ps (ff_hot)
+     - -112 ps
+     - -166 ps
+     - -81 ps
+     - -135 ps
+     - -140 ps
+   * - D, hold
+     - 248 ps (ss_cold)
+     - 154 ps
+     - 248 ps
+     - 116 ps
+     - 217 ps
+     - 181 ps
+   * - WEN, setup
+     - -91 ps (ff_hot)
+     - -123 ps
+     - -191 ps
+     - -91 ps
+     - -156 ps
+     - -146 ps
+   * - WEN, hold
+     - 195 ps (ss_cold)
+     - 132 ps
+     - 195 ps
+     - 97 ps
+     - 176 ps
+     - 168 ps
+   * - CEN, setup
+     - 139 ps (ss_cold)
+     - 88 ps
+     - 139 ps
+     - 67 ps
+     - 116 ps
+     - 111 ps
+   * - CEN, hold
+     - 59 ps (ss_cold)
+     - 35 ps
+     - 59 ps
+     - 27 ps
+     - 57 ps
+     - 33 ps
 
 The times are measured between the half-supply crossings of the pin and of CLK at the front end's inputs,
 with each pin driven through a kit buffer (sg13g2_buf_1, CLK through sg13g2_buf_2) and each output loaded
-by its next stage (setup_hold bench, signoff sim at each corner, @SETUP_RUNS@). The circuit is the front
+by its next stage (setup_hold bench, signoff sim at each corner on this release's sources). The circuit is the front
 end's schematic with kit cells and no routing. The routed block holds the flow's hold buffers and clock
-buffers, which move these times and were not simulated. Each time is the passing end of a bisection of
+buffers, which move these times and were not simulated. The D times at tt and ss_cold are those of the
+bracket line that the run prints for the address and data search, because the deck of those two runs
+printed 0 for its D figures (Design notes, section Input setup and hold). Each time is the passing end of a bisection of
 nine steps between -0.6 and 1.2 ns, so it is within 3.5 ps of the boundary. An access passes when the row
 selects, the write flag and the data registers hold the new levels as READY rises and still 2.2 ns after
 the edge. The address and the data are taken on a write, so the data registers are clocked however the
