@@ -177,38 +177,30 @@ Timing
      - Same-row clock-to-Q, transistors
      - Clock-to-Q, model, different row
      - Clock-to-Q, model, same row
-     - Busy time, model
    * - tt
      - 2.40 ns
      - 2.32 ns
      - 2.43 ns
-     - 2.56 ns
    * - ss_cold
      - 3.89 ns
      - 3.86 ns
      - 4.07 ns
-     - 4.26 ns
    * - ff_hot
      - 1.67 ns
      - 1.60 ns
      - 1.68 ns
-     - 1.78 ns
    * - sf_cold
      - 3.00 ns
      - 2.91 ns
      - 3.06 ns
-     - 3.25 ns
    * - fs_hot
      - 3.10 ns
      - 3.00 ns
      - 3.17 ns
-     - 3.30 ns
 
 Clock-to-Q runs from the clock pin's half-supply crossing to the slowest output's, with 10 fF on each
-output (function bench, extracted array). The specification's limit is 5 ns at the worst corner. The busy
-time in the table is the model's different-row read from the clock edge to the end of the bitlines'
-precharge, after which the port takes its next edge. The model takes its delays from block runs at each
-corner. At tt it reads in 2.322 ns, 1.5 % faster than one whole-macro read of the extracted transistors
+output (function bench, extracted array). The specification's limit is 5 ns at the worst corner. The model takes
+its delays from block runs at each corner. At tt it reads in 2.322 ns, 1.5 % faster than one whole-macro read of the extracted transistors
 (2.357 ns), against the specification's 10 % (model bench at tt on the sources of commit e1f5e55; 1.8 % in
 the CI run above, before the periphery run gained its second read).
 
@@ -227,22 +219,37 @@ minimum cycle is the longest busy time at the slowest corner with a fifth to spa
    * - Figure
      - tt
      - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
    * - Busy time, different-row read
-     - 2.64 ns
+     - @TT_DIFF@
      - 4.35 ns
+     - 1.86 ns
+     - 3.33 ns
+     - 3.41 ns
    * - Busy time, same-row read
-     - 2.75 ns
+     - @TT_SAME@
      - 4.57 ns
+     - 1.93 ns
+     - 3.47 ns
+     - 3.58 ns
    * - Busy time, write
-     - 2.90 ns
+     - @TT_WRITE@
      - 4.78 ns
-   * - Minimum cycle of each port
-     -
+     - 2.03 ns
+     - 3.68 ns
+     - 3.73 ns
+   * - Longest busy time with a fifth to spare
+     - @TT_CYCLE@
      - 5.74 ns
+     - 2.44 ns
+     - 4.42 ns
+     - 4.47 ns
 
-The busy times come from the model (model bench at tt and ss_cold on the sources of commit e1f5e55; sf_cold
-and fs_hot, whose busy times were lower in the last CI run, were not run again). The periods of both clocks
-of the specification (100 and 77 MHz) are well above the minimum cycle.
+The minimum cycle of each port is therefore 5.74 ns, set by a write at ss_cold. The busy times come from
+the model (model bench, signoff sim at each corner on this release's sources@TT_NOTE@). The periods of both
+clocks of the specification (100 and 77 MHz) are well above the minimum cycle.
 
 Each pin must hold its level from its setup time before the clock pin's half-supply crossing until its
 hold time after it. A negative setup time means that the pin may still change after CLK has crossed,
@@ -404,9 +411,48 @@ Energy and power
    * - Bitline and tracking precharge energy of a read
      - 143 fJ, against 129 fJ (107.6 fC) in the whole-macro reference read
      - model; model bench's reference read
-   * - Energy of a write and of an idle edge
-     - 2.1 pJ and 0.07 pJ
+   * - Energy of an idle edge
+     - 0.07 pJ
      - model
+
+A write pulls one line of each of the eight columns' bitline pairs to ground, so the model charges it
+8 C_BL VDDA^2 from VDDA, plus the front end's and the write path's energy that the periphery run gives at
+the same corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Energy of a write
+     - Bitlines
+     - Front end
+     - Controller, drivers and columns
+   * - tt
+     - @TT_WE@
+   * - ss_cold
+     - 1.75 pJ
+     - 0.34 pJ
+     - 0.54 pJ
+     - 0.87 pJ
+   * - ff_hot
+     - 3.17 pJ
+     - 0.51 pJ
+     - 0.89 pJ
+     - 1.77 pJ
+   * - sf_cold
+     - 1.67 pJ
+     - 0.35 pJ
+     - 0.55 pJ
+     - 0.77 pJ
+   * - fs_hot
+     - 1.65 pJ
+     - 0.34 pJ
+     - 0.56 pJ
+     - 0.74 pJ
+
+The terms come from the parameters that the model bench writes at each corner (C_BL, E_FRONT_PJ and
+E_CONTROL_WRITE_PJ, signoff sim of the model bench at each corner on this release's sources). No
+transistor bench measures the energy of a write on its own.
 
 The different-row read ends its wordline 8.3 % earlier than a same-row read at tt (function bench), against
 the 15 % stretch row.
