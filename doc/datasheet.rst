@@ -77,7 +77,7 @@ The macro holds no feedback amplifier and no self-biased block. Every node is dr
 latch, a precharge device or a bitcell, so no stability or start-up analysis applies beyond the power-up
 into idle. The standby bench shows that power-up: the whole macro (extracted array, periphery schematics)
 with VDD and VDDA ramped from 0 to 1.2 V in 2 ns, both clocks stopped low, and the tracking wordlines
-started at 0.5 V. Its figures at tt (signoff sim of the standby bench at tt on this release's sources):
+started at 0.5 V. Its figures at tt (signoff sim of the standby bench at tt on the circuits of commit 1d5bba5):
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ minimum cycle is the longest busy time at the slowest corner with a fifth to spa
      - 4.47 ns
 
 The minimum cycle of each port is therefore 5.74 ns, set by a write at ss_cold. The busy times come from
-the model (model bench, signoff sim at each corner on this release's sources@TT_NOTE@). The periods of both
+the model (model bench, signoff sim at each corner on the circuits of commit 1d5bba5@TT_NOTE@). The periods of both
 clocks of the specification (100 and 77 MHz) are well above the minimum cycle.
 
 Each pin must hold its level from its setup time before the clock pin's half-supply crossing until its
@@ -325,7 +325,7 @@ larger of the two directions of each pin:
 
 The times are measured between the half-supply crossings of the pin and of CLK at the front end's inputs,
 with each pin driven through a kit buffer (sg13g2_buf_1, CLK through sg13g2_buf_2) and each output loaded
-by its next stage (setup_hold bench, signoff sim at each corner on this release's sources). The circuit is the front
+by its next stage (setup_hold bench, signoff sim at each corner on the circuits of commit 1d5bba5). The circuit is the front
 end's schematic with kit cells and no routing. The routed block holds the flow's hold buffers and clock
 buffers, which move these times and were not simulated. The D times at tt and ss_cold are those of the
 bracket line that the run prints for the address and data search, because the deck of those two runs
@@ -340,8 +340,8 @@ clock the gated registers, and a no-operation must leave BUSY below half supply.
 .. image:: plots/read_waves.png
 
 The picture shows port A's different-row read of row 9 and its same-row read of row 6, with port B reading
-row 6 on the same clock edge, on the timing pattern (read_waves bench, signoff sim at tt on this release's
-sources, extracted array, drawn by `make read-waves`). BL and BLB are column 1's bitline pair and Q is
+row 6 on the same clock edge, on the timing pattern (read_waves bench, signoff sim at tt on the circuits of
+commit 1d5bba5, extracted array, drawn by `make read-waves`). BL and BLB are column 1's bitline pair and Q is
 QA1. The figures above each panel run from CLK's half-supply crossing: the wordline reaches half supply
 after 1.38 ns in both reads, and SE after 2.03 ns (different row) and 2.08 ns (same row), with splits of
 307 and 296 mV. The tracking bitline stops at 0.43 V in the different-row read and at 0.48 V in the
@@ -349,7 +349,7 @@ same-row one, and precharge restores every line before the end of each panel.
 
 The cell's write time runs from the wordline's half-supply crossing to the moment the storage nodes
 cross, with the bitline pulled low by a kit inverter and port B idle (cell_write bench, bitcell schematic,
-signoff sim at each corner on this release's sources):
+signoff sim at each corner on the circuits of commit 1d5bba5):
 
 .. list-table::
    :header-rows: 1
@@ -451,7 +451,7 @@ the same corner:
      - 0.74 pJ
 
 The terms come from the parameters that the model bench writes at each corner (C_BL, E_FRONT_PJ and
-E_CONTROL_WRITE_PJ, signoff sim of the model bench at each corner on this release's sources). No
+E_CONTROL_WRITE_PJ, signoff sim of the model bench at each corner on the circuits of commit 1d5bba5). No
 transistor bench measures the energy of a write on its own.
 
 The different-row read ends its wordline 8.3 % earlier than a same-row read at tt (function bench), against
