@@ -73,11 +73,11 @@ you can measure what the early end of a different-row read saves. Tie it low in 
 Power-up
 --------
 
-The macro holds no feedback amplifier and no self-biased block. Every node is driven by a logic gate, a
-latch, a precharge device or a bitcell, so no stability or start-up analysis applies beyond the power-up
-into idle. The standby bench shows that power-up: the whole macro (extracted array, periphery schematics)
-with VDD and VDDA ramped from 0 to 1.2 V in 2 ns, both clocks stopped low, and the tracking wordlines
-started at 0.5 V. Its figures at tt (signoff sim of the standby bench at tt on the circuits of commit 1d5bba5):
+The macro holds no feedback amplifier and no self-biased block. Every node is driven by a logic gate, a latch,
+a precharge device or a bitcell, so no stability or start-up analysis applies beyond the power-up into idle.
+The standby bench shows that power-up: the whole macro (extracted array, periphery schematics) with VDD and
+VDDA ramped from 0 to 1.2 V in 2 ns, both clocks stopped low, and the tracking wordlines started at 0.5 V. Its
+figures at tt (signoff sim of the standby bench at tt on the circuits of commit 1d5bba5):
 
 .. list-table::
    :header-rows: 1
@@ -198,11 +198,11 @@ Timing
      - 3.00 ns
      - 3.17 ns
 
-Clock-to-Q runs from the clock pin's half-supply crossing to the slowest output's, with 10 fF on each
-output (function bench, extracted array). The specification's limit is 5 ns at the worst corner. The model takes
-its delays from block runs at each corner. At tt it reads in 2.322 ns, 1.5 % faster than one whole-macro read of the extracted transistors
-(2.357 ns), against the specification's 10 % (model bench at tt on the sources of commit e1f5e55; 1.8 % in
-the CI run above, before the periphery run gained its second read).
+Clock-to-Q runs from the clock pin's half-supply crossing to the slowest output's, with 10 fF on each output
+(function bench, extracted array). The specification's limit is 5 ns at the worst corner. The model takes its
+delays from block runs at each corner. At tt it reads in 2.322 ns, 1.5 % faster than one whole-macro read of
+the extracted transistors (2.357 ns), against the specification's 10 % (model bench at tt on the sources of
+commit e1f5e55; 1.8 % in the CI run above, before the periphery run gained its second read).
 
 A port's cycle starts at its clock edge and ends at its next edge, or 100 ns after the edge if the clock
 stops first. The collision rule of the Operation section is judged on these cycles, so a write to a word
@@ -247,9 +247,9 @@ minimum cycle is the longest busy time at the slowest corner with a fifth to spa
      - 4.42 ns
      - 4.47 ns
 
-The minimum cycle of each port is therefore 5.74 ns, set by a write at ss_cold. The busy times come from
-the model (model bench, signoff sim at each corner on the circuits of commit 1d5bba5@TT_NOTE@). The periods of both
-clocks of the specification (100 and 77 MHz) are well above the minimum cycle.
+The minimum cycle of each port is therefore 5.74 ns, set by a write at ss_cold. The busy times come from the
+model (model bench, signoff sim at each corner on the circuits of commit 1d5bba5@TT_NOTE@). The periods of
+both clocks of the specification (100 and 77 MHz) are well above the minimum cycle.
 
 Each pin must hold its level from its setup time before the clock pin's half-supply crossing until its
 hold time after it. A negative setup time means that the pin may still change after CLK has crossed,
@@ -323,29 +323,29 @@ larger of the two directions of each pin:
      - 57 ps
      - 33 ps
 
-The times are measured between the half-supply crossings of the pin and of CLK at the front end's inputs,
-with each pin driven through a kit buffer (sg13g2_buf_1, CLK through sg13g2_buf_2) and each output loaded
-by its next stage (setup_hold bench, signoff sim at each corner on the circuits of commit 1d5bba5). The circuit is the front
-end's schematic with kit cells and no routing. The routed block holds the flow's hold buffers and clock
-buffers, which move these times and were not simulated. The D times at tt and ss_cold are those of the
-bracket line that the run prints for the address and data search, because the deck of those two runs
-printed 0 for its D figures (Design notes, section Input setup and hold). Each time is the passing end of a bisection of
+The times are measured between the half-supply crossings of the pin and of CLK at the front end's inputs, with
+each pin driven through a kit buffer (sg13g2_buf_1, CLK through sg13g2_buf_2) and each output loaded by its
+next stage (setup_hold bench, signoff sim at each corner on the circuits of commit 1d5bba5). The circuit is
+the front end's schematic with kit cells and no routing. The routed block holds the flow's hold buffers and
+clock buffers, which move these times and were not simulated. The D times at tt and ss_cold are those of the
+bracket line that the run prints for the address and data search, because the deck of those two runs printed 0
+for its D figures (Design notes, section Input setup and hold). Each time is the passing end of a bisection of
 nine steps between -0.6 and 1.2 ns, so it is within 3.5 ps of the boundary. An access passes when the row
-selects, the write flag and the data registers hold the new levels as READY rises and still 2.2 ns after
-the edge. The address and the data are taken on a write, so the data registers are clocked however the
-front end gates them. WEN is judged both ways: a write must load the write flag and the data, and a read
-must leave the write flag clear. CEN is judged both ways too: an access must set the busy register and
-clock the gated registers, and a no-operation must leave BUSY below half supply.
+selects, the write flag and the data registers hold the new levels as READY rises and still 2.2 ns after the
+edge. The address and the data are taken on a write, so the data registers are clocked however the front end
+gates them. WEN is judged both ways: a write must load the write flag and the data, and a read must leave the
+write flag clear. CEN is judged both ways too: an access must set the busy register and clock the gated
+registers, and a no-operation must leave BUSY below half supply.
 
 .. image:: plots/read_waves.png
 
-The picture shows port A's different-row read of row 9 and its same-row read of row 6, with port B reading
-row 6 on the same clock edge, on the timing pattern (read_waves bench, signoff sim at tt on the circuits of
-commit 1d5bba5, extracted array, drawn by `make read-waves`). BL and BLB are column 1's bitline pair and Q is
-QA1. The figures above each panel run from CLK's half-supply crossing: the wordline reaches half supply
-after 1.38 ns in both reads, and SE after 2.03 ns (different row) and 2.08 ns (same row), with splits of
-307 and 296 mV. The tracking bitline stops at 0.43 V in the different-row read and at 0.48 V in the
-same-row one, and precharge restores every line before the end of each panel.
+The picture shows port A's different-row read of row 9 and its same-row read of row 6, with port B reading row
+6 on the same clock edge, on the timing pattern (read_waves bench, signoff sim at tt on the circuits of commit
+1d5bba5, extracted array, drawn by `make read-waves`). BL and BLB are column 1's bitline pair and Q is QA1.
+The figures above each panel run from CLK's half-supply crossing: the wordline reaches half supply after 1.38
+ns in both reads, and SE after 2.03 ns (different row) and 2.08 ns (same row), with splits of 307 and 296 mV.
+The tracking bitline stops at 0.43 V in the different-row read and at 0.48 V in the same-row one, and
+precharge restores every line before the end of each panel.
 
 The cell's write time runs from the wordline's half-supply crossing to the moment the storage nodes
 cross, with the bitline pulled low by a kit inverter and port B idle (cell_write bench, bitcell schematic,
