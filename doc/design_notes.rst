@@ -990,9 +990,25 @@ wall time a trial at tt on the loaded machine, some 30 minutes a corner. On a co
 reset took 2.4 s to parse the netlist again, and each trial's operating point took about 2 s of gmin
 stepping. The trials now change
 the pin sources with alter, which keeps the parsed circuit. Taking the address and the data in the same
-trials cut twelve searches to ten. The run took 717 CPU s at tt with about six runs on the machine, over
-the ten minutes that the benches of the specification's rows keep to. This bench holds no row and is not
-part of CI.
+trials cut twelve searches to ten. The runs then took the CPU times below (signoff sim of the setup_hold
+bench at each corner, with four to eight runs on the machine), above the ten minutes that the benches of
+the specification's rows keep to at three corners. This bench holds no row and is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - CPU time
+     - 717 s
+     - 664 s
+     - 560 s
+     - 658 s
+     - 622 s
 
 Failure: the data figures of the first runs at tt and ss_cold printed 0, because every later search wrote
 its empty data bracket over the address and data search's. The figures of those runs are read from the
