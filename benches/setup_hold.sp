@@ -2,9 +2,9 @@ Darter-Bank port front end: input setup and hold against CLK
 
 .include build/netlist/darter_frontend.spice
 
-* Each trial takes one clock edge and moves one pin group once, or the address and the data together. The
-* trials set the pin sources with alter. The address and data buses move their even and odd bits in
-* opposite directions (row 5 against row 10, 0x55 against 0xAA), so both edges of a pin are judged at once.
+* supplies, one clock edge, and pin sources that each trial sets with alter
+* The even and odd bits of A and D move in opposite directions (row 5 and row 10, 0x55 and 0xAA), so both
+* edges of a pin are judged in one trial. alter keeps the parsed circuit, where a reset parses it again.
 Vvfront vfront 0 {vdd}
 Vvdd vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}
