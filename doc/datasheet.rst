@@ -223,33 +223,33 @@ minimum cycle is the longest busy time at the slowest corner with a fifth to spa
      - sf_cold
      - fs_hot
    * - Busy time, different-row read
-     - @TT_DIFF@
+     - 2.64 ns
      - 4.35 ns
      - 1.86 ns
      - 3.33 ns
      - 3.41 ns
    * - Busy time, same-row read
-     - @TT_SAME@
+     - 2.75 ns
      - 4.57 ns
      - 1.93 ns
      - 3.47 ns
      - 3.58 ns
    * - Busy time, write
-     - @TT_WRITE@
+     - 2.90 ns
      - 4.78 ns
      - 2.03 ns
      - 3.68 ns
      - 3.73 ns
    * - Longest busy time with a fifth to spare
-     - @TT_CYCLE@
+     - 3.48 ns
      - 5.74 ns
      - 2.44 ns
      - 4.42 ns
      - 4.47 ns
 
 The minimum cycle of each port is therefore 5.74 ns, set by a write at ss_cold. The busy times come from the
-model (model bench, signoff sim at each corner on the circuits of commit 1d5bba5@TT_NOTE@). The periods of
-both clocks of the specification (100 and 77 MHz) are well above the minimum cycle.
+model (model bench, signoff sim at each corner on the circuits of commit 1d5bba5). The periods of both clocks
+of the specification (100 and 77 MHz) are well above the minimum cycle.
 
 Each pin must hold its level from its setup time before the clock pin's half-supply crossing until its
 hold time after it. A negative setup time means that the pin may still change after CLK has crossed,
@@ -327,9 +327,7 @@ The times are measured between the half-supply crossings of the pin and of CLK a
 each pin driven through a kit buffer (sg13g2_buf_1, CLK through sg13g2_buf_2) and each output loaded by its
 next stage (setup_hold bench, signoff sim at each corner on the circuits of commit 1d5bba5). The circuit is
 the front end's schematic with kit cells and no routing. The routed block holds the flow's hold buffers and
-clock buffers, which move these times and were not simulated. The D times at tt and ss_cold are those of the
-bracket line that the run prints for the address and data search, because the deck of those two runs printed 0
-for its D figures (Design notes, section Input setup and hold). Each time is the passing end of a bisection of
+clock buffers, which move these times and were not simulated. Each time is the passing end of a bisection of
 nine steps between -0.6 and 1.2 ns, so it is within 3.5 ps of the boundary. An access passes when the row
 selects, the write flag and the data registers hold the new levels as READY rises and still 2.2 ns after the
 edge. The address and the data are taken on a write, so the data registers are clocked however the front end
@@ -428,7 +426,10 @@ the same corner:
      - Front end
      - Controller, drivers and columns
    * - tt
-     - @TT_WE@
+     - 2.11 pJ
+     - 0.43 pJ
+     - 0.69 pJ
+     - 1.00 pJ
    * - ss_cold
      - 1.75 pJ
      - 0.34 pJ
