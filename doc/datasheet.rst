@@ -47,11 +47,15 @@ Pins
    * - VDDA
      - supply
      - bitcells, replica cells and the precharge of the main and tracking bitlines, at VDD's level
+   * - VSS
+     - supply
+     - ground of the periphery and the array
 
 Operation
 ---------
 
-A port samples CEN, WEN, A and D on the rising edge of its clock. With CEN low and WEN high it reads the
+A port samples CEN, WEN, A and D on the rising edge of its clock, within the setup and hold times of the
+Timing section. With CEN low and WEN high it reads the
 addressed word onto Q, and with CEN and WEN low it writes D into it. With CEN high the edge is a
 no-operation and the port's registers do not clock. Q changes only on a read, so writes and no-operations
 leave it holding the last word read. Each access is self-timed: a busy flag set by the edge is cleared by the
@@ -65,6 +69,30 @@ then undefined. The timed model flags each such write and makes the affected Q u
 
 TRACK_SAME is a test input. Held high, it forces both ports' replica columns onto the same-row path, so that
 you can measure what the early end of a different-row read saves. Tie it low in use.
+
+Power-up
+--------
+
+The macro holds no feedback amplifier and no self-biased block. Every node is driven by a logic gate, a latch,
+a precharge device or a bitcell, so no stability or start-up analysis applies beyond the power-up into idle.
+The standby bench shows that power-up: the whole macro (extracted array, periphery schematics) with VDD and
+VDDA ramped from 0 to 1.2 V in 2 ns, both clocks stopped low, and the tracking wordlines started at 0.5 V. Its
+figures at tt (signoff sim of the standby bench at tt on the circuits of commit 1d5bba5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Supply current from 40 to 60 ns
+     - 153.5 nA (limit 200 nA)
+   * - Highest tracking wordline from 40 to 60 ns
+     - 0.0036 mV
+   * - CPU time
+     - 64 s
+
+In the waveforms of the same run no wordline rose above 0.26 V during the ramp (WLB14 at 1.46 ns, with
+VDD near 0.9 V), and every wordline stayed below 0.1 uV from 40 to 60 ns.
 
 Start-up
 --------
@@ -149,40 +177,32 @@ Timing
      - Same-row clock-to-Q, transistors
      - Clock-to-Q, model, different row
      - Clock-to-Q, model, same row
-     - Busy time, model
    * - tt
      - 2.40 ns
      - 2.32 ns
      - 2.43 ns
-     - 2.56 ns
    * - ss_cold
      - 3.89 ns
      - 3.86 ns
      - 4.07 ns
-     - 4.26 ns
    * - ff_hot
      - 1.67 ns
      - 1.60 ns
      - 1.68 ns
-     - 1.78 ns
    * - sf_cold
      - 3.00 ns
      - 2.91 ns
      - 3.06 ns
-     - 3.25 ns
    * - fs_hot
      - 3.10 ns
      - 3.00 ns
      - 3.17 ns
-     - 3.30 ns
 
-Clock-to-Q runs from the clock pin's half-supply crossing to the slowest output's, with 10 fF on each
-output (function bench, extracted array). The specification's limit is 5 ns at the worst corner. The busy
-time in the table is the model's different-row read from the clock edge to the end of the bitlines'
-precharge, after which the port takes its next edge. The model takes its delays from block runs at each
-corner. At tt it reads in 2.322 ns, 1.5 % faster than one whole-macro read of the extracted transistors
-(2.357 ns), against the specification's 10 % (model bench at tt on the sources of commit e1f5e55; 1.8 % in
-the CI run above, before the periphery run gained its second read).
+Clock-to-Q runs from the clock pin's half-supply crossing to the slowest output's, with 10 fF on each output
+(function bench, extracted array). The specification's limit is 5 ns at the worst corner. The model takes its
+delays from block runs at each corner. At tt it reads in 2.322 ns, 1.5 % faster than one whole-macro read of
+the extracted transistors (2.357 ns), against the specification's 10 % (model bench at tt on the sources of
+commit e1f5e55; 1.8 % in the CI run above, before the periphery run gained its second read).
 
 A port's cycle starts at its clock edge and ends at its next edge, or 100 ns after the edge if the clock
 stops first. The collision rule of the Operation section is judged on these cycles, so a write to a word
@@ -199,22 +219,154 @@ minimum cycle is the longest busy time at the slowest corner with a fifth to spa
    * - Figure
      - tt
      - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
    * - Busy time, different-row read
      - 2.64 ns
      - 4.35 ns
+     - 1.86 ns
+     - 3.33 ns
+     - 3.41 ns
    * - Busy time, same-row read
      - 2.75 ns
      - 4.57 ns
+     - 1.93 ns
+     - 3.47 ns
+     - 3.58 ns
    * - Busy time, write
      - 2.90 ns
      - 4.78 ns
-   * - Minimum cycle of each port
-     -
+     - 2.03 ns
+     - 3.68 ns
+     - 3.73 ns
+   * - Longest busy time with a fifth to spare
+     - 3.48 ns
      - 5.74 ns
+     - 2.44 ns
+     - 4.42 ns
+     - 4.47 ns
 
-The busy times come from the model (model bench at tt and ss_cold on the sources of commit e1f5e55; sf_cold
-and fs_hot, whose busy times were lower in the last CI run, were not run again). The periods of both clocks
+The minimum cycle of each port is therefore 5.74 ns, set by a write at ss_cold. The busy times come from the
+model (model bench, signoff sim at each corner on the circuits of commit 1d5bba5). The periods of both clocks
 of the specification (100 and 77 MHz) are well above the minimum cycle.
+
+Each pin must hold its level from its setup time before the clock pin's half-supply crossing until its
+hold time after it. A negative setup time means that the pin may still change after CLK has crossed,
+because the registers' clock runs through the front end's clock gate and driver. The table gives the
+larger of the two directions of each pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin and time
+     - Worst
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - A, setup
+     - -76 ps (ff_hot)
+     - -109 ps
+     - -153 ps
+     - -76 ps
+     - -127 ps
+     - -132 ps
+   * - A, hold
+     - 260 ps (ss_cold)
+     - 157 ps
+     - 260 ps
+     - 116 ps
+     - 227 ps
+     - 190 ps
+   * - D, setup
+     - -81 ps (ff_hot)
+     - -112 ps
+     - -166 ps
+     - -81 ps
+     - -135 ps
+     - -140 ps
+   * - D, hold
+     - 248 ps (ss_cold)
+     - 154 ps
+     - 248 ps
+     - 116 ps
+     - 217 ps
+     - 181 ps
+   * - WEN, setup
+     - -91 ps (ff_hot)
+     - -123 ps
+     - -191 ps
+     - -91 ps
+     - -156 ps
+     - -146 ps
+   * - WEN, hold
+     - 195 ps (ss_cold)
+     - 132 ps
+     - 195 ps
+     - 97 ps
+     - 176 ps
+     - 168 ps
+   * - CEN, setup
+     - 139 ps (ss_cold)
+     - 88 ps
+     - 139 ps
+     - 67 ps
+     - 116 ps
+     - 111 ps
+   * - CEN, hold
+     - 59 ps (ss_cold)
+     - 35 ps
+     - 59 ps
+     - 27 ps
+     - 57 ps
+     - 33 ps
+
+The times are measured between the half-supply crossings of the pin and of CLK at the front end's inputs, with
+each pin driven through a kit buffer (sg13g2_buf_1, CLK through sg13g2_buf_2) and each output loaded by its
+next stage (setup_hold bench, signoff sim at each corner on the circuits of commit 1d5bba5). The circuit is
+the front end's schematic with kit cells and no routing. The routed block holds the flow's hold buffers and
+clock buffers, which move these times and were not simulated. Each time is the passing end of a bisection of
+nine steps between -0.6 and 1.2 ns, so it is within 3.5 ps of the boundary. An access passes when the row
+selects, the write flag and the data registers hold the new levels as READY rises and still 2.2 ns after the
+edge. The address and the data are taken on a write, so the data registers are clocked however the front end
+gates them. WEN is judged both ways: a write must load the write flag and the data, and a read must leave the
+write flag clear. CEN is judged both ways too: an access must set the busy register and clock the gated
+registers, and a no-operation must leave BUSY below half supply.
+
+.. image:: plots/read_waves.png
+
+The picture shows port A's different-row read of row 9 and its same-row read of row 6, with port B reading row
+6 on the same clock edge, on the timing pattern (read_waves bench, signoff sim at tt on the circuits of commit
+1d5bba5, extracted array, drawn by `make read-waves`). BL and BLB are column 1's bitline pair and Q is QA1.
+The figures above each panel run from CLK's half-supply crossing: the wordline reaches half supply after 1.38
+ns in both reads, and SE after 2.03 ns (different row) and 2.08 ns (same row), with splits of 307 and 296 mV.
+The tracking bitline stops at 0.43 V in the different-row read and at 0.48 V in the same-row one, and
+precharge restores every line before the end of each panel.
+
+The cell's write time runs from the wordline's half-supply crossing to the moment the storage nodes
+cross, with the bitline pulled low by a kit inverter and port B idle (cell_write bench, bitcell schematic,
+signoff sim at each corner on the circuits of commit 1d5bba5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Cell write time
+     - 131 ps
+     - 158 ps
+     - 131 ps
+     - 157 ps
+     - 136 ps
+
+Of the crossed corners the slowest write takes 206 ps, at the sf process, 85 C and 1.32 V (Design notes,
+section Cell write margin).
 
 An edge that comes while the port is busy starts no access. The controller ignores it, but the port's
 registers take its address, data and write enable, so the access in flight may finish on the new row or
@@ -257,9 +409,51 @@ Energy and power
    * - Bitline and tracking precharge energy of a read
      - 143 fJ, against 129 fJ (107.6 fC) in the whole-macro reference read
      - model; model bench's reference read
-   * - Energy of a write and of an idle edge
-     - 2.1 pJ and 0.07 pJ
+   * - Energy of an idle edge
+     - 0.07 pJ
      - model
+
+A write pulls one line of each of the eight columns' bitline pairs to ground, so the model charges it
+8 C_BL VDDA^2 from VDDA, plus the front end's and the write path's energy that the periphery run gives at
+the same corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Energy of a write
+     - Bitlines
+     - Front end
+     - Controller, drivers and columns
+   * - tt
+     - 2.11 pJ
+     - 0.43 pJ
+     - 0.69 pJ
+     - 1.00 pJ
+   * - ss_cold
+     - 1.75 pJ
+     - 0.34 pJ
+     - 0.54 pJ
+     - 0.87 pJ
+   * - ff_hot
+     - 3.17 pJ
+     - 0.51 pJ
+     - 0.89 pJ
+     - 1.77 pJ
+   * - sf_cold
+     - 1.67 pJ
+     - 0.35 pJ
+     - 0.55 pJ
+     - 0.77 pJ
+   * - fs_hot
+     - 1.65 pJ
+     - 0.34 pJ
+     - 0.56 pJ
+     - 0.74 pJ
+
+The terms come from the parameters that the model bench writes at each corner (C_BL, E_FRONT_PJ and
+E_CONTROL_WRITE_PJ, signoff sim of the model bench at each corner on the circuits of commit 1d5bba5). No
+transistor bench measures the energy of a write on its own.
 
 The different-row read ends its wordline 8.3 % earlier than a same-row read at tt (function bench), against
 the 15 % stretch row.

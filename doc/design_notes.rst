@@ -1380,3 +1380,45 @@ stronger reset or a weaker trip_n reset is the next thing to try.
 Still open in this cut: the trip level, so the split at SE stays near 300 mV and the main-bitline charge
 near 85 fC at k = 2; the controller's 697 fC against 300 fC; the clock to the wordline at 1.14 ns against
 0.7 ns, which a larger k has to come before; and read power against 330 uW.
+
+Input setup and hold
+--------------------
+
+benches/setup_hold.sp finds the setup and hold time of each front-end pin against CLK by a bisection in
+one ngspice run. Each trial takes one clock edge and moves one pin group once, with the registers started
+from .ic on the flip-flops' slave nodes. The address and the data move together on a write, each on its own
+bracket, because their registers and outputs are separate. WEN and CEN are searched in both directions,
+five searches for setup and five for hold, each of two bound trials and nine steps.
+
+Failure: the first version set each trial's pin times with alterparam and reset, and took 12 to 17 s of
+wall time a trial at tt on the loaded machine, some 30 minutes a corner. On a copy of the run's deck, a
+reset took 2.4 s to parse the netlist again, and each trial's operating point took about 2 s of gmin
+stepping. The trials now change
+the pin sources with alter, which keeps the parsed circuit. Taking the address and the data in the same
+trials cut twelve searches to ten. The runs then took the CPU times below (signoff sim of the setup_hold
+bench at each corner, with four to eight runs on the machine), above the ten minutes that the benches of
+the specification's rows keep to at three corners. This bench holds no row and is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - CPU time
+     - 717 s
+     - 664 s
+     - 560 s
+     - 658 s
+     - 622 s
+
+Failure: the data figures of the first runs at tt and ss_cold printed 0, because every later search wrote its
+empty data bracket over the address and data search's. The deck now keeps the first search's, and both corners
+were run again with it. They gave the same brackets, and took 544 CPU s at ss_cold and 570 CPU s at tt.
+
+The registers' clock runs through the clock gate (sg13g2_lgcp_1) and its driver (sg13g2_buf_4), so the setup
+times of A, D and WEN come out negative and their hold times larger than a bare flip-flop's. CEN reaches the
+clock gate's latch and the busy register through one inverter, and its setup time is positive.
