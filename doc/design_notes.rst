@@ -1422,3 +1422,18 @@ were run again with it. They gave the same brackets, and took 544 CPU s at ss_co
 The registers' clock runs through the clock gate (sg13g2_lgcp_1) and its driver (sg13g2_buf_4), so the setup
 times of A, D and WEN come out negative and their hold times larger than a bare flip-flop's. CEN reaches the
 clock gate's latch and the busy register through one inverter, and its setup time is positive.
+
+Onset run on the redrawn array
+------------------------------
+
+Failure: on the redrawn array the model bench's onset run stopped at its first time step with 'timestep too
+small' on the tracking bitline's current probe, while its operating point had converged. Removing the
+0.3 fF coupling between the tracking bitline and VDDA, which lies across the probe, let it run, and so did
+ngspice's Sparse 1.3 solver with every capacitor in place. A 1 ohm resistor in series with the probe moved
+the failure to another bitline's probe.
+
+Fix: the onset deck selects Sparse 1.3 (.option sparse), since KLU's first factorisation of this small run
+failed. Sparse gives a read current of 24.41 uA and a bitline onset of 86.9 ps at tt, the same as KLU with
+the coupling removed (24.42 uA, 87.0 ps). The replica's onset differs, 81 ps on Sparse against 53 ps on KLU
+without the coupling, so the model takes Sparse's.
+
