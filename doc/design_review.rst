@@ -4,7 +4,9 @@ Design review
 The Darter-Bank architecture was read against the specification by reviewers who had no part in it, and
 the faults they could show were fixed before design work began. A second reading added two cases, and a
 reading of the first cut, measured on its schematic, added the seven cases R3.1 to R3.7. A reading of the
-later work on the model and the logic added R4.1 and R4.2.
+later work on the model and the logic added R4.1 and R4.2. A reading of the release of 862b94c, with a
+clean-clone CI run, the read path at tt with every block supply probed, the array's extraction and cases
+against the model, added R5.1 to R5.13, and a reading of the work orders drawn from it added R6.1 to R6.5.
 This table keeps each finding, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
@@ -185,3 +187,130 @@ This table keeps each finding, its severity, the fix, and the test or run that c
        each port) and counts any unknown output after it. The row selects, BUSY and READY must be known
        from the first edge, which the busy register's own clock and the BUSY-gated predecoders give.
      - logic_reset
+   * - R5.1
+     - CI failed on a quiet machine. Every traffic run came in at 549 to 597 s, so the pending row of the
+       traffic run's CPU time was stale, while a busy machine had given 704 to 743 s.
+     - high
+     - The traffic run holds the nine accesses that its row needs, 55 ns in all (R4 above), and the pending
+       row is gone.
+     - traffic_cpu at every corner
+   * - R5.2
+     - The bitline split was spent as energy. The tracking bitline tripped 0.75 V below its precharge with
+       k = 2, the wordline stayed open 533 ps and the split at SE was 313 mV at tt, 144 and 124 mV above the
+       100 mV floor after the error budget.
+     - high
+     - Not fixed. The trip point did not move (a PMOS sensor trips near |Vtp| below VDDA, 0.50 to 0.53 V), and
+       a larger k on the redrawn array narrows the gap between the two modes' tracking times (design notes,
+       tracking rows on the redrawn array and read path, fourth cut).
+     - the project's row bitline_charge_diff, in signoff/pending with its attempts; split rows
+   * - R5.3
+     - A larger k alone would take the saving toward the floor, because the saving rows integrate VDDA and
+       the tracking bitline's 25.7 fC counts in both modes.
+     - high
+     - k stays 2 until the trip point moves nearer the precharge level (R6.1).
+     - precharge_saving and precharge_saving_timing at tt
+   * - R5.4
+     - The other port's write seemed to cost the reader 17 fC of main-bitline charge (82 fC in read_path
+       against 98.8 fC in the column bench).
+     - medium
+     - The gap came from the column bench, which had a sense amplifier on column 0 alone. An amplifier's inner
+       nodes hang on the bitlines during a read and are restored from VDD, so a column without one drew more
+       from VDDA. The column bench now holds every column's periphery, and the write adds almost nothing.
+     - bitline_charge_diff (column bench at tt); the row's description names the other port's write
+   * - R5.5
+     - Port A's tracking bitline was 6.2 % lighter than the bitlines it stands for, its gate lines missed the
+       bitline landing pads, the tracking rows sat at the array's edge with no dummy row, and each tracking
+       wordline ran the full 55 um.
+     - high
+     - The array was redrawn: replica gate lines over the landing pads, a dummy row at each edge, tracking
+       rows near where their wordlines enter, Metal3 tracking wordlines 15.6 um long, and the two ports'
+       wordlines 0.21 um apart.
+     - the project's row tracking_bitline_match in darter_array (at most 2 %, 1.2 % on both ports)
+   * - R5.6
+     - Both replica columns sat at the array's left edge, so a drawn macro would need port B's tracking and
+       every row's other-port state to cross the array.
+     - high
+     - Replica column B sits at the right edge, the mirror of A, and each row's tracking gate takes the other
+       port's state from an inverter at that wordline's far end (R6.3).
+     - darter_array's DRC and LVS; the column bench's shifted same-row reads
+   * - R5.7
+     - The controller drew 654 fC in a read, the front end 643 fC, and every sense amplifier repeated its own
+       precharge control. Read power was 393 uW.
+     - high
+     - The amplifier's control is made once a port (PCH_N in the controller) and the data registers are
+       clocked on writes only. Read power fell to 355.7 uW on the redrawn array, but the controller stays near
+       700 fC, so the project's 330 uW row is open.
+     - read_power and the project's row read_power_target (in signoff/pending) at tt
+   * - R5.8
+     - The clock reached the wordline in 1.10 ns at tt, and WLEN came back up to 157 mV after a write with
+       8 fF more on READY.
+     - medium
+     - An 8 um write stop holds WLEN below 20 mV after every access at ff_hot with 8 fF more on READY. Five
+       faster wordline drivers reached 0.80 to 0.86 ns but widened the split, so the clock-to-wordline target
+       of 0.7 ns is open.
+     - benches/read_path.sp, a design bench run with signoff sim and not in CI
+   * - R5.9
+     - CI summed to 197 and 232 CPU minutes, 100 to 116 minutes of wall time on two cores.
+     - high
+     - Shorter traffic and function runs and a column bench of the cases its rows need. The sum is printed by
+       .ci/run, and the README gives each bench's CPU time.
+     - .ci/run's CPU line
+   * - R5.10
+     - The model passed misuse silently: an edge while busy was dropped, an unknown CEN or WEN read as a read,
+       and a write was judged against the other port's previous period.
+     - high
+     - An edge while busy and an unknown CEN, WEN or address are flagged and make the possible outcome
+       unknown. A port's cycle ends at its next edge or 100 ns after its edge, and every write is judged
+       against that.
+     - logic_bench, whose cases hold each misuse in both ports
+   * - R5.11
+     - The model's read power (about 430 uW) was 8 % above the transistors' 393 uW.
+     - medium
+     - The periphery run reads one word twice, which splits the energy of an output that flips and of an
+       input change from the rest.
+     - the project's row model_power (model bench at tt, at most 10 %)
+   * - R5.12
+     - Parts of the model and the datasheet were not built: no long-traffic target, no read waveforms, no
+       setup and hold, no minimum cycle, no write time or energy by corner, no VSS pin, no power-up statement.
+     - medium
+     - make long-traffic (over a million accesses), the setup_hold and read_waves design benches, and the
+       datasheet's timing, energy and power-up sections.
+     - the datasheet, with each figure's run
+   * - R5.13
+     - Some documents described a cell, a traffic pattern and a metal layer that were gone, and named design
+       benches as coverage.
+     - low
+     - Rows 2, 4 and 10 and the design notes were brought up to date, and design benches are named as such.
+     - this table
+   * - R6.1
+     - A larger k alone would take the saving to the floor while the split looked right.
+     - high
+     - The trip point and the tail from the trip to the wordline's fall come first, and k after them. The
+       saving of the function pattern is printed at every step (design notes).
+     - precharge_saving, precharge_saving_timing
+   * - R6.2
+     - CI's CPU would not fit a two-core machine once the macro is drawn.
+     - high
+     - The traffic, function and column benches were cut to the accesses their rows need. The sum stays
+       above the 150 minutes aimed at (README).
+     - .ci/run's CPU line
+   * - R6.3
+     - Both replica columns at the left edge forced the other port's state across the array.
+     - high
+     - As R5.6. The far-end inverter switches the replica into its slow mode once the other wordline is
+       half-way up, a stage later than the old WL_N, which lowered the same-row split by 11 to 15 mV.
+     - column bench, shifted same-row reads
+   * - R6.4
+     - The routed front end could not match the SPICE netlist in LVS, because the flow adds hold, clock and tie
+       cells.
+     - high
+     - Taken up with the drawn periphery: the transistor benches and LVS will take sv2spice's conversion of
+       the flow's final netlist.
+     - not built yet
+   * - R6.5
+     - The function bench could not run on an extracted macro, whose flat extraction renames the nodes that
+       its .ic and scorer use.
+     - high
+     - Taken up with the drawn macro: the assembly keeps instance names and labels the nets that the benches
+       read, and the macro's own function bench starts with the start-up sequence.
+     - not built yet
