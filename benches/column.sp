@@ -1,7 +1,5 @@
 Darter-Bank column: column 0 split at sense enable through both ports, array in checkerboard
 
-* The macro without its front ends: each port keeps its busy register, controller, wordline drivers,
-* tracking end and every column's periphery, so the bitlines and the tracking path carry their real loads.
 .include build/patterns/column.stim.sp
 .include spice/darter_column.sp
 

@@ -4,11 +4,11 @@ Darter-Bank read path with block supplies
 
 * block supplies
 Vvdd VDD 0 {vdd}
-Vctl VDD_CTL 0 {vdd}
+Vcontrol VDD_CTL 0 {vdd}
 Vsa VDD_SA 0 {vdd}
-Vol VDD_OL 0 {vdd}
+Voutput_latch VDD_OL 0 {vdd}
 Vwl VDD_WL 0 {vdd}
-Vte VDD_TE 0 {vdd}
+Vtrack_end VDD_TE 0 {vdd}
 Vwd VDD_WD 0 {vdd}
 Vfe VDD_FE 0 {vdd}
 Vbl VDDA_BL 0 {vdda}
@@ -205,19 +205,19 @@ Vvss VSS 0 0
 .control
 set num_threads=1
 save v(VDD) v(CLK) v(READY) v(WLEN) v(SE) v(TBLA) v(xcontrol.trip) v(xcontrol.trip_n) v(TWLA_A) v(WLA2) v(BLA0) v(BLAB0) v(SA0) v(SAB0) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7)
-save i(Vctl) i(Vsa) i(Vol) i(Vwl) i(Vte) i(Vfe) i(Vbl) i(Vtbl)
+save i(Vcontrol) i(Vsa) i(Voutput_latch) i(Vwl) i(Vtrack_end) i(Vfe) i(Vbl) i(Vtbl)
 tran 5p 17n 0 200p
 let half = v(VDD)[0] / 2
 
 * charge of each block
-let qctl = integ(-i(Vctl))
+let qctl = integ(-i(Vcontrol))
 let qsa = integ(-i(Vsa))
-let qol = integ(-i(Vol))
+let qol = integ(-i(Voutput_latch))
 let qwl = integ(-i(Vwl))
-let qte = integ(-i(Vte))
+let qte = integ(-i(Vtrack_end))
 let qbl = integ(-i(Vbl))
 let qtbl = integ(-i(Vtbl))
-let qctl_se = integ(-i(Vctl) * (v(SE) gt half))
+let qctl_se = integ(-i(Vcontrol) * (v(SE) gt half))
 
 * trip, wordline fall and sense enable of both reads
 meas tran trip_d when v(xcontrol.trip)=half rise=1

@@ -1,11 +1,5 @@
 #!/usr/bin/env tclsh
 # Darter-Bank stimulus generator
-#
-# Writes build/patterns/NAME.stim.sp (PWL sources for both ports' pins, read by a bench) and
-# build/patterns/NAME.expect (what scripts/score.tcl holds the waveforms to). Both files are generated,
-# so neither is committed.
-#
-# usage: tclsh scripts/pattern.tcl NAME OUTDIR
 
 set edge_ps 50
 set pins_in {CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7}

@@ -1,11 +1,5 @@
 #!/usr/bin/env tclsh
 # Darter-Bank waveform scoring
-#
-# usage: tclsh scripts/score.tcl EXPECT TABLE
-#
-# EXPECT comes from scripts/pattern.tcl, TABLE is ngspice's wrdata output (single scale, vector names in
-# the first line). Figures are printed as "name = number". Anything missing, garbled or unmeasurable ends
-# the script with exit 1. The CPU time is printed by the deck itself (scripts/cpu_time.tcl).
 
 proc fail {message} {
     puts stderr "score.tcl: $message"
