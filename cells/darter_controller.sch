@@ -341,109 +341,109 @@ C {lab_pin.sym} 1820 1170 0 1 {name=l213 lab=delay1}
 C {lab_pin.sym} 1780 1200 0 0 {name=l214 lab=trip_n}
 C {lab_pin.sym} 1820 1230 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 1820 1200 0 1 {name=l216 lab=VSS}
-T {delay 0.3/0.13} 1760 1250 0 0 0.2 0.2 {}
+T {delay 0.3/0.13: one of nine small stages from the trip to DONE_N, which leave the bitlines their precharge time before BUSY clears} 1760 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 1200 0 0 {name=MPD1 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 1170 0 1 {name=l217 lab=VDD}
 C {lab_pin.sym} 2100 1200 0 0 {name=l218 lab=trip_n}
 C {lab_pin.sym} 2140 1230 0 1 {name=l219 lab=delay1}
 C {lab_pin.sym} 2140 1200 0 1 {name=l220 lab=VDD}
-T {delay 0.45/0.13} 2080 1250 0 0 0.2 0.2 {}
+T {delay 0.45/0.13: wider than the stage NMOS, for near-equal edges} 2080 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1200 0 0 {name=MND2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 1170 0 1 {name=l221 lab=delay2}
 C {lab_pin.sym} 2420 1200 0 0 {name=l222 lab=delay1}
 C {lab_pin.sym} 2460 1230 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 2460 1200 0 1 {name=l224 lab=VSS}
-T {delay 0.3/0.13} 2400 1250 0 0 0.2 0.2 {}
+T {delay 0.3/0.13: one of nine small stages from the trip to DONE_N, which leave the bitlines their precharge time before BUSY clears} 2400 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MPD2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 1 {name=l225 lab=VDD}
 C {lab_pin.sym} 180 1400 0 0 {name=l226 lab=delay1}
 C {lab_pin.sym} 220 1430 0 1 {name=l227 lab=delay2}
 C {lab_pin.sym} 220 1400 0 1 {name=l228 lab=VDD}
-T {delay 0.45/0.13} 160 1450 0 0 0.2 0.2 {}
+T {delay 0.45/0.13: wider than the stage NMOS, for near-equal edges} 160 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=MND3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 1 {name=l229 lab=delay3}
 C {lab_pin.sym} 500 1400 0 0 {name=l230 lab=delay2}
 C {lab_pin.sym} 540 1430 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 540 1400 0 1 {name=l232 lab=VSS}
-T {delay 0.3/0.13} 480 1450 0 0 0.2 0.2 {}
+T {delay 0.3/0.13: one of nine small stages from the trip to DONE_N, which leave the bitlines their precharge time before BUSY clears} 480 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1400 0 0 {name=MPD3 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1370 0 1 {name=l233 lab=VDD}
 C {lab_pin.sym} 820 1400 0 0 {name=l234 lab=delay2}
 C {lab_pin.sym} 860 1430 0 1 {name=l235 lab=delay3}
 C {lab_pin.sym} 860 1400 0 1 {name=l236 lab=VDD}
-T {delay 0.45/0.13} 800 1450 0 0 0.2 0.2 {}
+T {delay 0.45/0.13: wider than the stage NMOS, for near-equal edges} 800 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1400 0 0 {name=MND4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1370 0 1 {name=l237 lab=delay4}
 C {lab_pin.sym} 1140 1400 0 0 {name=l238 lab=delay3}
 C {lab_pin.sym} 1180 1430 0 1 {name=l239 lab=VSS}
 C {lab_pin.sym} 1180 1400 0 1 {name=l240 lab=VSS}
-T {delay 0.3/0.13} 1120 1450 0 0 0.2 0.2 {}
+T {delay 0.3/0.13: one of nine small stages from the trip to DONE_N, which leave the bitlines their precharge time before BUSY clears} 1120 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1400 0 0 {name=MPD4 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 1370 0 1 {name=l241 lab=VDD}
 C {lab_pin.sym} 1460 1400 0 0 {name=l242 lab=delay3}
 C {lab_pin.sym} 1500 1430 0 1 {name=l243 lab=delay4}
 C {lab_pin.sym} 1500 1400 0 1 {name=l244 lab=VDD}
-T {delay 0.45/0.13} 1440 1450 0 0 0.2 0.2 {}
+T {delay 0.45/0.13: wider than the stage NMOS, for near-equal edges} 1440 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1400 0 0 {name=MND5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1370 0 1 {name=l245 lab=delay5}
 C {lab_pin.sym} 1780 1400 0 0 {name=l246 lab=delay4}
 C {lab_pin.sym} 1820 1430 0 1 {name=l247 lab=VSS}
 C {lab_pin.sym} 1820 1400 0 1 {name=l248 lab=VSS}
-T {delay 0.3/0.13} 1760 1450 0 0 0.2 0.2 {}
+T {delay 0.3/0.13: one of nine small stages from the trip to DONE_N, which leave the bitlines their precharge time before BUSY clears} 1760 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 1400 0 0 {name=MPD5 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 1370 0 1 {name=l249 lab=VDD}
 C {lab_pin.sym} 2100 1400 0 0 {name=l250 lab=delay4}
 C {lab_pin.sym} 2140 1430 0 1 {name=l251 lab=delay5}
 C {lab_pin.sym} 2140 1400 0 1 {name=l252 lab=VDD}
-T {delay 0.45/0.13} 2080 1450 0 0 0.2 0.2 {}
+T {delay 0.45/0.13: wider than the stage NMOS, for near-equal edges} 2080 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1400 0 0 {name=MND6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 1370 0 1 {name=l253 lab=delay6}
 C {lab_pin.sym} 2420 1400 0 0 {name=l254 lab=delay5}
 C {lab_pin.sym} 2460 1430 0 1 {name=l255 lab=VSS}
 C {lab_pin.sym} 2460 1400 0 1 {name=l256 lab=VSS}
-T {delay 0.3/0.13} 2400 1450 0 0 0.2 0.2 {}
+T {delay 0.3/0.13: one of nine small stages from the trip to DONE_N, which leave the bitlines their precharge time before BUSY clears} 2400 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=MPD6 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 1 {name=l257 lab=VDD}
 C {lab_pin.sym} 180 1600 0 0 {name=l258 lab=delay5}
 C {lab_pin.sym} 220 1630 0 1 {name=l259 lab=delay6}
 C {lab_pin.sym} 220 1600 0 1 {name=l260 lab=VDD}
-T {delay 0.45/0.13} 160 1650 0 0 0.2 0.2 {}
+T {delay 0.45/0.13: wider than the stage NMOS, for near-equal edges} 160 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=MND7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1570 0 1 {name=l261 lab=delay7}
 C {lab_pin.sym} 500 1600 0 0 {name=l262 lab=delay6}
 C {lab_pin.sym} 540 1630 0 1 {name=l263 lab=VSS}
 C {lab_pin.sym} 540 1600 0 1 {name=l264 lab=VSS}
-T {delay 0.3/0.13} 480 1650 0 0 0.2 0.2 {}
+T {delay 0.3/0.13: one of nine small stages from the trip to DONE_N, which leave the bitlines their precharge time before BUSY clears} 480 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1600 0 0 {name=MPD7 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1570 0 1 {name=l265 lab=VDD}
 C {lab_pin.sym} 820 1600 0 0 {name=l266 lab=delay6}
 C {lab_pin.sym} 860 1630 0 1 {name=l267 lab=delay7}
 C {lab_pin.sym} 860 1600 0 1 {name=l268 lab=VDD}
-T {delay 0.45/0.13} 800 1650 0 0 0.2 0.2 {}
+T {delay 0.45/0.13: wider than the stage NMOS, for near-equal edges} 800 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1600 0 0 {name=MND8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1570 0 1 {name=l269 lab=delay8}
 C {lab_pin.sym} 1140 1600 0 0 {name=l270 lab=delay7}
 C {lab_pin.sym} 1180 1630 0 1 {name=l271 lab=VSS}
 C {lab_pin.sym} 1180 1600 0 1 {name=l272 lab=VSS}
-T {delay 0.3/0.13} 1120 1650 0 0 0.2 0.2 {}
+T {delay 0.3/0.13: one of nine small stages from the trip to DONE_N, which leave the bitlines their precharge time before BUSY clears} 1120 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1600 0 0 {name=MPD8 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 1570 0 1 {name=l273 lab=VDD}
 C {lab_pin.sym} 1460 1600 0 0 {name=l274 lab=delay7}
 C {lab_pin.sym} 1500 1630 0 1 {name=l275 lab=delay8}
 C {lab_pin.sym} 1500 1600 0 1 {name=l276 lab=VDD}
-T {delay 0.45/0.13} 1440 1650 0 0 0.2 0.2 {}
+T {delay 0.45/0.13: wider than the stage NMOS, for near-equal edges} 1440 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=MND9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1570 0 1 {name=l277 lab=delay9}
 C {lab_pin.sym} 1780 1600 0 0 {name=l278 lab=delay8}
 C {lab_pin.sym} 1820 1630 0 1 {name=l279 lab=VSS}
 C {lab_pin.sym} 1820 1600 0 1 {name=l280 lab=VSS}
-T {delay 0.3/0.13} 1760 1650 0 0 0.2 0.2 {}
+T {delay 0.3/0.13: one of nine small stages from the trip to DONE_N, which leave the bitlines their precharge time before BUSY clears} 1760 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 1600 0 0 {name=MPD9 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 1570 0 1 {name=l281 lab=VDD}
 C {lab_pin.sym} 2100 1600 0 0 {name=l282 lab=delay8}
 C {lab_pin.sym} 2140 1630 0 1 {name=l283 lab=delay9}
 C {lab_pin.sym} 2140 1600 0 1 {name=l284 lab=VDD}
-T {delay 0.45/0.13} 2080 1650 0 0 0.2 0.2 {}
+T {delay 0.45/0.13: wider than the stage NMOS, for near-equal edges} 2080 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MPH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1970 0 1 {name=l900 lab=VDD}
 C {lab_pin.sym} 180 2000 0 0 {name=l901 lab=busy_n}
