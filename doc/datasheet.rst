@@ -126,9 +126,11 @@ models, for example:
         $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v \
         $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 
-The counters collisions, reads_diff, reads_same, writes and idles, and the energies energy_read_diff_pj,
-energy_read_same_pj, energy_write_pj and energy_idle_pj, are arrays indexed by port (0 for A, 1 for B) that a
-testbench reads hierarchically.
+The counters collisions, busy_edges, unknown_inputs, reads_diff, reads_same, writes, idles, q_flips and
+input_toggles, and the energies energy_read_diff_pj, energy_read_same_pj, energy_write_pj, energy_idle_pj and
+energy_input_pj, are arrays indexed by port (0 for A, 1 for B) that a testbench reads hierarchically. A
+collision, an edge that comes while its port is busy and an unknown CEN, WEN or address at an edge are each
+counted and make the outcome that the access may have unknown (Q, the word it may write, or both).
 
 Operating conditions
 --------------------
@@ -611,9 +613,13 @@ Verification of the logic
 -------------------------
 
 The logic bench runs the model with both front ends through random dual-clock traffic at 100 and 77 MHz and
-at other clock ratios, checks every read against a scoreboard, tries collisions in both port orders with
-wordlines that do not overlap, and checks each port's row selects against a one-hot of the registered
-address at every access: 0 failures. The reset test finds 0 unknown outputs after the start-up sequence. Two
+at other clock ratios, checks every read against a scoreboard and that no flag is raised, tries collisions in
+both port orders with wordlines that do not overlap, and checks each port's row selects against a one-hot of
+the registered address at every access. Directed cases then misuse each port: an edge while the port is busy
+(before its wordline opens and during a write), an unknown CEN on a read and on a write, an unknown WEN, an
+unknown address bit on a read and on a write, a write against the other port's stopped clock (and one after
+its 100 ns cycle, which must not be flagged), and a write 15 ns after the other port's read whose next edge
+comes 20 ns after it. Each case checks its flag and that the affected Q or word is unknown: 0 failures. The reset test finds 0 unknown outputs after the start-up sequence. Two
 planted faults must fail their rows: two predecoder address bits swapped fail the logic bench's one-hot
 check, and the replica column's dummy cells tied to the tracking wordline make the transistors read 9.3 %
 faster while the model, which keeps k = 2, moves the other way, so the model's error grows from 1.8 % to
