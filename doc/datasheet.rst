@@ -596,9 +596,14 @@ Layout
 
 .. image:: plots/darter_array.png
 
-The drawn array holds 16 rows of eight 8T cells and both replica columns with their tie columns, on a
-4.78 x 3.46 um cell (16.5 um2 a bit) and 59.44 x 57.76 um in all (3,433 um2). It is clean in the kit's DRC and
-matches its schematic in LVS (darter_array configuration). The periphery is not drawn.
+The drawn array holds 16 rows of eight 8T cells on a 4.78 x 3.46 um cell (16.5 um2 a bit), a dummy row at
+each edge, replica column A at the left edge and replica column B at the right, each beside a landing column
+where the row's wordlines climb to Metal4 and reach that edge, and three tie columns. It is 63.04 x 65.88 um
+(4,153 um2, 32.4 um2 a bit). Port A's wordlines and tracking wordlines enter on the left and port B's on the
+right, and the wordlines are the only signals that cross the array. It is clean in the kit's DRC and matches
+its schematic in LVS (darter_array configuration), and each port's extracted tracking bitline lies within
+1.2 % of its main bitlines (the project's row tracking_bitline_match, at most 2 %). The periphery is not
+drawn.
 
 Front end and flow
 ------------------
