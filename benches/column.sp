@@ -189,6 +189,10 @@ xdut clka acca wea d0a rs0a rs1a rs2a rs3a rs4a rs5a rs6a rs7a rs8a rs9a rs10a r
 + vdda_bla vdda_tbla vdda_blb vdda_tblb 0 column_slice
 .csparam tstop={tstop}
 
+* Gear integration, because KLU's trapezoidal run stopped one mismatch sample at tt with 'timestep too
+* small' at 8.5 ns. Gear on that sample agreed with Sparse 1.3's trapezoidal run within 0.3 % on the splits.
+.option method=gear
+
 .control
 set num_threads=1
 save v(vdd) v(vdda) v(clka) v(clkb) v(qa0) v(qb0) v(xdut.xporta.se) v(xdut.xportb.se) v(xdut.bla0) v(xdut.blab0) v(xdut.blb0) v(xdut.blbb0) i(vvdd) i(vvdda) i(vbla) i(vtbla) i(vblb) i(vtblb)

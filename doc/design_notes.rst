@@ -1437,3 +1437,28 @@ failed. Sparse gives a read current of 24.41 uA and a bitline onset of 86.9 ps a
 the coupling removed (24.42 uA, 87.0 ps). The replica's onset differs, 81 ps on Sparse against 53 ps on KLU
 without the coupling, so the model takes Sparse's.
 
+Periphery run at ss_cold
+------------------------
+
+Failure: in the clean-clone CI run of commit 2560e75 the model bench stopped at ss_cold, because the energy of
+an output that flips came out at -0.0015 pJ. Its periphery run reads one word twice and takes the flip's
+energy from the difference of the two reads' column energy. With the amplifiers' precharge now driven once
+a port from PCH_N, which waits for BUSY to fall, the first read's restore at ss_cold ran past the 5.5 ns
+window into the second read's (0.229 against 0.241 pJ), and the second read's into the write's (0.141 pJ,
+where every other corner reads zero).
+
+Fix: the periphery run's edges are 7 ns apart. At ss_cold the two reads then draw 0.376 and 0.236 pJ from the
+columns and the write none, which gives 0.0174 pJ a flipped output, as at sf_cold and fs_hot (signoff sim
+of the model bench at ss_cold).
+
+Column mismatch sample at tt
+----------------------------
+
+Failure: in the same CI run the column bench's tenth mismatch sample at tt stopped at 8.5 ns with 'timestep
+too small' on an input driver's node. The deck alone failed the same way. Sparse 1.3 with trapezoidal
+integration ran it (278 CPU s), and so did KLU with gear integration (255 CPU s), against about 200 s for
+the other samples. Their figures agree within 0.3 % on both splits and within 1.2 % on the charges, and
+the same-row tracking times within 1.9 %.
+
+Fix: the column deck runs with gear integration, which keeps KLU.
+

@@ -192,12 +192,12 @@ proc tracking_source {table k c vdda} {
 }
 
 # Periphery: segment delays and energies. The tracking bitline and the bitlines fall at the rates that
-# the cell current gives, from 2.5 ns after each edge; 5.5 ns cycles leave every corner time to restore,
+# the cell current gives, from 2.5 ns after each edge; 7 ns cycles leave every corner time to restore,
 # and the idle edge needs only its clock pulse.
 set periphery [run_deck periphery benches/model_periphery.sp [concat [list \
-    ".param t1=1n t2=6.5n t3=12n t4=17.5n ts=2.5n" \
+    ".param t1=1n t2=8n t3=15n t4=22n ts=2.5n" \
     [format ".param c_wl=%.4gf s_bl=%.5g qi_a=0 qi_b={vdd}" $c_wl $s_bl] \
-    ".csparam vddv={vdd} t1v={t1} t2v={t2} t3v={t3} t4v={t4} tstop=20n"] [tracking_source $table(diff) $k_track $c_tbl $vdda]]]
+    ".csparam vddv={vdd} t1v={t1} t2v={t2} t3v={t3} t4v={t4} tstop=25n"] [tracking_source $table(diff) $k_track $c_tbl $vdda]]]
 set names {t_clk_ready_ns t_ready_wl_ns v_trip_v t_trip_se_ns t_trip_wl_ns t_se_q_ns t_restore_ns t_trip_wl_write_ns
     e_front_read1_pj e_front_read2_pj e_front_write_pj e_control_read1_pj e_control_read2_pj e_control_write_only_pj
     e_column_read1_pj e_column_read2_pj e_column_write_pj e_idle_pj q_high_a q_high_b q_again_high_a q_again_high_b}
