@@ -8,29 +8,30 @@ through one-stacked and two-stacked PMOS from the selected row's wordlines, so t
 exactly when both ports open the same row, and a different-row read ends its wordline pulse early.
 
 This release has every block at transistor level, the bitcell array with both replica columns drawn in
-Magic, a timed real-number SystemVerilog model that takes its parameters from block runs at each corner, the
-port front end through the kit's OpenROAD flow, and a datasheet (doc/datasheet.rst). Signoff simulates the
+Magic (replica column A at the left edge, B at the right, a dummy row at each edge), a timed real-number
+SystemVerilog model that takes its parameters from block runs at each corner and flags misuse, the port
+front end through the kit's OpenROAD flow, and a datasheet (doc/datasheet.rst). Signoff simulates the
 array's extracted layout wherever the array is used, and the periphery from its schematics.
 
 ## Block diagram
 
 ```
- CLKA CENA WENA AA[3:0] DA[7:0]                      CLKB CENB WENB AB[3:0] DB[7:0]
-        |                                                    |
- +------v-------+  +----------+                +----------+  +------v-------+
- | port A front |->| WL drv A |==WLA[15:0]==>  |          |  | port B front |
- | end (regs,   |  |          |                |  array   |<=| end          |
- | NAND-NOR dec)|  +----+-----+                | 16 x 8   |  +--------------+
- +------+-------+       | WLA_N[15:0]          | 8T-DP    |  WL drv B
-        |          +----v---------------+      | + replica|
-        |          | tracking gating,   |=TWL=>| col A, B |
-        |          | one per row        |      |          |
- +------v-------+  +--------------------+      |          |
- | controller A |<--TBLA-----------------------|          |----TBLB--> controller B
- +------+-------+                              +----+-----+
-        | PRE_N, WREN, SE, ISO_N                    | BLA/BLAB[7:0]   BLB/BLBB[7:0]
- +------v---------------------------+   +-----------v----------------------+
- | column A x8: precharge, write    |   | column B x8                      |
+ CLKA CENA WENA AA[3:0] DA[7:0]                           CLKB CENB WENB AB[3:0] DB[7:0]
+        |                                                         |
+ +------v-------+  +----------+     +----------------+  +----------+  +------v-------+
+ | port A front |->| WL drv A |=WLA=>| array 16 x 8   |<=WLB=| WL drv B |<-| port B front |
+ | end (regs,   |  +----+-----+     | 8T-DP, dummy   |  +----+-----+  | end          |
+ | NAND-NOR dec)|       | WLA_N    | rows, replica  |       | WLB_N  +------+-------+
+ +------+-------+  +----v-------+   | col A (left),  |  +----v-------+        |
+        |          | tracking   |=TWLA=> replica   <=TWLB=| tracking   |        |
+        |          | gating A,  |   | col B (right)  |  | gating B,  |        |
+        |          | WLB far end|<--|-WLB       WLA-|-->| WLA far end|        |
+ +------v-------+  +------------+   |                |  +------------+  +------v-------+
+ | controller A |<--------TBLA------|                |-------TBLB------>| controller B |
+ +------+-------+                   +-------+--------+                  +------+-------+
+        | PRE_N, WREN, SE, ISO_N, PCH_N     | BLA/BLAB[7:0]   BLB/BLBB[7:0]        |
+ +------v---------------------------+   +---v------------------------------+    |
+ | column A x8: precharge, write    |   | column B x8                      |<---+
  | driver, latch SA, output latch   |   |                                  |
  +------+---------------------------+   +------+---------------------------+
         QA[7:0]                                QB[7:0]
