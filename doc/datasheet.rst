@@ -255,8 +255,9 @@ of the specification (100 and 77 MHz) are well above the minimum cycle.
 
 Each pin must hold its level from its setup time before the clock pin's half-supply crossing until its
 hold time after it. A negative setup time means that the pin may still change after CLK has crossed,
-because the registers' clock runs through the front end's clock gate and driver. The table gives the
-larger of the two directions of each pin:
+because the registers' clock runs through the front end's clock gate and driver. WEN and CEN have positive
+setup times, because they enable the clock gates themselves. The table gives the larger of the two
+directions of each pin:
 
 .. list-table::
    :header-rows: 1
@@ -269,65 +270,66 @@ larger of the two directions of each pin:
      - sf_cold
      - fs_hot
    * - A, setup
-     - -76 ps (ff_hot)
-     - -109 ps
-     - -153 ps
-     - -76 ps
-     - -127 ps
-     - -132 ps
+     - -61 ps (ff_hot)
+     - -88 ps
+     - -128 ps
+     - -61 ps
+     - -108 ps
+     - -96 ps
    * - A, hold
-     - 260 ps (ss_cold)
-     - 157 ps
-     - 260 ps
-     - 116 ps
-     - 227 ps
-     - 190 ps
+     - 229 ps (ss_cold)
+     - 133 ps
+     - 229 ps
+     - 99 ps
+     - 197 ps
+     - 161 ps
    * - D, setup
-     - -81 ps (ff_hot)
-     - -112 ps
-     - -166 ps
-     - -81 ps
-     - -135 ps
-     - -140 ps
+     - -58 ps (ff_hot)
+     - -88 ps
+     - -126 ps
+     - -58 ps
+     - -92 ps
+     - -109 ps
    * - D, hold
-     - 248 ps (ss_cold)
-     - 154 ps
-     - 248 ps
-     - 116 ps
-     - 217 ps
-     - 181 ps
-   * - WEN, setup
-     - -91 ps (ff_hot)
-     - -123 ps
-     - -191 ps
-     - -91 ps
-     - -156 ps
-     - -146 ps
-   * - WEN, hold
-     - 195 ps (ss_cold)
-     - 132 ps
-     - 195 ps
-     - 97 ps
-     - 176 ps
-     - 168 ps
-   * - CEN, setup
-     - 139 ps (ss_cold)
-     - 88 ps
+     - 229 ps (ss_cold)
      - 139 ps
-     - 67 ps
-     - 116 ps
-     - 111 ps
+     - 229 ps
+     - 99 ps
+     - 185 ps
+     - 167 ps
+   * - WEN, setup
+     - 179 ps (ss_cold)
+     - 112 ps
+     - 179 ps
+     - 80 ps
+     - 145 ps
+     - 149 ps
+   * - WEN, hold
+     - 154 ps (ss_cold)
+     - 101 ps
+     - 154 ps
+     - 74 ps
+     - 131 ps
+     - 126 ps
+   * - CEN, setup
+     - 206 ps (ss_cold)
+     - 125 ps
+     - 206 ps
+     - 87 ps
+     - 160 ps
+     - 166 ps
    * - CEN, hold
-     - 59 ps (ss_cold)
+     - 61 ps (ss_cold)
      - 35 ps
+     - 61 ps
+     - 28 ps
      - 59 ps
-     - 27 ps
-     - 57 ps
-     - 33 ps
+     - 35 ps
 
 The times are measured between the half-supply crossings of the pin and of CLK at the front end's inputs, with
 each pin driven through a kit buffer (sg13g2_buf_1, CLK through sg13g2_buf_2) and each output loaded by its
-next stage (setup_hold bench, signoff sim at each corner on the circuits of commit 1d5bba5). The circuit is
+next stage (setup_hold bench, signoff sim at each corner on the circuits of commit 5303bb7, whose data
+registers are clocked on writes only). The circuit is
 the front end's schematic with kit cells and no routing. The routed block holds the flow's hold buffers and
 clock buffers, which move these times and were not simulated. Each time is the passing end of a bisection of
 nine steps between -0.6 and 1.2 ns, so it is within 3.5 ps of the boundary. An access passes when the row

@@ -869,9 +869,10 @@ Crossed corners
 ---------------
 
 Each block's shortest bench was run once at the crossings that the locked corners leave out (the benches of
-make crossed, extracted array). The corner named sets the process and the res, cap and hbt corners, and
-temperature and both supplies are set over it. The table holds the design as built: the 0.15/0.16 and
-0.28/0.25 cell, the third-cut read path and the NAND3 amplifier precharge.
+make crossed, extracted array, run as five signoff sim runs side by side on the circuits of commit 5303bb7:
+the redrawn array, the per-port tracking gate, the amplifier's control made once a port and the data
+registers clocked on writes). The corner named sets the process and the res, cap and hbt corners, and
+temperature and both supplies are set over it. The column bench runs with gear integration.
 
 .. list-table::
    :header-rows: 1
@@ -886,32 +887,35 @@ temperature and both supplies are set over it. The table holds the design as bui
      - 175 mV
      - 199 ps
      - 0 errors
-     - 291 / 278 mV
-     - 0 errors, same-row clock-to-Q 3.92 ns, saving 10.5 %
+     - 301 / 276 mV
+     - 0 errors, same-row clock-to-Q 4.05 ns, saving 11.4 %
    * - ss, -40 C, 1.32 V
      - 244 mV
      - 142 ps
      - 0 errors
-     - 349 / 339 mV
-     - 0 errors, 2.30 ns, 10.2 %
+     - 357 / 326 mV
+     - 0 errors, 2.36 ns, 10.3 %
    * - ff, 85 C, 1.08 V
      - 119 mV
      - 140 ps
      - 0 errors
-     - 262 / 244 mV
-     - 0 errors, 2.36 ns, 8.3 %
+     - 270 / 240 mV
+     - 0 errors, 2.43 ns, 10.2 %
    * - sf, 85 C, 1.32 V
      - 206 mV
      - 206 ps
      - 0 errors
-     - 279 / 267 mV
-     - 0 errors, 2.03 ns, 8.0 %
+     - 287 / 264 mV
+     - 0 errors, 2.08 ns, 10.1 %
    * - fs, -40 C, 1.32 V
      - 180 mV
      - 89 ps
      - 0 errors
-     - 361 / 343 mV
-     - 0 errors, 1.89 ns, 9.5 %
+     - 370 / 339 mV
+     - 0 errors, 1.94 ns, 10.7 %
+
+The column runs took 259 to 321 CPU s and the function runs 385 to 423 s, with about ten runs on the
+machine.
 
 Every block works at every crossing. The first run of these benches, on the cell before the write-margin
 change and the second-cut read path, failed at two crossings. At sf, 85 C and 1.32 V the cell could not be
@@ -967,8 +971,8 @@ kept. Figures from the frontend bench (schematic front end):
 
 The function bench at tt keeps 0 errors, with same-row clock-to-Q 2.397 ns (2.392 ns before). At tt BUSY now
 comes 36 ps before the address registers' outputs, so the old row's select can pulse briefly, but no
-wordline opens because WLEN is still low then. The crossed corners of the section above were run before this
-change and were not run again.
+wordline opens because WLEN is still low then. The crossed corners of the section above were run again on
+the design as built.
 
 Timed model
 -----------
