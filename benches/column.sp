@@ -15,6 +15,19 @@ Darter-Bank column: column 0 split at sense enable through both ports, array in 
 .include build/netlist/darter_wl_driver.spice
 .include build/netlist/darter_holder.spice
 
+* A column whose output is not read: the output latch's gates on SE (two NMOS of 0.6 um and two PMOS of
+* 0.4 um at 0.13 um, about 3 fF with overlap) and on each amplifier output (an inverter of 0.3 and 0.6 um,
+* about 1.3 fF) stand as capacitors. At tt this moved column 0's splits by under 0.1 % and port A's
+* precharge charges by under 0.6 % against every column in full.
+.subckt darter_column_far BL BLB PRE_N WREN SE ISO_N PCH_N D VDD VDDA VSS
+xprecharge PRE_N BL BLB VDDA darter_precharge
+xwrite WREN D BL BLB VDD VSS darter_write_driver
+xsense SE ISO_N PCH_N BL BLB SA SAB VDD VSS darter_sense_amp
+Cse SE VSS 3f
+Csa SA VSS 1.3f
+Csab SAB VSS 1.3f
+.ends
+
 .subckt column_port CLK ACC WE D0 RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15 Q0
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WL_N0 WL_N1 WL_N2 WL_N3 WL_N4 WL_N5 WL_N6 WL_N7 WL_N8 WL_N9 WL_N10 WL_N11 WL_N12 WL_N13 WL_N14 WL_N15
@@ -49,26 +62,21 @@ xwl13 RS13 WLEN WL_N13 WL13 VDD VSS darter_wl_driver
 xwl14 RS14 WLEN WL_N14 WL14 VDD VSS darter_wl_driver
 xwl15 RS15 WLEN WL_N15 WL15 VDD VSS darter_wl_driver
 
-* Every column in full. A sense amplifier's inner nodes hang on its bitlines through the open isolation
-* and carry part of a read's discharge, which VDD restores, so a column without one draws more from VDDA
-* than the macro does. The odd columns take the inverse of the data bit, so a write keeps checkerboard
-* words checkerboard.
+* Column 0 in full, and every other column with its precharge, write driver and sense amplifier. A sense
+* amplifier's inner nodes hang on its bitlines through the open isolation and carry part of a read's
+* discharge, which VDD restores, so a column without one draws more from VDDA than the macro does. Only
+* column 0's output is read, so the other columns' output latches stand as the load that they put on SE
+* and on the amplifier's outputs (darter_column_far). The odd columns take the inverse of the data bit, so
+* a write keeps checkerboard words checkerboard.
 xdata_n D0_N D0 VDD VSS sg13g2_inv_1
 xcol0 BL0 BLB0 PRE_N WREN SE ISO_N PCH_N D0 Q0 VDD VDDA_BL VSS darter_column
-xcol1 BL1 BLB1 PRE_N WREN SE ISO_N PCH_N D0_N Q1 VDD VDDA_BL VSS darter_column
-xcol2 BL2 BLB2 PRE_N WREN SE ISO_N PCH_N D0 Q2 VDD VDDA_BL VSS darter_column
-xcol3 BL3 BLB3 PRE_N WREN SE ISO_N PCH_N D0_N Q3 VDD VDDA_BL VSS darter_column
-xcol4 BL4 BLB4 PRE_N WREN SE ISO_N PCH_N D0 Q4 VDD VDDA_BL VSS darter_column
-xcol5 BL5 BLB5 PRE_N WREN SE ISO_N PCH_N D0_N Q5 VDD VDDA_BL VSS darter_column
-xcol6 BL6 BLB6 PRE_N WREN SE ISO_N PCH_N D0 Q6 VDD VDDA_BL VSS darter_column
-xcol7 BL7 BLB7 PRE_N WREN SE ISO_N PCH_N D0_N Q7 VDD VDDA_BL VSS darter_column
-Cq1 Q1 VSS 10f
-Cq2 Q2 VSS 10f
-Cq3 Q3 VSS 10f
-Cq4 Q4 VSS 10f
-Cq5 Q5 VSS 10f
-Cq6 Q6 VSS 10f
-Cq7 Q7 VSS 10f
+xcol1 BL1 BLB1 PRE_N WREN SE ISO_N PCH_N D0_N VDD VDDA_BL VSS darter_column_far
+xcol2 BL2 BLB2 PRE_N WREN SE ISO_N PCH_N D0 VDD VDDA_BL VSS darter_column_far
+xcol3 BL3 BLB3 PRE_N WREN SE ISO_N PCH_N D0_N VDD VDDA_BL VSS darter_column_far
+xcol4 BL4 BLB4 PRE_N WREN SE ISO_N PCH_N D0 VDD VDDA_BL VSS darter_column_far
+xcol5 BL5 BLB5 PRE_N WREN SE ISO_N PCH_N D0_N VDD VDDA_BL VSS darter_column_far
+xcol6 BL6 BLB6 PRE_N WREN SE ISO_N PCH_N D0 VDD VDDA_BL VSS darter_column_far
+xcol7 BL7 BLB7 PRE_N WREN SE ISO_N PCH_N D0_N VDD VDDA_BL VSS darter_column_far
 .ends
 
 .subckt column_slice CLKA ACCA WEA D0A RS0A RS1A RS2A RS3A RS4A RS5A RS6A RS7A RS8A RS9A RS10A RS11A RS12A RS13A RS14A RS15A QA0
@@ -191,7 +199,10 @@ xdut clka acca wea d0a rs0a rs1a rs2a rs3a rs4a rs5a rs6a rs7a rs8a rs9a rs10a r
 
 * Gear integration, because KLU's trapezoidal run stopped one mismatch sample at tt with 'timestep too
 * small' at 8.5 ns. Gear on that sample agreed with Sparse 1.3's trapezoidal run within 0.3 % on the splits.
-.option method=gear
+* Gear takes trtol = 4 over the configuration's 2: at tt it cut the Newton iterations by a fifth and moved
+* the splits, tracking times and precharge charges by under 0.6 % and the bitline slopes by 1.4 %, where
+* trtol = 7 moved the splits by 1.6 % (maximum step 50 ps) to 3 % (200 ps).
+.option method=gear trtol=4
 
 .control
 set num_threads=1

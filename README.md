@@ -155,7 +155,7 @@ Run the front end through the OpenROAD flow alone (outputs in build/flow/):
 |---|---|---|
 | function | whole macro, 6 cycles of 6 ns on each port, three same-row reads with clock gaps of +130, 0 and -130 ps | errors, clock-to-Q, wordline pulses, precharge saving, CPU time |
 | traffic | whole macro, asynchronous 100 and 77 MHz, 55 ns: each port writes the inverse of the checkerboard into two rows and reads the other port's two, and both read one written row together | bit errors, reads checked, same-row overlaps, CPU time |
-| column | array, every column's periphery, both ports' controllers and replicas, 5 cycles of 5 ns: a different-row read of each port beside the other port's write, both wordlines of one row together, port B's wordline 0.3 and 0.6 ns late; gear integration | lowest split of each mode, tracking times and bitline slopes, port A's precharge charges, CPU time |
+| column | array, column 0's periphery and every other column's precharge, write driver and sense amplifier, both ports' controllers and replicas, 5 cycles of 5 ns: a different-row read of each port beside the other port's write, both wordlines of one row together, port B's wordline 0.3 and 0.6 ns late; gear integration at trtol = 4 | lowest split of each mode, tracking times and bitline slopes, port A's precharge charges, CPU time |
 | power | whole macro, both ports reading random rows, 40 ns window | supply power, CPU time |
 | standby | whole macro from a supply ramp, clocks stopped | current, tracking wordline level, CPU time |
 | rnm | one bitcell, DC | read noise margin, CPU time |
