@@ -117,7 +117,7 @@ budget:
 
 # Long random traffic on the model at tt, outside CI: TRAFFIC_CYCLES cycles of port A at each point of the
 # clock-ratio and phase sweeps, about a million accesses at 20,000. The parameters come from the model
-# bench's block runs at tt, which also run the transistor power and reference reads (about 10 CPU minutes).
+# bench's block runs at tt, which also run the whole-macro reference read (about 4 CPU minutes).
 TRAFFIC_CYCLES ?= 20000
 MODEL_PARAMS   ?= build/model/bench/spec/model/tt/params
 

@@ -19,47 +19,14 @@ if {$corner eq "tt"} {
     foreach name {ref_clk_to_q ref_pulse ref_charge} { puts [format "%s = %.4g" $name [set $name]] }
 }
 
-# The power bench's stimulus on the whole macro, at typical only: the reference of the model's power.
-# The window comes from the pattern's expectations, and the scorer checks every read of the run.
-if {$corner eq "tt"} {
-    set expect [file join $root build patterns power.expect]
-    if {[catch {open $expect} in]} { fail "no $expect: run make patterns" }
-    set window [regexp -all -inline -line {^power \S+ (\S+) (\S+)$} [read $in]]
-    close $in
-    if {[llength $window] != 3} { fail "$expect holds no single power window" }
-    lassign $window - from to
-    set power [run_deck power benches/model_power.sp [list [format ".csparam from_s=%sn to_s=%sn" $from $to]]]
-    lassign [pick $power {power_vdd_uw power_vdda_uw} power] power_vdd power_vdda
-    if {[catch {exec tclsh [file join $root scripts score.tcl] $expect [file join $folder power_waves.txt]} text]} {
-        fail "score.tcl on the power run: $text"
-    }
-    lassign [pick [figures_of $text] {errors supply_uw} power] power_errors power_uw
-    if {$power_errors != 0} { fail "the power run has $power_errors errors" }
-    puts [format "power_uw = %.4g" $power_uw]
-    puts [format "power_vdd_uw = %.4g" $power_vdd]
-    puts [format "power_vdda_uw = %.4g" $power_vdda]
-    puts [format "power_cpu_s = %.2f" [dict get $cpu power]]
-}
-
-# The model in Icarus: single reads, and at typical the power bench's pattern. Long traffic runs outside
-# CI (make long-traffic).
-set model_args {}
-if {$corner eq "tt"} { set model_args {-power power} }
-if {[catch {exec tclsh [file join $root scripts run_model.tcl] $params_folder [file join $folder model] {*}$model_args 2>@1} text]} {
+# The model in Icarus: single reads. Its power on the power bench's pattern is judged in the power bench,
+# and long traffic runs outside CI (make long-traffic).
+if {[catch {exec tclsh [file join $root scripts run_model.tcl] $params_folder [file join $folder model] 2>@1} text]} {
     fail "run_model.tcl: $text"
 }
 puts $text
 set model [figures_of $text]
 lassign [pick $model {clk_to_q_diff_ns} model] model_clk_to_q
-
-# the model's power against the transistors' on the same pattern
-if {$corner eq "tt"} {
-    lassign [pick $model {model_power_uw model_power_bitline_uw} model] model_power model_bitline
-    set error [expr {100.0 * ($model_power - $power_uw) / $power_uw}]
-    puts [format "power_error_signed_pct = %.4g" $error]
-    puts [format "power_error_pct = %.4g" [expr {abs($error)}]]
-    puts [format "power_vdda_error_signed_pct = %.4g" [expr {100.0 * ($model_bitline - $power_vdda) / $power_vdda}]]
-}
 
 # the model's access time against the reference read
 if {$corner eq "tt"} {

@@ -156,12 +156,12 @@ Run the front end through the OpenROAD flow alone (outputs in build/flow/):
 | function | whole macro, 6 cycles of 6 ns on each port, three same-row reads with clock gaps of +130, 0 and -130 ps | errors, clock-to-Q, wordline pulses, precharge saving, CPU time |
 | traffic | whole macro, asynchronous 100 and 77 MHz, 55 ns: each port writes the inverse of the checkerboard into two rows and reads the other port's two, and both read one written row together | bit errors, reads checked, same-row overlaps, CPU time |
 | column | array, column 0's periphery and every other column's precharge, write driver and sense amplifier, both ports' controllers and replicas, 5 cycles of 5 ns: a different-row read of each port beside the other port's write, both wordlines of one row together, port B's wordline 0.3 and 0.6 ns late; gear integration at trtol = 4 | lowest split of each mode, tracking times and bitline slopes, port A's precharge charges, CPU time |
-| power | whole macro, both ports reading random rows, 40 ns window | supply power, CPU time |
+| power | command: the whole macro with both ports reading random rows, 40 ns window, then block runs of the array, the periphery and a wordline's opening at tt and the timed model in Icarus on the same pattern | supply power, the model's power against it, CPU time of the transistor run |
 | standby | whole macro from a supply ramp, clocks stopped | current, tracking wordline level, CPU time |
 | rnm | one bitcell, DC | read noise margin, CPU time |
 | sense_offset | column 0's sense amplifier and output latch, trim search at sense enable | input offset, CPU time |
 | timing | whole macro, a short read-path run | as function |
-| model | command: block runs of the array, the periphery and a wordline's opening at each corner; at tt one whole-macro read and the power bench's run; then the model in Icarus | the derived parameters, the model's access times, busy times, minimum cycle, splits and energies, its agreement with the whole-macro read and with the power run, CPU time |
+| model | command: block runs of the array, the periphery and a wordline's opening at each corner; at tt one whole-macro read; then the model in Icarus | the derived parameters, the model's access times, busy times, minimum cycle, splits and energies, its agreement with the whole-macro read, CPU time |
 | logic | command: the block runs at tt, then the logic testbench and the reset test in Icarus | failures, unknown outputs |
 | flow | command: the front end through OpenROAD-flow-scripts | setup and hold slack, violations, CPU time |
 | array_caps (darter_array) | command: the array's extraction, read by scripts/array_caps.tcl | each port's tracking and main bitline capacitance, their largest offset |
