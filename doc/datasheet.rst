@@ -5,9 +5,10 @@ Darter-Bank is a 16-word by 8-bit true dual-port SRAM macro on IHP SG13G2 (sg13_
 between processor cores. Both ports read and write, each on its own clock, and the two clocks may differ in
 phase and frequency. Each row is one word, so every access opens all eight columns of one row.
 
-Each port times its reads from a replica column. The replica's tracking wordline is driven from the
-selected row's wordlines through one-stacked and two-stacked PMOS, so the replica slows down exactly when
-both ports open the same row, as the real cell does. A read of a row that the other port does not hold open
+Each port times its reads from a replica column. The selected row's gate raises the replica's own tracking
+wordline, and raises its other-port tracking wordline only when a small NAND at the far end of the other
+port's wordline of the same row sees that wordline open, so the replica slows down exactly when both ports
+open the same row, as the real cell does. A read of a row that the other port does not hold open
 therefore ends its wordline pulse early and draws less precharge charge than a read forced onto the
 same-row path.
 
@@ -77,7 +78,7 @@ The macro holds no feedback amplifier and no self-biased block. Every node is dr
 a precharge device or a bitcell, so no stability or start-up analysis applies beyond the power-up into idle.
 The standby bench shows that power-up: the whole macro (extracted array, periphery schematics) with VDD and
 VDDA ramped from 0 to 1.2 V in 2 ns, both clocks stopped low, and the tracking wordlines started at 0.5 V. Its
-figures at tt (signoff sim of the standby bench at tt on the circuits of commit 1d5bba5):
+figures at tt (standby bench at tt in the clean-clone CI run of commit 0e124d5):
 
 .. list-table::
    :header-rows: 1
@@ -85,14 +86,14 @@ figures at tt (signoff sim of the standby bench at tt on the circuits of commit 
    * - Figure
      - Value
    * - Supply current from 40 to 60 ns
-     - 153.5 nA (limit 200 nA)
+     - 149.0 nA (limit 200 nA)
    * - Highest tracking wordline from 40 to 60 ns
-     - 0.0036 mV
+     - 0.0031 mV
    * - CPU time
      - 64 s
 
-In the waveforms of the same run no wordline rose above 0.26 V during the ramp (WLB14 at 1.46 ns, with
-VDD near 0.9 V), and every wordline stayed below 0.1 uV from 40 to 60 ns.
+In the waveforms of the same run no wordline rose above 0.27 V during the ramp (WLB14 at 1.42 ns, with
+VDD near 0.85 V), and every wordline stayed below 0.1 uV from 40 to 60 ns.
 
 Start-up
 --------
@@ -167,7 +168,7 @@ The macro is characterised at five corners of the kit's sg13_lv devices. VDDA al
 
 Every figure below names its source: a transistor bench of the darter_bank configuration on the extracted
 array and the periphery's schematics, a schematic bench, the timed model, or the OpenROAD flow. The figures
-come from the clean-clone run of .ci/run on commit c008d29.
+come from the clean-clone run of .ci/run on commit 0e124d5.
 
 Timing
 ------
@@ -180,31 +181,31 @@ Timing
      - Clock-to-Q, model, different row
      - Clock-to-Q, model, same row
    * - tt
-     - 2.40 ns
-     - 2.32 ns
-     - 2.43 ns
+     - 2.44 ns
+     - 2.39 ns
+     - 2.52 ns
    * - ss_cold
-     - 3.89 ns
-     - 3.86 ns
-     - 4.07 ns
+     - 3.97 ns
+     - 3.96 ns
+     - 4.18 ns
    * - ff_hot
-     - 1.67 ns
-     - 1.60 ns
-     - 1.68 ns
+     - 1.71 ns
+     - 1.65 ns
+     - 1.74 ns
    * - sf_cold
-     - 3.00 ns
-     - 2.91 ns
-     - 3.06 ns
+     - 3.07 ns
+     - 3.01 ns
+     - 3.18 ns
    * - fs_hot
-     - 3.10 ns
-     - 3.00 ns
-     - 3.17 ns
+     - 3.16 ns
+     - 3.11 ns
+     - 3.29 ns
 
 Clock-to-Q runs from the clock pin's half-supply crossing to the slowest output's, with 10 fF on each output
 (function bench, extracted array). The specification's limit is 5 ns at the worst corner. The model takes its
-delays from block runs at each corner. At tt it reads in 2.322 ns, 1.5 % faster than one whole-macro read of
-the extracted transistors (2.357 ns), against the specification's 10 % (model bench at tt on the sources of
-commit e1f5e55; 1.8 % in the CI run above, before the periphery run gained its second read).
+delays from block runs at each corner. At tt it reads in 2.395 ns, 2.0 % faster than one whole-macro read of
+the extracted transistors (2.444 ns), against the specification's 10 % (model bench at tt in the CI run
+above).
 
 A port's cycle starts at its clock edge and ends at its next edge, or 100 ns after the edge if the clock
 stops first. The collision rule of the Operation section is judged on these cycles, so a write to a word
@@ -225,32 +226,32 @@ minimum cycle is the longest busy time at the slowest corner with a fifth to spa
      - sf_cold
      - fs_hot
    * - Busy time, different-row read
-     - 2.64 ns
-     - 4.35 ns
-     - 1.86 ns
-     - 3.33 ns
-     - 3.41 ns
+     - 2.81 ns
+     - 4.56 ns
+     - 1.96 ns
+     - 3.52 ns
+     - 3.61 ns
    * - Busy time, same-row read
-     - 2.75 ns
-     - 4.57 ns
-     - 1.93 ns
-     - 3.47 ns
-     - 3.58 ns
-   * - Busy time, write
-     - 2.90 ns
+     - 2.93 ns
      - 4.78 ns
-     - 2.03 ns
+     - 2.05 ns
      - 3.68 ns
-     - 3.73 ns
+     - 3.79 ns
+   * - Busy time, write
+     - 3.03 ns
+     - 4.94 ns
+     - 2.10 ns
+     - 3.80 ns
+     - 3.89 ns
    * - Longest busy time with a fifth to spare
-     - 3.48 ns
-     - 5.74 ns
-     - 2.44 ns
-     - 4.42 ns
-     - 4.47 ns
+     - 3.63 ns
+     - 5.92 ns
+     - 2.52 ns
+     - 4.56 ns
+     - 4.67 ns
 
-The minimum cycle of each port is therefore 5.74 ns, set by a write at ss_cold. The busy times come from the
-model (model bench, signoff sim at each corner on the circuits of commit 1d5bba5). The periods of both clocks
+The minimum cycle of each port is therefore 5.92 ns, set by a write at ss_cold. The busy times come from the
+model (model bench at each corner in the CI run above). The periods of both clocks
 of the specification (100 and 77 MHz) are well above the minimum cycle.
 
 Each pin must hold its level from its setup time before the clock pin's half-supply crossing until its
@@ -343,10 +344,10 @@ registers, and a no-operation must leave BUSY below half supply.
 
 The picture shows port A's different-row read of row 9 and its same-row read of row 6, with port B reading row
 6 on the same clock edge, on the timing pattern (read_waves bench, signoff sim at tt on the circuits of commit
-1d5bba5, extracted array, drawn by `make read-waves`). BL and BLB are column 1's bitline pair and Q is QA1.
-The figures above each panel run from CLK's half-supply crossing: the wordline reaches half supply after 1.38
-ns in both reads, and SE after 2.03 ns (different row) and 2.08 ns (same row), with splits of 307 and 296 mV.
-The tracking bitline stops at 0.43 V in the different-row read and at 0.48 V in the same-row one, and
+0e124d5, extracted array, drawn by `make read-waves`). BL and BLB are column 1's bitline pair and Q is QA1.
+The figures above each panel run from CLK's half-supply crossing: the wordline reaches half supply after 1.42
+ns (different row) and 1.40 ns (same row), and SE after 2.11 and 2.14 ns, with splits of 310 and 288 mV.
+The tracking bitline stops at 0.45 V in the different-row read and at 0.48 V in the same-row one, and
 precharge restores every line before the end of each panel.
 
 The cell's write time runs from the wordline's half-supply crossing to the moment the storage nodes
@@ -390,31 +391,32 @@ Energy and power
      - Value at tt
      - Source
    * - Supply power, both ports reading random rows at 100 and 77 MHz
-     - 393 uW (limit 400 uW)
+     - 355.7 uW (limit 400 uW; the project's target of 330 uW is not met)
      - power bench, extracted array
    * - Standby current, clocks stopped
-     - 154 nA (limit 200 nA); 4.5 uA at ff_hot against the 2 uA stretch row
+     - 149 nA (limit 200 nA); 4.8 uA at ff_hot against the 2 uA stretch row
      - standby bench, extracted array
    * - Precharge saving of a different-row read against the forced same-row path
-     - 10.5 % on the function pattern and on the timing pattern (limit 8 %)
+     - 11.4 % on the function pattern and 11.7 % on the timing pattern (limit 8 %)
      - function and timing benches, extracted array
-   * - Port A's main-bitline precharge charge of a different-row read
-     - 98.8 fC, 25.7 fC on the tracking bitline
+   * - Port A's main-bitline precharge charge of a different-row read beside port B's write
+     - 93.3 fC, 28.2 fC on the tracking bitline; 86.1 and 27.1 fC in a same-row read with both wordlines
+       together (the project's limit on the first is 60 fC, not met)
      - column bench, extracted array
    * - Read energy from both supplies, different row and same row, all eight outputs moving
-     - 2.35 pJ in both modes: 0.69 pJ of front end, 0.93 pJ of controller, wordline drivers and tracking,
-       0.41 pJ of columns, 0.18 pJ of outputs and 0.14 pJ of bitline and tracking precharge, with 4 fJ
+     - 2.07 pJ in both modes: 0.51 pJ of front end, 0.93 pJ of controller, wordline drivers and tracking,
+       0.30 pJ of columns, 0.18 pJ of outputs and 0.16 pJ of bitline and tracking precharge, with 7 fJ
        more for each input pin that changes
      - model, from block runs at tt
-   * - Supply power on the power bench's stimulus (seven reads in 40 ns)
-     - 399.2 uW from the model against 393.4 uW from the transistors, 1.5 % apart (the project's limit
+   * - Supply power on the power bench's stimulus (nine reads, seven of them in the 40 ns window)
+     - 350.1 uW from the model against 355.7 uW from the transistors, 1.6 % apart (the project's limit
        is 10 %)
-     - model bench at tt, which runs the power bench's pattern on the whole macro itself
+     - power bench at tt, which runs the model on its own pattern
    * - Bitline and tracking precharge energy of a read
-     - 143 fJ, against 129 fJ (107.6 fC) in the whole-macro reference read
+     - 157 fJ, against 146 fJ (121.6 fC) in the whole-macro reference read
      - model; model bench's reference read
    * - Energy of an idle edge
-     - 0.07 pJ
+     - 0.08 pJ
      - model
 
 A write pulls one line of each of the eight columns' bitline pairs to ground, so the model charges it
@@ -430,36 +432,36 @@ the same corner:
      - Front end
      - Controller, drivers and columns
    * - tt
-     - 2.11 pJ
-     - 0.43 pJ
-     - 0.69 pJ
-     - 1.00 pJ
-   * - ss_cold
-     - 1.75 pJ
-     - 0.34 pJ
-     - 0.54 pJ
-     - 0.87 pJ
-   * - ff_hot
-     - 3.17 pJ
+     - 2.21 pJ
+     - 0.46 pJ
      - 0.51 pJ
-     - 0.89 pJ
-     - 1.77 pJ
-   * - sf_cold
-     - 1.67 pJ
-     - 0.35 pJ
-     - 0.55 pJ
-     - 0.77 pJ
-   * - fs_hot
-     - 1.65 pJ
-     - 0.34 pJ
+     - 1.24 pJ
+   * - ss_cold
+     - 1.74 pJ
+     - 0.37 pJ
+     - 0.39 pJ
+     - 0.97 pJ
+   * - ff_hot
+     - 3.26 pJ
      - 0.56 pJ
-     - 0.74 pJ
+     - 0.66 pJ
+     - 2.05 pJ
+   * - sf_cold
+     - 1.79 pJ
+     - 0.38 pJ
+     - 0.41 pJ
+     - 1.00 pJ
+   * - fs_hot
+     - 1.77 pJ
+     - 0.37 pJ
+     - 0.41 pJ
+     - 0.99 pJ
 
 The terms come from the parameters that the model bench writes at each corner (C_BL, E_FRONT_PJ and
-E_CONTROL_WRITE_PJ, signoff sim of the model bench at each corner on the circuits of commit 1d5bba5). No
+E_CONTROL_WRITE_PJ, model bench at each corner in the CI run above). No
 transistor bench measures the energy of a write on its own.
 
-The different-row read ends its wordline 8.3 % earlier than a same-row read at tt (function bench), against
+The different-row read ends its wordline 5.6 % earlier than a same-row read at tt (function bench), against
 the 15 % stretch row.
 
 .. image:: plots/energy_same_row.png
@@ -538,7 +540,7 @@ Bitline split and error budget
 .. image:: plots/split_corners.png
 
 The split at sense enable is the lower of port A and port B in each mode (column bench, extracted array).
-On 30 fixed-seed mismatch samples at tt the lowest splits are 276 mV (different row) and 272 mV (same row).
+On 30 fixed-seed mismatch samples at tt the lowest splits are 283 mV (different row) and 261 mV (same row).
 The budget below sets each loss against the specification's 100 mV floor. The mismatch terms are added as a
 root sum of squares, and the corner spread is subtracted in full. The extraction term is already inside the
 extracted nominal split, so it is shown and not subtracted again. The schematic array has carried no wire
@@ -547,20 +549,20 @@ cell's term is the sigma of the split itself, which holds the replica's mismatch
 the safe side. The tables were written by scripts/error_budget.tcl (make budget) from the CI run above and a
 schematic column run at tt (make budget-schematic).
 
-============================================  =============  ========  ============================================
+============================================  =============  ========  ====================================================
 Term                                          Different row  Same row  Source
-============================================  =============  ========  ============================================
-Nominal split (mV)                            308.8          295.9     column, tt, nominal, extracted
-Read cell mismatch, sigma (mV)                10.7           9.9       column, tt, 30 samples, extracted
-Read cell mismatch, 3 sigma (mV)              32.1           29.6      column, tt, 30 samples, extracted
-Tracking time, sigma (ps)                     11.23          16.22     column, tt, 30 samples, port B, extracted
-Bitline slope as the wordline closes (mV/ps)  0.732          0.607     column, tt, nominal, extracted
-Replica mismatch, 3 sigma (mV)                24.7           29.5      tracking sigma times slope
-Mismatch, root sum of squares (mV)            40.5           41.8      both 3-sigma terms
-Extraction, schematic minus extracted (mV)    78.5           28.1      column, tt, nominal, schematic and extracted
-Corner spread, tt minus lowest corner (mV)    24.2           30.0      column, ff_hot, nominal, extracted
-Margin above the 100 mV floor (mV)            144.1          124.1     nominal less mismatch and corner spread
-============================================  =============  ========  ============================================
+============================================  =============  ========  ====================================================
+Nominal split (mV)                            317.0          286.7     column, tt, nominal, extracted
+Read cell mismatch, sigma (mV)                11.8           7.1       column, tt, 30 samples, extracted
+Read cell mismatch, 3 sigma (mV)              35.3           21.4      column, tt, 30 samples, extracted
+Tracking time, sigma (ps)                     13.32          17.56     column, tt, 30 samples, port B and port A, extracted
+Bitline slope as the wordline closes (mV/ps)  0.660          0.556     column, tt, nominal, extracted
+Replica mismatch, 3 sigma (mV)                26.4           29.3      tracking sigma times slope
+Mismatch, root sum of squares (mV)            44.1           36.2      both 3-sigma terms
+Extraction, schematic minus extracted (mV)    113.7          52.8      column, tt, nominal, schematic and extracted
+Corner spread, tt minus lowest corner (mV)    28.3           28.2      column, ff_hot, nominal, extracted
+Margin above the 100 mV floor (mV)            144.6          122.4     nominal less mismatch and corner spread
+============================================  =============  ========  ====================================================
 
 The sense amplifier is budgeted separately. Its 4-sigma offset must leave at least 50 mV of the
 lowest split at any corner or sample.
@@ -568,10 +570,10 @@ lowest split at any corner or sample.
 =============================  =====  =======================================
 Term                           Value  Source
 =============================  =====  =======================================
-Offset, sigma (mV)             8.5    sense_offset, tt, 30 samples, schematic
-Offset, 4 sigma (mV)           34.2
-Lowest split (mV)              265.9  split_same, ff_hot, extracted
-Split left above 4 sigma (mV)  231.7  at least 50 mV, met
+Offset, sigma (mV)             8.6    sense_offset, tt, 30 samples, schematic
+Offset, 4 sigma (mV)           34.5
+Lowest split (mV)              258.6  split_same, ff_hot, extracted
+Split left above 4 sigma (mV)  224.0  at least 50 mV, met
 =============================  =====  =======================================
 
 Read stability and sensing
@@ -587,7 +589,7 @@ Read stability and sensing
      - 178 mV at tt, lowest 115 mV at fs_hot (limit 100 mV)
      - rnm bench, bitcell schematic
    * - Sense amplifier and output latch input offset
-     - sigma 8.5 mV over 30 samples at tt (sized for 12 mV)
+     - sigma 8.6 mV over 30 samples at tt (sized for 12 mV)
      - sense_offset bench, schematic
    * - Tracking wordlines after a long idle, started at 0.5 V
      - at most 0.012 mV over the corners (the project's limit is 100 mV)
@@ -612,7 +614,7 @@ Front end and flow
 
 The port front end (rtl/darter_frontend.sv) goes through the kit's OpenROAD flow at its slow and fast
 corners with a 5 % derate, against a 10 ns clock, inputs arriving 3 ns after the host's clock edge and
-outputs due 5 ns before the next. The routed block has 3.71 ns of setup slack, 0.06 ns of hold slack and no
+outputs due 5 ns before the next. The routed block has 3.75 ns of setup slack, 0.06 ns of hold slack and no
 violation (flow bench, CI run above). The flow adds hold buffers on the input paths and clock buffers, which
 the SPICE netlist of the front end does not hold.
 
@@ -628,6 +630,6 @@ unknown address bit on a read and on a write, a write against the other port's s
 its 100 ns cycle, which must not be flagged), and a write 15 ns after the other port's read whose next edge
 comes 20 ns after it. Each case checks its flag and that the affected Q or word is unknown: 0 failures. The reset test finds 0 unknown outputs after the start-up sequence. Two
 planted faults must fail their rows: two predecoder address bits swapped fail the logic bench's one-hot
-check, and the replica column's dummy cells tied to the tracking wordline make the transistors read 9.3 %
-faster while the model, which keeps k = 2, moves the other way, so the model's error grows from 1.8 % to
-15.7 % (the fault's run in the same CI run).
+check, and the replica column's dummy cells tied to the tracking wordline make the transistors read 10.1 %
+faster (2.198 against 2.444 ns) while the model, which keeps k = 2, moves the other way, so the model's error
+grows from 2.0 % to 17.9 % (the fault's run in the same CI run).

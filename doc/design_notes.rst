@@ -1466,3 +1466,150 @@ the same-row tracking times within 1.9 %.
 
 Fix: the column deck runs with gear integration, which keeps KLU.
 
+
+CI's CPU time on the redrawn array
+----------------------------------
+
+Failure: the clean-clone CI run of commit 2560e75 summed to 265.5 CPU minutes on eight cores, against the
+150 aimed at, and a two-core machine would need more than CI's 120 minutes of wall time. With every
+column's periphery on the redrawn array, one column run took 251 CPU s at tt (signoff sim, three runs at a
+time), and the column bench runs 35 times in the macro's configuration (five corners and 30 mismatch
+samples) and three more in the array's. ngspice's own account (rusage) of the same deck run again gives 5,942 Newton
+iterations over 1,036 accepted and 371 rejected time points, 246 s of device evaluation against 15 s of
+factoring and solving, and 15 s of parsing and subcircuit expansion before the operating point. The time
+goes into evaluating some 3,000 PSP transistors per iteration (1,440 of them in the extracted array), so
+only fewer devices or fewer iterations make a run cheaper.
+
+Attempts on the column deck at tt, each against the deck as it stood (splits, port A's main-bitline charge
+of a different-row read, Newton iterations of the transient):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Splits, diff / same (mV)
+     - Charge (fC)
+     - Iterations
+   * - gear, the configuration's trtol = 2
+     - 317.0 / 288.5
+     - 92.96
+     - 5,726
+   * - trapezoidal, trtol = 2
+     - 318.0 / 286.9
+     - 93.65
+     - 4,277
+   * - trapezoidal, trtol = 4
+     - 297.5 / 282.7
+     - 88.19
+     - 3,467
+   * - gear, trtol = 4
+     - 316.9 / 287.1
+     - 92.54
+     - 4,723
+   * - gear, reltol = 2e-3
+     - 316.9 / 287.1
+     - 92.54
+     - 4,588
+   * - gear, trtol = 7, maximum step 50 ps
+     - 313.2 / 283.7
+     - 91.46
+     - 3,990
+   * - gear, the unread columns' output latches as capacitors
+     - 317.2 / 288.4
+     - 93.40
+     - 5,731
+   * - the latches as capacitors, gear, trtol = 4
+     - 317.0 / 286.7
+     - 93.34
+     - 4,664
+   * - the same with trtol = 7, maximum step 100 or 200 ps
+     - 307.6 / 278.6 and 307.8 / 277.3
+     - 91.92 and 93.65
+     - 3,919 and 4,043
+   * - the same with abstol = 1e-10 and vntol = 1e-5
+     - 316.9 / 286.9
+     - 93.33
+     - 4,576
+
+The trapezoidal rule stays out for the mismatch sample that it could not finish, and trtol = 7 moves the
+splits by 1.2 to 3 %. Fix: the unread columns' output latches stand as their load on SE (3 fF) and on each
+amplifier output (1.3 fF), and gear runs at trtol = 4. Against the deck before, signoff sim of the column
+bench gave at ss_cold 342.8 / 311.8 mV against 342.1 / 314.9 mV and 100.6 against 101.3 fC (174 against
+248 CPU s), and at ff_hot 288.7 / 258.6 mV against 289.3 / 260.5 mV and 90.9 against 91.6 fC (187 against
+253 CPU s), about 27 % less CPU time with every figure within 1 %. The array's configuration drops its own
+column bench, since the macro's configuration runs the same bench on the same extracted array at every
+corner and sample.
+
+The whole-macro power run ran three times a CI run: in the power bench, in the model bench at tt for the
+model's power, and again in the planted fault replica_dummies, which runs the model bench at tt (347 CPU s
+each). Fix: the power bench runs the block runs at tt and the model on its own pattern, and the model bench
+keeps only its reference read. signoff sim of the power bench at tt gives the same figures as before
+(355.7 uW, the model 1.575 % apart), with 122 CPU s of block runs beside the 346 s power run, and the model
+bench at tt now takes 206 CPU s in all.
+
+Same-row tracking onset
+-----------------------
+
+Failure: a same-row read's tracking time grew by only 5 % over a different-row read's (745 against 708 ps,
+port A, column bench at tt in the clean-clone CI run of commit 0e124d5), while its bitline slope fell by
+16 % (0.556 against 0.659 mV/ps), so every same-row split sat below its different-row split (287 against
+317 mV). The block runs give the replica 21 % less current on the same-row path, which alone would lengthen
+the tracking by about a quarter. Probing the tracking buses in the case with both wordlines of row 6 rising
+together (the same deck with the buses saved) showed the cause: port A's own tracking wordline crossed half
+supply at 13.165 ns, but the other-port tracking wordline only at 13.402 ns, 256 ps after the other port's
+wordline, so the replica ran at its different-row rate for the first third of its tracking time. The late
+edge came through the far-end inverter and two PMOS in series (1.2 um each) into a bus that carries the
+drains of all sixteen rows' gates.
+
+Attempts on the tracking gate at tt, same deck, with the other-port tracking wordline's half-supply crossing
+in that case, port A's same-row tracking time and the same-row split:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Other-port tracking wordline (ns)
+     - Same-row tracking (ps)
+     - Same-row split (mV)
+   * - two-stacked pull-up 1.2 um, far-end inverter 0.6 / 0.3 um (before)
+     - 13.402
+     - 745
+     - 287
+   * - inverter skewed to 0.3 / 0.6 um
+     - 13.363
+     - 747
+     - 289
+   * - stack 2.4 um, skewed inverter
+     - 13.356
+     - 763
+     - 297
+   * - stack 2.4 um, inverter as before
+     - 13.393
+     - 760
+     - 295
+   * - only the far device 2.4 um, skewed inverter
+     - 13.405
+     - 733
+     - 282
+   * - a far-end NAND of the other wordline and the own row (from WL_N through a small inverter), one
+       1.2 um pull-up, NAND NMOS 0.6 um
+     - 13.306
+     - 771
+     - 300
+   * - the same with a 1.0 um pull-up
+     - 13.310
+     - 759
+     - 294
+   * - the same with a 1.6 um pull-up and NAND NMOS 0.8 um
+     - 13.292
+     - 770
+     - 299
+
+A wider stack loads WL_N and the bus as much as it adds current. Fix: the NAND with one 1.2 um pull-up, which
+puts the same 0.9 um of gate on the other port's wordline as the inverter did and adds three small devices a
+row. The other-port tracking wordline now comes 96 ps earlier, and the same-row tracking time grows by 8.5 %
+over the different-row one at tt (771 against 710 ps), still short of the slope's 16 %. The rest of the lag is
+the other wordline's own rise behind WL_N, the NAND and the bus. signoff sim of the column bench with the new
+gate gave same-row splits of 300 mV at tt, 325 mV at ss_cold and 269 mV at ff_hot (287, 312 and 259 mV
+before), with the different-row splits within 0.5 % and port A's same-row main-bitline charge 4 fC higher
+(90.0 against 86.1 fC at tt).

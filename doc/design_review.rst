@@ -25,8 +25,9 @@ This table keeps each finding, its severity, the fix, and the test or run that c
      - high
      - The replica holders sit on VDD. VDDA feeds only the cells and the precharge of the main and tracking
        bitlines (darter_holder, spice/darter_bank.sp).
-     - precharge_saving_pct of the function bench. The planted fault tracking_gate_twice gates the
-       two-stacked PMOS with WLA_N twice and must fail it.
+     - precharge_saving_pct of the function bench. The planted fault tracking_gate_twice feeds both
+       inputs of the far-end NAND from the port's own row, so every read takes the same-row path, and must fail
+       it.
    * - 2
      - A cell ratio of 4.6 gives I_same/I_diff = 0.85 and a saving of only 5 to 7 %.
      - high
@@ -231,7 +232,7 @@ This table keeps each finding, its severity, the fix, and the test or run that c
        every row's other-port state to cross the array.
      - high
      - Replica column B sits at the right edge, the mirror of A, and each row's tracking gate takes the other
-       port's state from an inverter at that wordline's far end (R6.3).
+       port's state from a small gate at that wordline's far end (R6.3).
      - darter_array's DRC and LVS; the column bench's shifted same-row reads
    * - R5.7
      - The controller drew 654 fC in a read, the front end 643 fC, and every sense amplifier repeated its own
@@ -252,8 +253,12 @@ This table keeps each finding, its severity, the fix, and the test or run that c
    * - R5.9
      - CI summed to 197 and 232 CPU minutes, 100 to 116 minutes of wall time on two cores.
      - high
-     - Shorter traffic and function runs and a column bench of the cases its rows need. The sum is printed by
-       .ci/run, and the README gives each bench's CPU time.
+     - The traffic run cut to nine accesses and the function run to 6 ns cycles. The column bench keeps the
+       five cases its rows need, its unread columns' output latches stand as their load and it runs gear at
+       trtol = 4 (about a quarter less CPU time); the array's configuration no longer repeats it, and the
+       whole-macro power run is simulated once instead of three times. The sum, CPUSUM CPU minutes in the
+       clean-clone run of commit CPUCOMMIT, stays above the 150 aimed at: the column bench's 35 runs are
+       about half of it. Open.
      - .ci/run's CPU line
    * - R5.10
      - The model passed misuse silently: an edge while busy was dropped, an unknown CEN or WEN read as a read,
@@ -291,14 +296,17 @@ This table keeps each finding, its severity, the fix, and the test or run that c
    * - R6.2
      - CI's CPU would not fit a two-core machine once the macro is drawn.
      - high
-     - The traffic, function and column benches were cut to the accesses their rows need. The sum stays
-       above the 150 minutes aimed at (README).
+     - As R5.9: the sum stays above the 150 minutes aimed at (README and design notes), with the column
+       bench's five corners and 30 mismatch samples the largest part. Open.
      - .ci/run's CPU line
    * - R6.3
      - Both replica columns at the left edge forced the other port's state across the array.
      - high
-     - As R5.6. The far-end inverter switches the replica into its slow mode once the other wordline is
-       half-way up, a stage later than the old WL_N, which lowered the same-row split by 11 to 15 mV.
+     - As R5.6. The far-end gate switches the replica into its slow mode once the other wordline is half-way
+       up, a stage later than the old WL_N. Through an inverter and a two-stacked pull-up the other-port
+       tracking wordline came 256 ps behind the other wordline; a far-end NAND with one pull-up brings it 96
+       ps earlier and the same-row split at tt from 287 to 300 mV (design notes, section Same-row tracking
+       onset).
      - column bench, shifted same-row reads
    * - R6.4
      - The routed front end could not match the SPICE netlist in LVS, because the flow adds hold, clock and tie
