@@ -78,7 +78,7 @@ The macro holds no feedback amplifier and no self-biased block. Every node is dr
 a precharge device or a bitcell, so no stability or start-up analysis applies beyond the power-up into idle.
 The standby bench shows that power-up: the whole macro (extracted array, periphery schematics) with VDD and
 VDDA ramped from 0 to 1.2 V in 2 ns, both clocks stopped low, and the tracking wordlines started at 0.5 V. Its
-figures at tt (standby bench at tt in the clean-clone CI run of commit 0e124d5):
+figures at tt (standby bench at tt in the clean-clone CI run of commit 78f2b86):
 
 .. list-table::
    :header-rows: 1
@@ -86,14 +86,14 @@ figures at tt (standby bench at tt in the clean-clone CI run of commit 0e124d5):
    * - Figure
      - Value
    * - Supply current from 40 to 60 ns
-     - 149.0 nA (limit 200 nA)
+     - 125.5 nA (limit 200 nA)
    * - Highest tracking wordline from 40 to 60 ns
-     - 0.0031 mV
+     - 0.0007 mV
    * - CPU time
-     - 64 s
+     - 66 s
 
-In the waveforms of the same run no wordline rose above 0.27 V during the ramp (WLB14 at 1.42 ns, with
-VDD near 0.85 V), and every wordline stayed below 0.1 uV from 40 to 60 ns.
+In the waveforms of the same run no wordline rose above 0.27 V during the ramp (WLB14 at 1.44 ns, with
+VDD near 0.86 V), and every wordline stayed below 0.2 uV from 40 to 60 ns.
 
 Start-up
 --------
@@ -168,7 +168,7 @@ The macro is characterised at five corners of the kit's sg13_lv devices. VDDA al
 
 Every figure below names its source: a transistor bench of the darter_bank configuration on the extracted
 array and the periphery's schematics, a schematic bench, the timed model, or the OpenROAD flow. The figures
-come from the clean-clone run of .ci/run on commit 0e124d5.
+come from the clean-clone run of .ci/run on commit 78f2b86.
 
 Timing
 ------
@@ -181,30 +181,30 @@ Timing
      - Clock-to-Q, model, different row
      - Clock-to-Q, model, same row
    * - tt
-     - 2.44 ns
+     - 2.47 ns
      - 2.39 ns
-     - 2.52 ns
+     - 2.51 ns
    * - ss_cold
-     - 3.97 ns
-     - 3.96 ns
-     - 4.18 ns
+     - 4.02 ns
+     - 3.95 ns
+     - 4.17 ns
    * - ff_hot
-     - 1.71 ns
+     - 1.72 ns
      - 1.65 ns
-     - 1.74 ns
+     - 1.73 ns
    * - sf_cold
-     - 3.07 ns
+     - 3.10 ns
      - 3.01 ns
-     - 3.18 ns
+     - 3.17 ns
    * - fs_hot
-     - 3.16 ns
-     - 3.11 ns
+     - 3.20 ns
+     - 3.10 ns
      - 3.29 ns
 
 Clock-to-Q runs from the clock pin's half-supply crossing to the slowest output's, with 10 fF on each output
 (function bench, extracted array). The specification's limit is 5 ns at the worst corner. The model takes its
-delays from block runs at each corner. At tt it reads in 2.395 ns, 2.0 % faster than one whole-macro read of
-the extracted transistors (2.444 ns), against the specification's 10 % (model bench at tt in the CI run
+delays from block runs at each corner. At tt it reads in 2.390 ns, 2.0 % faster than one whole-macro read of
+the extracted transistors (2.439 ns), against the specification's 10 % (model bench at tt in the CI run
 above).
 
 A port's cycle starts at its clock edge and ends at its next edge, or 100 ns after the edge if the clock
@@ -226,31 +226,31 @@ minimum cycle is the longest busy time at the slowest corner with a fifth to spa
      - sf_cold
      - fs_hot
    * - Busy time, different-row read
-     - 2.81 ns
-     - 4.56 ns
+     - 2.80 ns
+     - 4.55 ns
      - 1.96 ns
-     - 3.52 ns
-     - 3.61 ns
+     - 3.50 ns
+     - 3.60 ns
    * - Busy time, same-row read
      - 2.93 ns
-     - 4.78 ns
-     - 2.05 ns
-     - 3.68 ns
-     - 3.79 ns
+     - 4.77 ns
+     - 2.04 ns
+     - 3.66 ns
+     - 3.78 ns
    * - Busy time, write
-     - 3.03 ns
-     - 4.94 ns
+     - 3.02 ns
+     - 4.93 ns
      - 2.10 ns
-     - 3.80 ns
-     - 3.89 ns
+     - 3.78 ns
+     - 3.88 ns
    * - Longest busy time with a fifth to spare
      - 3.63 ns
-     - 5.92 ns
-     - 2.52 ns
-     - 4.56 ns
-     - 4.67 ns
+     - 5.91 ns
+     - 2.51 ns
+     - 4.54 ns
+     - 4.66 ns
 
-The minimum cycle of each port is therefore 5.92 ns, set by a write at ss_cold. The busy times come from the
+The minimum cycle of each port is therefore 5.91 ns, set by a write at ss_cold. The busy times come from the
 model (model bench at each corner in the CI run above). The periods of both clocks
 of the specification (100 and 77 MHz) are well above the minimum cycle.
 
@@ -344,10 +344,10 @@ registers, and a no-operation must leave BUSY below half supply.
 
 The picture shows port A's different-row read of row 9 and its same-row read of row 6, with port B reading row
 6 on the same clock edge, on the timing pattern (read_waves bench, signoff sim at tt on the circuits of commit
-0e124d5, extracted array, drawn by `make read-waves`). BL and BLB are column 1's bitline pair and Q is QA1.
-The figures above each panel run from CLK's half-supply crossing: the wordline reaches half supply after 1.42
-ns (different row) and 1.40 ns (same row), and SE after 2.11 and 2.14 ns, with splits of 310 and 288 mV.
-The tracking bitline stops at 0.45 V in the different-row read and at 0.48 V in the same-row one, and
+78f2b86, extracted array, drawn by `make read-waves`). BL and BLB are column 1's bitline pair and Q is QA1.
+The figures above each panel run from CLK's half-supply crossing: the wordline reaches half supply after 1.40
+ns (different row) and 1.39 ns (same row), and SE after 2.10 and 2.17 ns, with splits of 310 and 303 mV.
+The tracking bitline stops at 0.45 V in the different-row read and at 0.49 V in the same-row one, and
 precharge restores every line before the end of each panel.
 
 The cell's write time runs from the wordline's half-supply crossing to the moment the storage nodes
@@ -391,16 +391,16 @@ Energy and power
      - Value at tt
      - Source
    * - Supply power, both ports reading random rows at 100 and 77 MHz
-     - 355.7 uW (limit 400 uW; the project's target of 330 uW is not met)
+     - 355.4 uW (limit 400 uW; the project's target of 330 uW is not met)
      - power bench, extracted array
    * - Standby current, clocks stopped
-     - 149 nA (limit 200 nA); 4.8 uA at ff_hot against the 2 uA stretch row
+     - 125 nA (limit 200 nA); 4.9 uA at ff_hot against the 2 uA stretch row
      - standby bench, extracted array
    * - Precharge saving of a different-row read against the forced same-row path
-     - 11.4 % on the function pattern and 11.7 % on the timing pattern (limit 8 %)
+     - 11.1 % on the function pattern and 12.1 % on the timing pattern (limit 8 %)
      - function and timing benches, extracted array
    * - Port A's main-bitline precharge charge of a different-row read beside port B's write
-     - 93.3 fC, 28.2 fC on the tracking bitline; 86.1 and 27.1 fC in a same-row read with both wordlines
+     - 93.5 fC, 28.1 fC on the tracking bitline; 90.0 and 26.9 fC in a same-row read with both wordlines
        together (the project's limit on the first is 60 fC, not met)
      - column bench, extracted array
    * - Read energy from both supplies, different row and same row, all eight outputs moving
@@ -409,11 +409,11 @@ Energy and power
        more for each input pin that changes
      - model, from block runs at tt
    * - Supply power on the power bench's stimulus (nine reads, seven of them in the 40 ns window)
-     - 350.1 uW from the model against 355.7 uW from the transistors, 1.6 % apart (the project's limit
+     - 350.4 uW from the model against 355.4 uW from the transistors, 1.4 % apart (the project's limit
        is 10 %)
      - power bench at tt, which runs the model on its own pattern
    * - Bitline and tracking precharge energy of a read
-     - 157 fJ, against 146 fJ (121.6 fC) in the whole-macro reference read
+     - 157 fJ, against 146 fJ (122.0 fC) in the whole-macro reference read
      - model; model bench's reference read
    * - Energy of an idle edge
      - 0.08 pJ
@@ -452,7 +452,7 @@ the same corner:
      - 0.41 pJ
      - 1.00 pJ
    * - fs_hot
-     - 1.77 pJ
+     - 1.78 pJ
      - 0.37 pJ
      - 0.41 pJ
      - 0.99 pJ
@@ -461,17 +461,18 @@ The terms come from the parameters that the model bench writes at each corner (C
 E_CONTROL_WRITE_PJ, model bench at each corner in the CI run above). No
 transistor bench measures the energy of a write on its own.
 
-The different-row read ends its wordline 5.6 % earlier than a same-row read at tt (function bench), against
+The different-row read ends its wordline 9.5 % earlier than a same-row read at tt (function bench), against
 the 15 % stretch row.
 
 .. image:: plots/energy_same_row.png
 
 The curve and the table below come from `make long-traffic` on the model at tt on the sources of commit
-e1f5e55, with the parameters of the model bench at tt: 1,030,891 accesses, 988,308 reads checked, no wrong
-read and no flag, in 448 CPU s. Each point is 20,000 cycles of port A. With 100 and 77 MHz the ports mix
-reads, writes and idle edges, and a read takes the other port's row with a set chance. With both clocks at
-100 MHz both ports only read, port B follows port A's row, and port B's edges trail port A's by 0 to 1 ns.
-The share is that of reads whose tracking saw the other port's wordline open on the same row.
+78f2b86, with the parameters of the model bench at tt in the CI run above: 1,030,891 accesses, 988,308
+reads checked, no wrong read and no flag, in 353 CPU s. Each point is 20,000 cycles of port A. With 100 and
+77 MHz the ports mix reads, writes and idle edges, and a read takes the other port's row with a set chance.
+With both clocks at 100 MHz both ports only read, port B follows port A's row, and port B's edges trail port
+A's by 0 to 1 ns. The share is that of reads whose tracking saw the other port's wordline open on the same
+row.
 
 .. list-table::
    :header-rows: 1
@@ -485,48 +486,48 @@ The share is that of reads whose tracking saw the other port's wordline open on 
    * - 100 and 77 MHz
      - 0.26 ns at the start
      - 0 %
-     - 0.4 %
-     - 2.257 pJ
-     - 143.2 fJ
+     - 0.5 %
+     - 1.974 pJ
+     - 156.8 fJ
    * - 100 and 77 MHz
      - 0.26 ns at the start
      - 100 %
-     - 5.6 %
-     - 2.213 pJ
-     - 143.2 fJ
+     - 7.1 %
+     - 1.931 pJ
+     - 156.8 fJ
    * - 100 MHz on both
      - 0 ns
      - 100 %
      - 100 %
-     - 2.257 pJ
-     - 142.7 fJ
+     - 1.974 pJ
+     - 156.1 fJ
    * - 100 MHz on both
      - 0.25 ns
      - 100 %
      - 100 %
-     - 2.258 pJ
-     - 143.3 fJ
-   * - 100 MHz on both
-     - 0.45 ns
-     - 100 %
-     - 100 %
-     - 2.256 pJ
-     - 141.8 fJ
+     - 1.975 pJ
+     - 156.9 fJ
    * - 100 MHz on both
      - 0.50 ns
      - 100 %
-     - 50 %
-     - 2.256 pJ
-     - 141.5 fJ
+     - 100 %
+     - 1.973 pJ
+     - 155.3 fJ
    * - 100 MHz on both
-     - 0.55 to 1 ns
+     - 0.55 ns
+     - 100 %
+     - 50 %
+     - 1.973 pJ
+     - 155.0 fJ
+   * - 100 MHz on both
+     - 0.60 to 1 ns
      - 100 %
      - 0 %
-     - 2.257 to 2.258 pJ
-     - 142.4 to 143.3 fJ
+     - 1.974 to 1.975 pJ
+     - 155.9 to 156.8 fJ
 
 The wordlines of the two ports overlap in a read's tracking time only when port B's edge trails port A's by
-less than about 0.5 ns. At 100 and 77 MHz the edges come that close only now and then, so at most 5.6 % of
+less than about 0.55 ns. At 100 and 77 MHz the edges come that close only now and then, so at most 7.1 % of
 the reads are same-row reads even when every read addresses the other port's row. The
 energy per read hardly moves with the share. A same-row read draws a lower cell current over its longer
 wordline pulse, so its bitline charge is close to that of a different-row read. The saving of the technique
@@ -540,7 +541,7 @@ Bitline split and error budget
 .. image:: plots/split_corners.png
 
 The split at sense enable is the lower of port A and port B in each mode (column bench, extracted array).
-On 30 fixed-seed mismatch samples at tt the lowest splits are 283 mV (different row) and 261 mV (same row).
+On 30 fixed-seed mismatch samples at tt the lowest splits are 287 mV (different row) and 266 mV (same row).
 The budget below sets each loss against the specification's 100 mV floor. The mismatch terms are added as a
 root sum of squares, and the corner spread is subtracted in full. The extraction term is already inside the
 extracted nominal split, so it is shown and not subtracted again. The schematic array has carried no wire
@@ -549,32 +550,32 @@ cell's term is the sigma of the split itself, which holds the replica's mismatch
 the safe side. The tables were written by scripts/error_budget.tcl (make budget) from the CI run above and a
 schematic column run at tt (make budget-schematic).
 
-============================================  =============  ========  ====================================================
+============================================  =============  ========  ============================================
 Term                                          Different row  Same row  Source
-============================================  =============  ========  ====================================================
-Nominal split (mV)                            317.0          286.7     column, tt, nominal, extracted
-Read cell mismatch, sigma (mV)                11.8           7.1       column, tt, 30 samples, extracted
-Read cell mismatch, 3 sigma (mV)              35.3           21.4      column, tt, 30 samples, extracted
-Tracking time, sigma (ps)                     13.32          17.56     column, tt, 30 samples, port B and port A, extracted
-Bitline slope as the wordline closes (mV/ps)  0.660          0.556     column, tt, nominal, extracted
-Replica mismatch, 3 sigma (mV)                26.4           29.3      tracking sigma times slope
-Mismatch, root sum of squares (mV)            44.1           36.2      both 3-sigma terms
-Extraction, schematic minus extracted (mV)    113.7          52.8      column, tt, nominal, schematic and extracted
-Corner spread, tt minus lowest corner (mV)    28.3           28.2      column, ff_hot, nominal, extracted
-Margin above the 100 mV floor (mV)            144.6          122.4     nominal less mismatch and corner spread
-============================================  =============  ========  ====================================================
+============================================  =============  ========  ============================================
+Nominal split (mV)                            316.6          299.9     column, tt, nominal, extracted
+Read cell mismatch, sigma (mV)                11.9           9.8       column, tt, 30 samples, extracted
+Read cell mismatch, 3 sigma (mV)              35.8           29.3      column, tt, 30 samples, extracted
+Tracking time, sigma (ps)                     14.51          19.11     column, tt, 30 samples, port B, extracted
+Bitline slope as the wordline closes (mV/ps)  0.662          0.559     column, tt, nominal, extracted
+Replica mismatch, 3 sigma (mV)                28.8           32.1      tracking sigma times slope
+Mismatch, root sum of squares (mV)            45.9           43.4      both 3-sigma terms
+Extraction, schematic minus extracted (mV)    118.7          48.2      column, tt, nominal, schematic and extracted
+Corner spread, tt minus lowest corner (mV)    28.8           30.6      column, ff_hot, nominal, extracted
+Margin above the 100 mV floor (mV)            141.9          125.9     nominal less mismatch and corner spread
+============================================  =============  ========  ============================================
 
 The sense amplifier is budgeted separately. Its 4-sigma offset must leave at least 50 mV of the
 lowest split at any corner or sample.
 
-=============================  =====  =======================================
+=============================  =====  ===========================================
 Term                           Value  Source
-=============================  =====  =======================================
+=============================  =====  ===========================================
 Offset, sigma (mV)             8.6    sense_offset, tt, 30 samples, schematic
 Offset, 4 sigma (mV)           34.5
-Lowest split (mV)              258.6  split_same, ff_hot, extracted
-Split left above 4 sigma (mV)  224.0  at least 50 mV, met
-=============================  =====  =======================================
+Lowest split (mV)              265.5  split_same_mismatch, tt sample 9, extracted
+Split left above 4 sigma (mV)  231.0  at least 50 mV, met
+=============================  =====  ===========================================
 
 Read stability and sensing
 --------------------------
@@ -592,7 +593,7 @@ Read stability and sensing
      - sigma 8.6 mV over 30 samples at tt (sized for 12 mV)
      - sense_offset bench, schematic
    * - Tracking wordlines after a long idle, started at 0.5 V
-     - at most 0.012 mV over the corners (the project's limit is 100 mV)
+     - at most 0.014 mV over the corners (the project's limit is 100 mV)
      - standby bench, extracted array
 
 Layout
@@ -631,5 +632,5 @@ its 100 ns cycle, which must not be flagged), and a write 15 ns after the other 
 comes 20 ns after it. Each case checks its flag and that the affected Q or word is unknown: 0 failures. The reset test finds 0 unknown outputs after the start-up sequence. Two
 planted faults must fail their rows: two predecoder address bits swapped fail the logic bench's one-hot
 check, and the replica column's dummy cells tied to the tracking wordline make the transistors read 10.1 %
-faster (2.198 against 2.444 ns) while the model, which keeps k = 2, moves the other way, so the model's error
-grows from 2.0 % to 17.9 % (the fault's run in the same CI run).
+faster (2.192 against 2.439 ns) while the model, which keeps k = 2, moves the other way, so the model's error
+grows from 2.0 % to 18.0 % (the fault's run in the same CI run).

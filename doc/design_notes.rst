@@ -1547,6 +1547,13 @@ keeps only its reference read. signoff sim of the power bench at tt gives the sa
 (355.7 uW, the model 1.575 % apart), with 122 CPU s of block runs beside the 346 s power run, and the model
 bench at tt now takes 206 CPU s in all.
 
+The clean-clone CI run of commit 0e124d5, with both fixes, took 30 minutes and 196.6 CPU minutes, its column
+runs 156 to 182 CPU s; that of commit 78f2b86, with the tracking gate of the next section, took 33 minutes
+and 211.1 CPU minutes, its column runs 164 to 199 s. The sum stays above the 150 aimed at. The 35 column runs
+alone are 98 to 108 CPU minutes, and the rows that need them, the splits at five corners and on 30 mismatch
+samples, are the specification's. A cheaper column run needs fewer devices in the bench or fewer cases,
+which its rows do not leave, so this stays open.
+
 Same-row tracking onset
 -----------------------
 

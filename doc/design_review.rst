@@ -256,9 +256,9 @@ This table keeps each finding, its severity, the fix, and the test or run that c
      - The traffic run cut to nine accesses and the function run to 6 ns cycles. The column bench keeps the
        five cases its rows need, its unread columns' output latches stand as their load and it runs gear at
        trtol = 4 (about a quarter less CPU time); the array's configuration no longer repeats it, and the
-       whole-macro power run is simulated once instead of three times. The sum, CPUSUM CPU minutes in the
-       clean-clone run of commit CPUCOMMIT, stays above the 150 aimed at: the column bench's 35 runs are
-       about half of it. Open.
+       whole-macro power run is simulated once instead of three times. The sum, 196.6 CPU minutes in the
+       clean-clone run of commit 0e124d5 and 211.1 in that of commit 78f2b86 with the new tracking gate,
+       stays above the 150 aimed at: the column bench's 35 runs are about half of it. Open.
      - .ci/run's CPU line
    * - R5.10
      - The model passed misuse silently: an edge while busy was dropped, an unknown CEN or WEN read as a read,

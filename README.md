@@ -66,44 +66,44 @@ budget.
 | Row | Figure at tt | Over the corners | Limit | Source |
 |---|---|---|---|---|
 | function errors (wrong bits, missed samples, stray wordline pulses) | 0 | 0 at every corner | 0 | extracted array |
-| same-row clock-to-Q, 10 fF | 2.44 ns | 3.97 ns at ss_cold | at most 5 ns | extracted array |
-| split at sense enable, different row | 317 mV | lowest 289 mV at ff_hot | at least 100 mV | extracted array |
-| split at sense enable, same row | 287 mV | lowest 259 mV at ff_hot | at least 100 mV | extracted array |
-| splits on 30 mismatch samples | lowest 283 / 261 mV | | at least 100 mV | extracted array |
-| precharge saving against the forced same-row path, function pattern | 11.4 % | | at least 8 % | extracted array |
-| precharge saving, timing pattern (the project's row) | 11.7 % | | at least 8 % | extracted array |
-| main-bitline precharge charge of a different-row read beside the other port's write (the project's row) | 93.3 fC | | at most 60 fC | extracted array |
-| supply power, both ports reading random rows | 355.7 uW | | at most 400 uW | extracted array |
-| the same against the project's energy target (the project's row) | 355.7 uW | | at most 330 uW | extracted array |
-| standby current, clocks stopped | 149 nA | | at most 200 nA | extracted array |
+| same-row clock-to-Q, 10 fF | 2.47 ns | 4.02 ns at ss_cold | at most 5 ns | extracted array |
+| split at sense enable, different row | 317 mV | lowest 288 mV at ff_hot | at least 100 mV | extracted array |
+| split at sense enable, same row | 300 mV | lowest 269 mV at ff_hot | at least 100 mV | extracted array |
+| splits on 30 mismatch samples | lowest 287 / 266 mV | | at least 100 mV | extracted array |
+| precharge saving against the forced same-row path, function pattern | 11.1 % | | at least 8 % | extracted array |
+| precharge saving, timing pattern (the project's row) | 12.1 % | | at least 8 % | extracted array |
+| main-bitline precharge charge of a different-row read beside the other port's write (the project's row) | 93.5 fC | | at most 60 fC | extracted array |
+| supply power, both ports reading random rows | 355.4 uW | | at most 400 uW | extracted array |
+| the same against the project's energy target (the project's row) | 355.4 uW | | at most 330 uW | extracted array |
+| standby current, clocks stopped | 125 nA | | at most 200 nA | extracted array |
 | read noise margin, both wordlines on | 178 mV | lowest 115 mV at fs_hot | at least 100 mV | schematic |
 | traffic bit errors, 9 accesses, 5 reads checked, 1 same-row overlap | 0 | 0 at every corner | 0 | extracted array |
-| traffic CPU time | 342 s | 326 to 357 s | at most 600 s | extracted array |
-| model's read access time against the extracted transistors | 2.0 % (2.395 against 2.444 ns) | | at most 10 % | model and extracted array |
-| model's same-row clock-to-Q (the project's row) | 2.52 ns | 4.18 ns at ss_cold | at most 5 ns | model |
-| model's power on the power bench's pattern (the project's row) | 1.6 % (350.1 against 355.7 uW) | | at most 10 % | model and extracted array |
+| traffic CPU time | 344 s | 341 to 381 s | at most 600 s | extracted array |
+| model's read access time against the extracted transistors | 2.0 % (2.390 against 2.439 ns) | | at most 10 % | model and extracted array |
+| model's same-row clock-to-Q (the project's row) | 2.51 ns | 4.17 ns at ss_cold | at most 5 ns | model |
+| model's power on the power bench's pattern (the project's row) | 1.4 % (350.4 against 355.4 uW) | | at most 10 % | model and extracted array |
 | logic bench failures | 0 | | 0 | model in Icarus |
 | unknown outputs after the start-up sequence | 0 | | 0 | model in Icarus |
 | front end's setup and hold slack, slow and fast corners, 5 % derate | 3.75 / 0.06 ns | | at least 0 | OpenROAD flow |
 | front end's routing and DRC violations | 0 | | 0 | OpenROAD flow |
 | sense amplifier offset sigma, 30 samples (the project's row) | 8.6 mV | | at most 12 mV | schematic |
-| different-row wordline pulse shorter than same-row (stretch) | 5.6 % | | at least 15 % | extracted array |
-| standby current at ff_hot (stretch) | | 4,787 nA | at most 2,000 nA | extracted array |
-| tracking wordlines after a long idle (the project's row) | 0.003 mV | at most 0.012 mV | at most 100 mV | extracted array |
+| different-row wordline pulse shorter than same-row (stretch) | 9.5 % | | at least 15 % | extracted array |
+| standby current at ff_hot (stretch) | | 4,937 nA | at most 2,000 nA | extracted array |
+| tracking wordlines after a long idle (the project's row) | 0.001 mV | at most 0.014 mV | at most 100 mV | extracted array |
 | extracted tracking bitline against the main bitlines (the project's row, darter_array) | 1.18 % | | at most 2 % | extracted array |
 
 A row marked "(the project's row)" is one that the project added beside the specification's locked rows.
 
-Other figures of the same runs at tt: a different-row read beside the other port's write draws 93.3 fC of
-main-bitline and 28.2 fC of tracking precharge charge from port A's sources, and a same-row read with both
-wordlines together 86.1 and 27.1 fC (column bench). The tracking time from the wordline's rise to the trip is
-708 ps (different row) and 745 ps (same row) on port A, while the bitline slope falls from 0.659 to 0.556
-mV/ps. The bitcell is 4.78 x 3.46 um (16.5 um2), and the array with both replica columns, its dummy rows,
+Other figures of the same runs at tt: a different-row read beside the other port's write draws 93.5 fC of
+main-bitline and 28.1 fC of tracking precharge charge from port A's sources, and a same-row read with both
+wordlines together 90.0 and 26.9 fC (column bench). The tracking time from the wordline's rise to the trip is
+710 ps (different row) and 771 ps (same row) on port A, 8.5 % longer, while the bitline slope falls by 16 %,
+from 0.663 to 0.556 mV/ps. The bitcell is 4.78 x 3.46 um (16.5 um2), and the array with both replica columns, its dummy rows,
 landing and tie columns is 63.04 x 65.88 um (4,153 um2).
 
-The figures come from the clean-clone run of .ci/run on commit 0e124d5 on 2026-12-21 (eight cores, 30
-minutes, 196.6 CPU minutes, darter_array ending SIGNOFF PASS and darter_bank SIGNOFF OPEN, every planted
-fault caught). The commits after it change documents, the datasheet's pictures and tables, and a reason in
+The figures come from the clean-clone run of .ci/run on commit 78f2b86 on 2026-12-22 (eight cores, 33
+minutes, 211.1 CPU minutes, darter_array ending SIGNOFF PASS and darter_bank SIGNOFF OPEN, every planted
+fault caught). The commits after it change documents, the datasheet's pictures and tables, and two reasons in
 signoff/pending.
 
 Rows that are not met stand in signoff/pending with their figures: the project's bitline charge row and its
@@ -186,30 +186,30 @@ the model bench, its longest transistor run):
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| function | 298 | 329 | 338 | 342 | 291 |
-| traffic | 342 | 345 | 357 | 348 | 326 |
-| column | 169 | 162 | 169 | 169 | 168 |
-| column, 30 mismatch samples at tt | 156 to 182, 5,023 in all | | | | |
-| power, the transistor run | 307 | | | | |
-| power, its block runs | 113 | | | | |
-| standby | 64 | 68 | 53 | 54 | 52 |
+| function | 299 | 317 | 312 | 330 | 310 |
+| traffic | 344 | 355 | 341 | 381 | 353 |
+| column | 188 | 182 | 186 | 193 | 179 |
+| column, 30 mismatch samples at tt | 164 to 199, 5,548 in all | | | | |
+| power, the transistor run | 314 | | | | |
+| power, its block runs | 125 | | | | |
+| standby | 66 | 71 | 60 | 77 | 64 |
 | rnm | 1 | 1 | 1 | 1 | 1 |
-| sense_offset | 2 | 2 | 2 | 2 | 2 |
-| sense_offset, 30 mismatch samples at tt | 65 in all | | | | |
-| model, longest transistor run | 76 | 55 | 62 | 57 | 51 |
-| model, all its transistor runs | 191 | 115 | 113 | 113 | 110 |
-| timing | 208 | | | | |
+| sense_offset | 3 | 3 | 3 | 2 | 3 |
+| sense_offset, 30 mismatch samples at tt | 70 in all | | | | |
+| model, longest transistor run | 83 | 60 | 60 | 54 | 51 |
+| model, all its transistor runs | 203 | 120 | 109 | 110 | 107 |
+| timing | 189 | | | | |
 | logic, bench and reset test | 6 | | | | |
-| flow, OpenROAD | 115 | | | | |
-| planted faults: tracking_gate_twice (function), replica_dummies (model), predecoder_swap (logic) | 268, 188, 8 | | | | |
+| flow, OpenROAD | 111 | | | | |
+| planted faults: tracking_gate_twice (function), replica_dummies (model), predecoder_swap (logic) | 352, 241, 10 | | | | |
 
-All from the clean-clone CI run of commit 0e124d5, with eight simulations at a time on eight cores. The CPU
-time moves with the machine and its load: the same column run at tt took 188 CPU s in a signoff sim beside
-four other runs and 169 s in this CI run, and in an earlier release the model bench's reference read took 93
-to 108 s alone and 238 s beside seven other runs.
+All from the clean-clone CI run of commit 78f2b86, with eight simulations at a time on eight cores. The CPU
+time moves with the machine and its load: the column run at tt took 169 CPU s in the CI run of commit
+0e124d5 and 188 s in this one, with the tracking gate's three more devices a row, and in an earlier release
+the model bench's reference read took 93 to 108 s alone and 238 s beside seven other runs.
 
-The whole run took 30 minutes and summed to 196.6 CPU minutes, above the 150 aimed at. The column bench's
-35 runs (5,860 s) are half of it, the traffic (1,719 s) and function runs (1,598 s) most of the rest. Each
-column run evaluates some 3,000 PSP transistors, 1,440 of them in the extracted array, over about 4,700
-Newton iterations, so its cost is set by the array and the five cases that its rows need; the design notes
-(section CI's CPU time on the redrawn array) give the attempts.
+The whole run took 33 minutes and summed to 211.1 CPU minutes (196.6 in the run of commit 0e124d5), above
+the 150 aimed at. The column bench's 35 runs (6,476 s) are half of it, the traffic (1,774 s) and function
+runs (1,569 s) most of the rest. Each column run evaluates some 3,100 PSP transistors, 1,440 of them in the
+extracted array, over about 4,700 Newton iterations, so its cost is set by the array and the five cases that
+its rows need; the design notes (section CI's CPU time on the redrawn array) give the attempts.
