@@ -868,11 +868,11 @@ bitline is no longer heavier than port A's.
 Crossed corners
 ---------------
 
-Each block's shortest bench was run once at the crossings that the locked corners leave out (the benches of
-make crossed, extracted array, run as five signoff sim runs side by side on the circuits of commit 5303bb7:
-the redrawn array, the per-port tracking gate, the amplifier's control made once a port and the data
+Each block's shortest bench was run once at the crossings that the locked corners leave out (make crossed,
+extracted array, one signoff sim run at a time on the circuits of commit 78f2b86: the redrawn array, the
+per-port tracking gate with its far-end NAND, the amplifier's control made once a port and the data
 registers clocked on writes). The corner named sets the process and the res, cap and hbt corners, and
-temperature and both supplies are set over it. The column bench runs with gear integration.
+temperature and both supplies are set over it. The column bench runs with gear integration at trtol = 4.
 
 .. list-table::
    :header-rows: 1
@@ -887,35 +887,36 @@ temperature and both supplies are set over it. The column bench runs with gear i
      - 175 mV
      - 199 ps
      - 0 errors
-     - 301 / 276 mV
-     - 0 errors, same-row clock-to-Q 4.05 ns, saving 11.4 %
+     - 302 / 286 mV
+     - 0 errors, same-row clock-to-Q 4.09 ns, saving 11.7 %
    * - ss, -40 C, 1.32 V
      - 244 mV
      - 142 ps
      - 0 errors
-     - 357 / 326 mV
-     - 0 errors, 2.36 ns, 10.3 %
+     - 360 / 342 mV
+     - 0 errors, 2.39 ns, 10.2 %
    * - ff, 85 C, 1.08 V
      - 119 mV
      - 140 ps
      - 0 errors
-     - 270 / 240 mV
-     - 0 errors, 2.43 ns, 10.2 %
+     - 269 / 247 mV
+     - 0 errors, 2.45 ns, 10.2 %
    * - sf, 85 C, 1.32 V
      - 206 mV
      - 206 ps
      - 0 errors
-     - 287 / 264 mV
-     - 0 errors, 2.08 ns, 10.1 %
+     - 283 / 269 mV
+     - 0 errors, 2.11 ns, 9.4 %
    * - fs, -40 C, 1.32 V
      - 180 mV
      - 89 ps
      - 0 errors
-     - 370 / 339 mV
-     - 0 errors, 1.94 ns, 10.7 %
+     - 371 / 348 mV
+     - 0 errors, 1.96 ns, 10.7 %
 
-The column runs took 259 to 321 CPU s and the function runs 385 to 423 s, with about ten runs on the
-machine.
+The column runs took 156 to 191 CPU s and the function runs 288 to 349 s, one at a time beside the
+clean-clone CI run of commit 0e58b90. The run on commit 5303bb7, before the new tracking gate, had given the
+same verdicts, with same-row splits 5 to 16 mV lower and different-row splits within 4 mV.
 
 Every block works at every crossing. The first run of these benches, on the cell before the write-margin
 change and the second-cut read path, failed at two crossings. At sf, 85 C and 1.32 V the cell could not be
