@@ -22,7 +22,7 @@ C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=WL_N}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=own}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=VDD}
-T {own-row inverter 0.3/0.13: WL_N leads the wordline, so own is high before the other wordline can rise} 480 50 0 0 0.2 0.2 {}
+T {own-row inverter 0.3/0.13: WL_N leads this port's wordline, so own does not hold back the NAND when both wordlines rise together} 480 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l21 lab=own}
 C {lab_pin.sym} 500 200 0 0 {name=l22 lab=WL_N}
@@ -58,4 +58,4 @@ C {lab_pin.sym} 1500 170 0 1 {name=l29 lab=mid}
 C {lab_pin.sym} 1460 200 0 0 {name=l30 lab=own}
 C {lab_pin.sym} 1500 230 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1500 200 0 1 {name=l32 lab=VSS}
-T {NAND, own row 0.6/0.13: the early input next to ground, as wide as MN3 so that the stack falls in about 30 ps} 1440 250 0 0 0.2 0.2 {}
+T {NAND, own row 0.6/0.13: the early input next to ground, as wide as MN3 so that neither device of the stack sets its fall alone} 1440 250 0 0 0.2 0.2 {}
