@@ -255,10 +255,9 @@ model (model bench at each corner in the CI run above). The periods of both cloc
 of the specification (100 and 77 MHz) are well above the minimum cycle.
 
 Each pin must hold its level from its setup time before the clock pin's half-supply crossing until its
-hold time after it. A negative setup time means that the pin may still change after CLK has crossed,
-because the registers' clock runs through the front end's clock gate and driver. WEN and CEN have positive
-setup times, because they enable the clock gates themselves. The table gives the larger of the two
-directions of each pin:
+hold time after it. WEN and CEN have positive setup times, because they enable the clock gates themselves.
+A and D have hold times only: they have no characterised setup time (see below the table). The table gives
+the larger of the two directions of each pin:
 
 .. list-table::
    :header-rows: 1
@@ -270,13 +269,6 @@ directions of each pin:
      - ff_hot
      - sf_cold
      - fs_hot
-   * - A, setup
-     - -61 ps (ff_hot)
-     - -88 ps
-     - -128 ps
-     - -61 ps
-     - -108 ps
-     - -96 ps
    * - A, hold
      - 229 ps (ss_cold)
      - 133 ps
@@ -284,13 +276,6 @@ directions of each pin:
      - 99 ps
      - 197 ps
      - 161 ps
-   * - D, setup
-     - -58 ps (ff_hot)
-     - -88 ps
-     - -126 ps
-     - -58 ps
-     - -92 ps
-     - -109 ps
    * - D, hold
      - 229 ps (ss_cold)
      - 139 ps
@@ -330,15 +315,23 @@ directions of each pin:
 The times are measured between the half-supply crossings of the pin and of CLK at the front end's inputs, with
 each pin driven through a kit buffer (sg13g2_buf_1, CLK through sg13g2_buf_2) and each output loaded by its
 next stage (setup_hold bench, signoff sim at each corner on the circuits of commit 5303bb7, whose data
-registers are clocked on writes only). The circuit is
-the front end's schematic with kit cells and no routing. The routed block holds the flow's hold buffers and
-clock buffers, which move these times and were not simulated. Each time is the passing end of a bisection of
+registers are clocked on writes only). The circuit is the front end's schematic with the kit cells'
+schematic netlists and no routing. The routed block holds the flow's hold buffers and clock buffers, which
+move these times and were not simulated. Each time is the passing end of a bisection of
 nine steps between -0.6 and 1.2 ns, so it is within 3.5 ps of the boundary. An access passes when the row
 selects, the write flag and the data registers hold the new levels as READY rises and still 2.2 ns after the
 edge. The address and the data are taken on a write, so the data registers are clocked however the front end
 gates them. WEN is judged both ways: a write must load the write flag and the data, and a read must leave the
 write flag clear. CEN is judged both ways too: an access must set the busy register and clock the gated
 registers, and a no-operation must leave BUSY below half supply.
+
+A and D have no characterised setup time. Because the registers' clock runs through the front end's clock
+gate and driver, the setup_hold bench finds negative setup times for A and D at every corner, but it runs
+the kit cells' schematic netlists, which lack the capacitance of each cell's own layout. In runs of the same
+bench, and of the front end wired as the macro wires it, with each kit cell of the front end taken as the
+netlist extracted from its layout, an access whose A or D changed at those times after CLK's crossing took
+the old address or data at every corner that was tried. Those times therefore do not hold for the placed
+cells, and no setup time of A or D has been measured on extracted cells.
 
 .. image:: plots/read_waves.png
 

@@ -1424,9 +1424,11 @@ Failure: the data figures of the first runs at tt and ss_cold printed 0, because
 empty data bracket over the address and data search's. The deck now keeps the first search's, and both corners
 were run again with it. They gave the same brackets, and took 544 CPU s at ss_cold and 570 CPU s at tt.
 
-The registers' clock runs through the clock gate (sg13g2_lgcp_1) and its driver (sg13g2_buf_4), so the setup
-times of A, D and WEN come out negative and their hold times larger than a bare flip-flop's. CEN reaches the
-clock gate's latch and the busy register through one inverter, and its setup time is positive.
+The registers' clock runs through the clock gate (sg13g2_lgcp_1) and its driver (sg13g2_buf_4), so the hold
+times of A and D come out larger than a bare flip-flop's, and on the kit cells' schematic netlists their
+setup times come out negative. Those negative setup times fail on the cells' layout-extracted netlists, so
+the datasheet gives A and D no setup time (datasheet, section Timing). CEN reaches the clock gate's latch
+and the busy register through one inverter, and its setup time is positive.
 
 Onset run on the redrawn array
 ------------------------------

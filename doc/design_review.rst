@@ -7,6 +7,7 @@ reading of the first cut, measured on its schematic, added the seven cases R3.1 
 later work on the model and the logic added R4.1 and R4.2. A reading of the release of 862b94c, with a
 clean-clone CI run, the read path at tt with every block supply probed, the array's extraction and cases
 against the model, added R5.1 to R5.13, and a reading of the work orders drawn from it added R6.1 to R6.5.
+Runs of the front end on its kit cells' layout-extracted netlists added R7.1.
 This table keeps each finding, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
@@ -322,3 +323,9 @@ This table keeps each finding, its severity, the fix, and the test or run that c
      - Taken up with the drawn macro: the assembly keeps instance names and labels the nets that the benches
        read, and the macro's own function bench starts with the start-up sequence.
      - not built yet
+   * - R7.1
+     - The datasheet's negative setup times of A and D came from the kit cells' schematic netlists; on
+       layout-extracted netlists an access at those times takes the old word.
+     - high
+     - Removed; A and D have no characterised setup time.
+     - datasheet, section Timing

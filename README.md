@@ -174,7 +174,8 @@ Run the front end through the OpenROAD flow alone (outputs in build/flow/):
 
 The design benches cell_current, cell_write, holder, sense, read_path, frontend, setup_hold and
 read_waves are run with `signoff sim` and hold no row. setup_hold finds the setup and hold time of each
-front-end pin against CLK, and read_waves repeats the timing pattern with port A's read path saved.
+front-end pin against CLK on the kit cells' schematic netlists, and read_waves repeats the timing pattern
+with port A's read path saved.
 The array's configuration also lists wl_bump, the bump on an idle wordline when the other port's wordline of
 the same row rises, which no row holds. `make budget-schematic` and `make budget` write the error budget of
 the datasheet from a finished `make check`, `make plots` its pictures, `make read-waves` runs read_waves at
