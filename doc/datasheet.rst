@@ -255,9 +255,9 @@ model (model bench at each corner in the CI run above). The periods of both cloc
 of the specification (100 and 77 MHz) are well above the minimum cycle.
 
 Each pin must hold its level from its setup time before the clock pin's half-supply crossing until its
-hold time after it. WEN and CEN have positive setup times, because they enable the clock gates themselves.
-A and D have hold times only: they have no characterised setup time (see below the table). The table gives
-the larger of the two directions of each pin:
+hold time after it. WEN and CEN have positive setup times, because they enable the clock gates themselves;
+A and D have hold times only (see below the table). The table gives the larger of the two directions of
+each pin:
 
 .. list-table::
    :header-rows: 1

@@ -1426,9 +1426,8 @@ were run again with it. They gave the same brackets, and took 544 CPU s at ss_co
 
 The registers' clock runs through the clock gate (sg13g2_lgcp_1) and its driver (sg13g2_buf_4), so the hold
 times of A and D come out larger than a bare flip-flop's, and on the kit cells' schematic netlists their
-setup times come out negative. Those negative setup times fail on the cells' layout-extracted netlists, so
-the datasheet gives A and D no setup time (datasheet, section Timing). CEN reaches the clock gate's latch
-and the busy register through one inverter, and its setup time is positive.
+setup times come out negative (the datasheet, section Timing, says why it gives them none). CEN reaches the
+clock gate's latch and the busy register through one inverter, and its setup time is positive.
 
 Onset run on the redrawn array
 ------------------------------
